@@ -1,0 +1,5 @@
+* tapgr: tie cell; its solid ptap and ntap columns are strapped to VSS and VDD along their height
+.subckt tapgr VDD VSS
+*.PININFO VDD:B VSS:B
+*.CLASS CORE WELLTAP
+.ends tapgr

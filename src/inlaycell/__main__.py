@@ -1,0 +1,5 @@
+import sys
+
+from inlaycell.cli import main
+
+sys.exit(main())

@@ -1,0 +1,1 @@
+"""Drawing primitives: each adds shapes to a Canvas in the kit's layer names."""

@@ -1,0 +1,1 @@
+"""Writers of a drawn cell's views."""

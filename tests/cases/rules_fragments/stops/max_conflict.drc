@@ -1,0 +1,7 @@
+# Replaces sg13g2_maximal.drc: two LU.d maximums, 6.00 and 6.01.
+-> do
+    NAct_NWell.ext_not(size_Cont)
+end.().output("LU.d", "Max. extension of NWell tie Activ tie beyond Cont = 6.00")
+-> do
+    NAct_NWell.ext_not(size_Cont)
+end.().output("LU.d", "Max. extension of NWell tie Activ tie beyond Cont = 6.01")

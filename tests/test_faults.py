@@ -1,0 +1,33 @@
+"""Every planted fault: says first that it is a deliberate test bug, applies to a clean copy, and is in the configuration."""
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCHES = sorted((ROOT / "tests/faults").glob("*.patch"))
+
+
+def test_there_are_faults():
+    assert PATCHES
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
+def test_patch_applies_to_a_clean_copy(patch, tmp_path):
+    text = patch.read_text()
+    assert text.splitlines()[0].startswith("Deliberate test bug")
+    for name in re.findall(r"^\+\+\+ b/(\S+)", text, re.M):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_every_patch_is_a_fault_entry():
+    with open(ROOT / "signoff/inlaycell.toml", "rb") as handle:
+        entries = tomllib.load(handle)["fault"]
+    assert sorted(e["patch"] for e in entries) == sorted(f"tests/faults/{p.name}" for p in PATCHES)
+    assert all(e["build"].startswith("make gds CELLS=") for e in entries)
