@@ -10,26 +10,12 @@ import json
 import os
 import re
 import sys
-import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
 
 from inlaycell.errors import Stop
+from inlaycell.kit import KITS, layers as kit_layers
 
-KITS = {
-    "ihp-sg13g2": {
-        "rule_decks": "libs.tech/klayout/tech/drc/rule_decks",
-        "maximal": "sg13g2_maximal.drc",
-        "tech_default": "sg13g2_tech_default.json",
-        "tech_mod": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json",
-        "lyp": "libs.tech/klayout/tech/sg13g2.lyp",
-        # Layer names that the rule texts use and the .lyp file does not list.
-        "extra_layers": ["ContBar"],
-        # Maximal-deck blocks whose one number disagrees with the output text:
-        # (rule, number in the block, number in the text). These rules are left out.
-        "disagreements": {("Rsil.c", 1.0, 0.0), ("LBE.b2", 250000.0, 30000.0)},
-    },
-}
 
 MINIMUM_KINDS = ("width", "space", "enclosure", "extension", "area")
 KIND_WORDS = {
@@ -60,6 +46,7 @@ def run(args):
         "kit": pdk.name,
         "rules": rules,
     }
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(json.dumps(document, indent=1, ensure_ascii=False) + "\n")
     counts = Counter(entry["kind"] for entry in rules)
     by_kind = ", ".join(f"{kind} {counts[kind]}" for kind in sorted(counts))
@@ -88,7 +75,7 @@ def read_kit(pdk):
             raise Stop(f"{path}: no such file or folder")
 
     table, grid_entry = read_tables(decks / kit["tech_default"], pdk / kit["tech_mod"], decks)
-    layers = read_layer_names(pdk / kit["lyp"], kit["extra_layers"])
+    layers = read_layer_names(pdk, kit["extra_layers"])
     entries = [grid_entry] if grid_entry else []
     entries += read_maximal(decks / kit["maximal"], decks, layers, kit["disagreements"])
     for path in sorted(decks.rglob("*.drc")):
@@ -143,11 +130,10 @@ def number(value, where):
 
 # ---- layer names and kinds
 
-def read_layer_names(lyp, extra):
+def read_layer_names(pdk, extra):
     """Kit layer names as the rule texts write them: Activ, P+Activ, PWell:block, ..."""
     names = set(extra)
-    for properties in ElementTree.parse(lyp).getroot().iter("properties"):
-        name = properties.findtext("name") or ""
+    for name in kit_layers(pdk):
         if "." not in name:
             continue
         layer, purpose = name.split(".", 1)
