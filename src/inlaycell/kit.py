@@ -28,7 +28,7 @@ def kit_folder(pdk=None):
     if path.name not in KITS:
         raise Stop(f"{path}: not a kit that inlaycell knows (known: {', '.join(KITS)})")
     if not path.is_dir():
-        raise Stop(f"{path}: no such kit folder")
+        raise Stop(f"{path}: no such file or folder")
     return path
 
 

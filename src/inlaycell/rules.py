@@ -14,7 +14,7 @@ from collections import Counter
 from pathlib import Path
 
 from inlaycell.errors import Stop
-from inlaycell.kit import KITS, layers as kit_layers
+from inlaycell.kit import KITS, kit_folder, layers as kit_layers
 
 
 MINIMUM_KINDS = ("width", "space", "enclosure", "extension", "area")
@@ -65,9 +65,7 @@ def shown_path(pdk):
 
 
 def read_kit(pdk):
-    kit = KITS.get(pdk.name)
-    if kit is None:
-        raise Stop(f"{pdk}: not a kit that inlaycell rules knows (known: {', '.join(KITS)})")
+    kit = KITS[kit_folder(pdk).name]
     decks = pdk / kit["rule_decks"]
     for path in (pdk, decks, decks / kit["maximal"], decks / kit["tech_default"],
                  pdk / kit["tech_mod"], pdk / kit["lyp"]):

@@ -118,15 +118,12 @@ def draw_pair(cell, cls, t, r, width, gate_x, pad_x, devices, nets):
                 t["pmos"]["activ_top"] + r["pSD.i"])
     half, grow, wide = r["Cnt.a"] / 2, r["M1.c1"], t["pin_width"] / 2
     xs = pn.sd_x[0]
-    vss = canvas.rect("Metal1", xs - half, 0, xs + half, pn.sd_conts[-1] + half + grow, "VSS")
-    vdd = canvas.rect("Metal1", xs - half, pp.sd_conts[0] - half - grow, xs + half, t["height"], "VDD")
+    canvas.rect("Metal1", xs - half, 0, xs + half, pn.sd_conts[-1] + half + grow, "VSS")
+    canvas.rect("Metal1", xs - half, pp.sd_conts[0] - half - grow, xs + half, t["height"], "VDD")
     a = canvas.rect("Metal1", pad_x - wide, pn.pad_cont[0] - grow, pad_x + wide, pp.pad_cont[1] + grow, gate)
     xd = pn.sd_x[1]
     y = canvas.rect("Metal1", xd - wide, pn.sd_conts[0] - half - grow, xd + wide, pp.sd_conts[-1] + half + grow, out)
-    pins = {gate: ("INPUT", "SIGNAL", [a]), out: ("OUTPUT", "SIGNAL", [y]),
-            "VDD": ("INOUT", "POWER", canvas.of("Metal1", "VDD")),
-            "VSS": ("INOUT", "GROUND", canvas.of("Metal1", "VSS"))}
-    return finish(canvas, t, width, cls, pins)
+    return finish(canvas, t, width, cls, {gate: ("INPUT", "SIGNAL", [a]), out: ("OUTPUT", "SIGNAL", [y])})
 
 
 def finish(canvas, t, width, cls, pins):

@@ -27,7 +27,7 @@ def draw_wells(canvas, t, r, width):
     canvas.rect("NWell", -r["NW.e"], y0, width + r["NW.e"], y1)
 
 
-def draw_rails(canvas, t, width, straps=True):
+def draw_rails(canvas, t, width):
     """VSS and VDD on Metal1, centred on y = 0 and y = height, with the rail strips' Cont under them."""
     half = t["rails"]["width"] / 2
     canvas.rect("Metal1", 0, -half, width, half, "VSS")
