@@ -67,8 +67,8 @@ def shown_path(pdk):
 def read_kit(pdk):
     kit = KITS[kit_folder(pdk).name]
     decks = pdk / kit["rule_decks"]
-    for path in (pdk, decks, decks / kit["maximal"], decks / kit["tech_default"],
-                 pdk / kit["tech_mod"], pdk / kit["lyp"]):
+    # kit_folder has found the folder, and kit.layers stops on a missing .lyp.
+    for path in (decks, decks / kit["maximal"], decks / kit["tech_default"], pdk / kit["tech_mod"]):
         if not path.exists():
             raise Stop(f"{path}: no such file or folder")
 

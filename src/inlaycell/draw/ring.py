@@ -28,7 +28,7 @@ def draw_wells(canvas, t, r, width):
 
 
 def draw_rails(canvas, t, width):
-    """VSS and VDD on Metal1, centred on y = 0 and y = height, with the rail strips' Cont under them."""
+    """VSS and VDD on Metal1, centred on y = 0 and y = height; strap_contacts draws the Cont under them."""
     half = t["rails"]["width"] / 2
     canvas.rect("Metal1", 0, -half, width, half, "VSS")
     canvas.rect("Metal1", 0, t["height"] - half, width, t["height"] + half, "VDD")
