@@ -1,6 +1,6 @@
-# inlaycell: every tool runs from this tree (PYTHONPATH=src), never through an installed entry point (DR11),
-# and writes under build/. Only `make views` writes the committed views.
 PYTHON ?= python3
+# Run the tool from this tree, never through the installed entry point, so that a fault patched into
+# signoff's copy of src/ is the code that runs (DR11).
 TOOL := PYTHONPATH=src $(PYTHON) -m inlaycell
 RULES := tests/cases/rules.json
 TEMPLATE := ring12
@@ -11,30 +11,28 @@ CONFIG := signoff/inlaycell.toml
 .PHONY: all install install-test rules gds extract lib views test signoff clean
 all: lib
 
-# Each of the two set-up commands (make lib, make test) installs what it needs first.
 install:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -e .
 
 install-test:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]'
 
-# The kit's rules, regenerated under build/ and compared with the committed fixture.
+# kit rules, regenerated and compared with the fixture
 rules:
 	$(TOOL) rules --pdk $(PDK_ROOT)/ihp-sg13g2 -o build/rules.json
 	cmp build/rules.json $(RULES)
 
-# Draws only: GDS and LEF under build/. Never rereads the kit's rules, extracts or characterises.
+# Draws only. A fault's build runs this target, so it must never reread the kit, extract or
+# characterise, and never refuse a drawable netlist.
 gds:
 	$(TOOL) synth $(CELLS:%=cells/%.cir) --rules $(RULES) --template $(TEMPLATE) -o build
 
-# signoff's extraction of every built cell, into build/extracted/.
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
 
-# The library: drawn and extracted. Characterisation joins with the char issue; signoff/pending lists it.
 lib: install rules extract
 
-# Copies the built views into the committed folders (CI never runs it).
+# committed views, never run by CI
 views:
 	cp build/lef/*.lef lef/
 

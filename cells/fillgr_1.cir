@@ -1,4 +1,4 @@
-* fillgr_1: one-site fill; solid tie columns carry both rings across it
+* fillgr_1: one-site fill whose solid tie columns carry both rings across it
 .subckt fillgr_1 VDD VSS
 *.PININFO VDD:B VSS:B
 *.CLASS CORE SPACER

@@ -1,20 +1,158 @@
-Cases from the second review of the plan
-========================================
+Design review
+=============
 
-Each case below held for the plan when the plan was read against the specification; none of the parts
-it concerns is built yet, so nothing was simulated. Each stands on signoff/pending under a brief:case: row
-whose reason carries the rule the part must keep.
+inlaycell draws guard-ringed SG13G2 cells from rule values read out of the kit, and its first library is
+built around the tristable RS latch of Design of CMOS Ternary Latches (Shou, Kalantari, Green). The plan
+was reviewed before any design work. Each fault that the review could show is kept here with its failing
+case, its severity, the fix, and the test or run that covers it. An open row names its key on
+signoff/pending.
 
-1. Latch release model (brief:case:latch-release-model). The planned statetable sets 10 or 01 on the first
-   of R and S to fall from R=S=1, so a gate-level model reads 0 or 2 where the extracted latch, released
-   within its skew window, holds 1. Rule: the trsd_1 Verilog and Liberty keep 11 when both fall within the
-   measured window, in either order; a test releases both orders inside and outside the window.
+Severity is high where the library would be wrong and a check could still pass, and medium where a check
+or a flow step fails or does not end, so the fault is seen. "The sign-off run" is
+``signoff run signoff/inlaycell.toml`` (signoff 1.6c) on the tree of the repair issue, 2026-12-19, with
+invgr_1, tapgr and fillgr_1 in [library].
 
-2. trsr_1 rows (brief:case:trsr_1-rows). Every truth, hold, open-loop and skew row names trsd_1, so a
-   trsr_1 with two stable states could pass. Rule: trsr_1 enters [library] together with project [[spec]]
-   and [[bench]] rows that hold it to trsd_1's limits at both corners; the locked file is unchanged.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 22 31 10
 
-3. Minimum pulse width (brief:case:min-pulse-width). The planned tables give OpenSTA no bound on R or S
-   pulse width, so a short write that fails in the circuit passes timing. Rule: char measures the shortest
-   R, S and joint R=S=1 pulses that complete every state change at each corner and writes the worst as
-   min_pulse_width on R and S; OpenSTA checks it in the block.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR1
+     - synth of invgr_1 with pSD edges in y only: the ptap ring's sides get no pSD, LVS still passes and
+       the ring is silently not a ring
+     - high
+     - pSD x edges in both ring bands, checked against pSD.a to pSD.j on load; fill ties are solid columns
+     - tests/test_synth.py ``test_rings_close_with_one_implant``, ``test_open_ring_is_seen``,
+       ``test_tie_cells_are_solid_columns``; tests/test_template.py one grid step past pSD.a, pSD.c1,
+       pSD.d, pSD.d1, pSD.i and pSD.j; the sign-off run's drc and abutment
+     - answered for the three cells
+   * - DR2
+     - trit_reg4 without every row cell with devices fails the routed check ("no instance")
+     - medium
+     - the first block uses only the first five cells; a cell enters [library] with its instance
+     - the routed check on trit_reg4
+     - open: ``inlaycell:routed``, ``brief:block:trit_reg4``
+   * - DR3
+     - an ngspice run in a fresh folder with an empty HOME loads no OSDI library, so every run fails
+     - medium
+     - spice.py writes .spiceinit into each run folder and loads corners by section
+     - one deck in a fresh folder with an empty HOME
+     - open: ``brief:tool:spice``
+   * - DR4
+     - faults planted in build/gds, which is not committed, change nothing that the fault's build draws
+     - medium
+     - every patch changes a source that synth reads; every [[fault]] builds with ``make gds CELLS=...``
+     - the sign-off run's faults check; tests/test_faults.py (each patch applies to a clean copy and is
+       a [[fault]] entry)
+     - answered for strap_cut, strap_cut_ptap and rule_lowered; open: ``brief:fault:rs_swapped``,
+       ``brief:fault:diode_open``
+   * - DR5
+     - synth writing lef/ in place makes committed and built one file; ff Liberty that CI never builds
+       fails "3 committed, 2 built"
+     - medium
+     - every tool writes under build/; ``make views`` copies into the committed folders; [[rebuilt]] pairs
+       only what CI builds
+     - the sign-off run's rebuilt check
+     - answered for LEF; open for Liberty: ``brief:tool:char``
+   * - DR6
+     - ``inlaycell rules`` on the shipped kit: 44 maximal blocks hold no number, 18 hold several, exact
+       and max rules would be merged as minimums, and the JSON merge order was backwards
+     - medium
+     - take each value from the "= N" that ends the output text; kinds exact and max; the main deck's
+       merge order
+     - tests/test_rules.py on the kit excerpts in tests/fixtures (each kind, the text form, both merge
+       orders, the stops); ``make rules`` regenerates the fixture in CI and compares it
+     - answered, with the deviation below
+   * - DR7
+     - 7 x 7 tables for the first five cells at two corners: 3,920 transient runs, 87 to 173 CPU-minutes,
+       and a cut run keeps nothing
+     - medium
+     - one Make rule a cell and a corner; .ic starts and one run a state change; faults build only
+       ``make gds``
+     - CI's time with characterisation, in the closing note of the issue that adds it
+     - open: ``brief:tool:char``
+   * - DR8
+     - with Cont only at the rail strips, LU.d fires from 8.16 um of cell width; trsd_1 is estimated at
+       5.8 to 8.6 um
+     - medium
+     - Cont along both inner strips; LU.* read as max rules; synth stops past ``strips.tie_run``
+     - tests/test_synth.py ``test_longest_tie_run``, ``test_tie_run_past_the_template_stops``;
+       tests/test_template.py one step past LU.d and LU.d1; the sign-off run's drc on invgr_1, the widest
+       cell drawn (1.92 um)
+     - open for wider cells: ``brief:tool:inner-strip-cont``
+   * - DR9
+     - exhaustive placement of trsd_1's 8-device NMOS row: 10.3 million orders, 2.5 min scored
+     - medium
+     - search orders of Euler-trail chains, capped at 10^5 placements, greedy past the cap and reported
+     - synth of trsd_1 under the cap
+     - open: ``brief:tool:place-route``
+   * - DR10
+     - a ptap ring cut from VSS may leave the NMOS bodies on the extractor's ground, so LVS passes
+     - high
+     - plant the cut as a fault and show that lvs fails; the configuration names no tap cell
+     - the sign-off run's faults check: strap_cut and strap_cut_ptap on invgr_1
+     - answered
+   * - DR11
+     - signoff patches src/ in its copy, but an editable install runs the original src/, so nothing is
+       caught
+     - medium
+     - the Makefile runs ``PYTHONPATH=src python3 -m inlaycell``
+     - the sign-off run's faults check: strap_cut and strap_cut_ptap patch src/ and are caught
+     - answered
+   * - DR12
+     - rail-strip Cont at x = 0.10 + 0.34k meet the flipped row's off-grid and read as contact bars
+       (CntB.a1, CntB.b, CntB.b2)
+     - medium
+     - every shared-strip Cont on site centres, x = 0.24 + 0.48k
+     - tests/test_synth.py ``test_rail_strip_contacts_on_site_centres``; tests/test_template.py one step
+       past ``strips.cont_x0``; the sign-off run's abutment
+     - answered for the three cells
+   * - DR13
+     - trit 1 written and we falling: R and S fall a few ps apart, so the statetable sets 10 or 01 where
+       the extracted latch holds 11
+     - high
+     - the Verilog model keeps 11 when both fall within the measured window, in either order; the block's
+       SDC bounds the release skew with set_data_check
+     - both release orders, inside and outside the window
+     - open: ``brief:case:latch-release-model``
+   * - DR14
+     - a trsr_1 with rppd loads too small at ss has two stable states and still passes every check
+     - high
+     - trsr_1 enters [library] with project [[spec]] and [[bench]] rows at tt and ss, held to trsd_1's
+       limits
+     - those rows in the sign-off run
+     - open: ``brief:case:trsr_1-rows``
+   * - DR15
+     - a short we pulse that leaves the latch in 2 or in the middle passes timing, since no table bounds
+       the pulse width
+     - high
+     - char measures the shortest R, S and joint pulses at each corner and writes min_pulse_width on R and
+       S
+     - signoff's arcs check at the width and 30 % short of it; OpenSTA in the block
+     - open: ``brief:case:min-pulse-width``
+
+Runs behind the answered rows
+-----------------------------
+
+In the sign-off run the faults check caught all three planted faults on invgr_1. strap_cut (the ntap
+strip's Cont left out) failed lvs with "port VDD lacks 1 sg13_lv_pmos body" and a floating well net.
+strap_cut_ptap (the ptap strip's Cont left out) failed lvs with "port VSS lacks 1 sg13_lv_nmos body" and an
+untied substrate net. rule_lowered (Gat.c lowered from 0.18 to 0.10 in the rules fixture) failed drc with
+two Gat.c markers. drc, lvs, pex, lef, original and rebuilt passed for the three cells, and abutment found
+no violation on 21 side-by-side junctions in 7 rows, flipped rows sharing their rails.
+
+A second run, ``--only faults,lvs`` on a copy of the tree with ``tap = "tapgr"`` added to [library], showed
+that signoff then takes the row cells as tapless and does not judge a cell's ties to its own wells. Neither
+strap cut failed lvs there. The configuration therefore names no tap cell, because every cell of this
+library ties its own wells.
+
+DR6 deviation. The kit's maximal deck has two blocks whose one number disagrees with their output text:
+Rsil.c (block 1.0, text 0.00) and LBE.b2 (block 250000, text 30000). Stopping on them, as the fix asks,
+would stop every run on the shipped kit. kit.py lists exactly these two, leaves both rules out of
+rules.json and says so on each run. Any other disagreement, or a change to either number, still stops the
+run, and the generator stops if it ever asks for either rule.

@@ -1,4 +1,3 @@
-"""Shared fixtures: the committed rules fixture and the ring12 template."""
 from pathlib import Path
 
 import pytest

@@ -1,4 +1,3 @@
-"""Every planted fault: says first that it is a deliberate test bug, applies to a clean copy, and is in the configuration."""
 import re
 import shutil
 import subprocess
@@ -22,7 +21,8 @@ def test_patch_applies_to_a_clean_copy(patch, tmp_path):
     for name in re.findall(r"^\+\+\+ b/(\S+)", text, re.M):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
-    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    # no fuzz, so that a patch whose context has drifted is seen here first
+    result = subprocess.run(["patch", "-p1", "--forward", "--fuzz=0", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
 

@@ -1,13 +1,9 @@
-"""netlist.read on the small cells in tests/cases/netlists and on a few written into tmp_path."""
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
-
-from inlaycell import netlist  # noqa: E402
-from inlaycell.errors import Stop  # noqa: E402
+from inlaycell import netlist
+from inlaycell.errors import Stop
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 

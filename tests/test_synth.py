@@ -1,8 +1,3 @@
-"""synth of the first three cells: widths, pins, and both rings (DR1).
-
-A ring closes when the Activ around its devices leaves them in a hole: the part of the cell's box
-outside the ring that holds a device touches no side of the ring's own box.
-"""
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -51,7 +46,7 @@ def test_tie_classes(built):
 
 
 def rings(gds):
-    """(ptap ring, ntap ring, NMOS Activ, PMOS Activ): tie Activ is Activ that no GatPoly crosses."""
+    """(ptap ring, ntap ring, NMOS Activ, PMOS Activ). Tie Activ is Activ that no GatPoly crosses."""
     activ, poly, nwell = shapes(gds, ACTIV), shapes(gds, GATPOLY), shapes(gds, NWELL)
     devices = [a for a in activ if gdstk.boolean(a, poly, "and")]
     ties = gdstk.boolean([a for a in activ if a not in devices], [], "or")
@@ -61,6 +56,11 @@ def rings(gds):
 
 
 def closes(ring, device):
+    """True where the ring leaves the device in a hole (DR1).
+
+    The hole is the part of the ring's box outside the ring that holds the device, and it must touch
+    no side of that box.
+    """
     (x0, y0), (x1, y1) = ring.bounding_box()
     holes = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), ring, "not")
     (cx0, cy0), (cx1, cy1) = device.bounding_box()
@@ -84,7 +84,7 @@ def test_rings_close_with_one_implant(built):
 
 
 def test_open_ring_is_seen():
-    """The closure test itself: a U of Activ does not close around the device in it."""
+    """A U of Activ does not close around the device in it, and an O does."""
     u = gdstk.boolean(gdstk.rectangle((0, 0), (3, 3)), gdstk.rectangle((0.5, 0.5), (2.5, 3)), "not")[0]
     assert not closes(u, gdstk.rectangle((1, 1), (2, 2)))
     o = gdstk.boolean(gdstk.rectangle((0, 0), (3, 3)), gdstk.rectangle((0.5, 0.5), (2.5, 2.5)), "not")[0]
@@ -100,7 +100,7 @@ def test_tie_cells_are_solid_columns(built):
 
 
 def test_rail_strip_contacts_on_site_centres(built):
-    """DR12: every Cont of the shared strips at x = 0.24 + 0.48 k, so flipped rows' Cont coincide."""
+    """Every Cont of the shared strips lies at x = 0.24 + 0.48 k, so the Cont of flipped rows coincide (DR12)."""
     cell = gdstk.read_gds(str(built / "gds" / "invgr_1.gds")).top_level()[0]
     conts = [p for p in cell.polygons if (p.layer, p.datatype) == (6, 0)]
     on_rails = [p for p in conts if abs(p.bounding_box()[0][1] + 0.08) < 1e-6 or abs(p.bounding_box()[0][1] - 4.96) < 1e-6]
@@ -124,13 +124,19 @@ def test_deviceless_cell_needs_a_class(tmp_path):
 
 
 def test_longest_tie_run(ring12):
-    """DR8: invgr_1, 4 sites: 0.24 to the side + 5.04 - 2.56 across the ntap band + 0.96 to mid-cell."""
+    """invgr_1 at 4 sites runs 0.24 to the side, 5.04 - 2.56 across the ntap band and 0.96 to mid-cell.
+
+    That is 3.68 um in all (DR8).
+    """
     from inlaycell.draw import ring
     assert ring.longest_tie_run(ring12, 1.92) == pytest.approx(3.68)
 
 
 def test_tie_run_past_the_template_stops(ring12, kit_rules):
-    """12 sites: 0.24 + 2.48 + 2.88 = 5.60, past strips.tie_run 5.5; 11 sites (5.36) still draws."""
+    """At 12 sites the run is 0.24 + 2.48 + 2.88 = 5.60, past strips.tie_run 5.5.
+
+    At 11 sites it is 5.36 and still draws.
+    """
     from inlaycell.draw import ring
     from inlaycell.draw.canvas import Canvas
     ring.draw_rings(Canvas("eleven", kit_rules.grid), ring12, kit_rules, 11 * 0.48)

@@ -1,8 +1,3 @@
-"""ring12 against the kit's rules: it loads as committed, and one grid step past each rule stops.
-
-Each case's number was worked out from the rule values in tests/cases/rules.json, apart from
-template.py: the bound, then 0.005 um past it.
-"""
 import copy
 import tomllib
 
@@ -33,7 +28,8 @@ def with_number(t, key, value):
     return t
 
 
-# (template key, value one grid step past the bound, the rule named in the stop)
+# Each value is one grid step (0.005 um) past its bound. The bounds were worked out by hand from the
+# fixture's rule values, apart from template.py. A row is (template key, value, rule named in the stop).
 PAST = [
     ("height", 5.045, "height"),
     ("track_pitch", 0.335, "M1.b"),           # M1.a 0.16 + M1.b 0.18 = 0.34
@@ -44,7 +40,7 @@ PAST = [
     ("strips.rail", 0.295, "Cnt.c"),          # Cnt.a 0.16 + 2 x Cnt.c 0.07 = 0.30
     ("strips.inner", 0.295, "Cnt.c"),
     ("strips.side", 0.145, "Act.a"),          # Act.a 0.15
-    ("strips.cont_x0", 0.235, "mirror"),      # DR12: site centre 0.24
+    ("strips.cont_x0", 0.235, "mirror"),      # site centre 0.24 (DR12)
     ("strips.tie_run", 6.005, "LU.d"),        # LU.d 6.00 (max)
     ("nmos.psd_side", 0.175, "pSD.c1"),       # side 0.15 + pSD.c1 0.03 = 0.18
     ("nmos.activ_bottom", 0.475, "pSD.j"),    # strip 0.15 + pSD.c1 0.03 + pSD.j 0.30 = 0.48
@@ -72,7 +68,8 @@ def test_one_step_past_stops(kit_rules, key, value, rule):
         template.check(with_number(raw(), key, value), kit_rules)
 
 
-# Rules that a neighbouring rule shadows in ring12 are met one step past by raising the rule instead.
+# A rule that a neighbouring rule shadows in ring12 is tested by raising it one step past the
+# template's gap instead.
 RAISED = [
     ({"pSD_j": 0.415}, "pSD.j"),      # inner strip pSD 1.75 - NMOS top 1.34 = 0.41
     ({"M1_b": 0.215}, "M1.b"),         # ptap strip Cont 1.85 - gate Cont top 1.64 = 0.21
@@ -81,6 +78,10 @@ RAISED = [
     ({"NW_c": 0.985}, "NW.c"),         # PMOS lowest bottom 3.30 - NWell 2.32 = 0.98
     ({"pSD_a": 0.365}, "pSD.a"),       # inner strip pSD 0.30 + 2 x 0.03 = 0.36
     ({"Cnt_b": 0.325}, "Cnt.b"),       # site 0.48 - Cnt.a 0.16 = 0.32
+    ({"Act_b": 0.335}, "Act.b"),       # NMOS bottom 0.48 - rail strip top 0.15 = 0.33
+    ({"pSD_d": 0.305}, "pSD.d"),       # NMOS bottom 0.48 - rail strip pSD top (0.15 + 0.03) = 0.30
+    ({"pSD_d1": 0.035}, "pSD.d1"),     # 5.04 - 0.15 - pSD.i 0.30 - PMOS top 4.56 = 0.03
+    ({"LU_d1": 5.495}, "LU.d1"),       # a maximum, so lowered below strips.tie_run 5.5
 ]
 
 

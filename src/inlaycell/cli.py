@@ -1,4 +1,3 @@
-"""The command line: inlaycell rules | synth. Each subcommand lives in its own module."""
 import argparse
 import sys
 

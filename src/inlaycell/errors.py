@@ -1,5 +1,5 @@
-"""The one error that stops a command: its message names the file and line, or the cell and net."""
-
-
 class Stop(Exception):
-    """Raised where a run cannot go on; cli.py prints the message and exits 1."""
+    """Ends a run that cannot go on.
+
+    The message names the file and line, or the cell and net. The command line prints it and exits 1.
+    """

@@ -1,4 +1,3 @@
-"""Where the kit's files are, and its layer names as GDS numbers, read from the kit's sg13g2.lyp."""
 import os
 import re
 import xml.etree.ElementTree as ElementTree
@@ -13,17 +12,17 @@ KITS = {
         "tech_default": "sg13g2_tech_default.json",
         "tech_mod": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json",
         "lyp": "libs.tech/klayout/tech/sg13g2.lyp",
-        # Layer names that the rule texts use and the .lyp file does not list.
+        # rule-text layers missing from the .lyp
         "extra_layers": ["ContBar"],
-        # Maximal-deck blocks whose one number disagrees with the output text:
-        # (rule, number in the block, number in the text). These rules are left out.
+        # Maximal-deck rules whose block checks a number other than the one in their output text,
+        # as (rule, number in the block, number in the text). These rules are left out.
         "disagreements": {("Rsil.c", 1.0, 0.0), ("LBE.b2", 250000.0, 30000.0)},
     },
 }
 
 
 def kit_folder(pdk=None):
-    """The kit's folder: --pdk, else $PDK_ROOT/ihp-sg13g2. A folder that is no kit we know stops."""
+    """The kit's folder, from --pdk or else $PDK_ROOT/ihp-sg13g2. A kit that inlaycell does not know stops."""
     path = Path(pdk) if pdk else Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
     if path.name not in KITS:
         raise Stop(f"{path}: not a kit that inlaycell knows (known: {', '.join(KITS)})")
@@ -33,13 +32,17 @@ def kit_folder(pdk=None):
 
 
 def layers(pdk=None):
-    """{'Metal1.drawing': (8, 0), ...} from the kit's .lyp."""
+    """Layer names as GDS (layer, datatype) pairs from the kit's .lyp, such as {'Metal1.drawing': (8, 0)}."""
     folder = kit_folder(pdk)
     lyp = folder / KITS[folder.name]["lyp"]
     if not lyp.is_file():
         raise Stop(f"{lyp}: no such file")
+    try:
+        root = ElementTree.parse(lyp).getroot()
+    except ElementTree.ParseError as error:
+        raise Stop(f"{lyp}:{error.position[0]}: not XML: {error}")
     found = {}
-    for properties in ElementTree.parse(lyp).getroot().iter("properties"):
+    for properties in root.iter("properties"):
         name = (properties.findtext("name") or "").strip()
         source = re.fullmatch(r"(\d+)/(\d+)(?:@\d+)?", (properties.findtext("source") or "").strip())
         if name and source:

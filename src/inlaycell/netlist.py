@@ -1,4 +1,3 @@
-"""Read one cell schematic, cells/NAME.cir: a single .subckt of sg13_lv_nmos, sg13_lv_pmos, rppd and rsil devices."""
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -54,7 +53,10 @@ class Cell:
         return names
 
     def graph(self, kind=None):
-        """Nets joined by one edge per MOS channel, s to d, keyed by device name; kind='nmos' or 'pmos' keeps one type."""
+        """Nets joined by one edge per MOS channel from s to d, keyed by device name.
+
+        kind ('nmos' or 'pmos') keeps the devices of that type only.
+        """
         graph = nx.MultiGraph()
         for device in self.devices:
             if device.kind == "res" or (kind and device.kind != kind):
@@ -66,7 +68,7 @@ class Cell:
 
 
 def number(text):
-    """A SPICE number such as 740n, 0.74u, 1e-6 or 2meg, as a float; None if it is not one."""
+    """A SPICE number such as 740n, 0.74u, 1e-6 or 2meg as a float, or None if it is not one."""
     match = NUMBER.fullmatch(text.strip().lower())
     if not match:
         return None
@@ -74,7 +76,10 @@ def number(text):
 
 
 def logical_lines(text, where):
-    """(line number, text) with '+' continuations joined and trailing $ and ; comments cut; *.PININFO kept."""
+    """(line number, text) pairs with '+' continuations joined and trailing $ and ; comments cut.
+
+    Comment lines are dropped, except *.PININFO.
+    """
     lines = []
     for line_number, raw in enumerate(text.splitlines(), start=1):
         stripped = raw.strip()
@@ -108,7 +113,7 @@ def read(path):
     cell = None
     ended = False
     pininfo = []        # (line, pin, direction)
-    spelling = {}       # SPICE nets are case-insensitive: the first spelling seen names the net
+    spelling = {}       # nets are case-insensitive, so the first spelling seen names the net
     for line, card in lines:
         at = f"{where}:{line}"
         if card.lower().startswith("*.pininfo"):
@@ -150,12 +155,14 @@ def read(path):
     if not ended:
         raise Stop(f"{where}:{last_line}: .subckt {cell.name} (line {cell.line}) has no .ends")
 
+    # pin directions
     for line, pin, direction in pininfo:
         port = spelling.get(pin.lower())
         if port not in cell.ports:
             raise Stop(f"{where}:{line}: *.PININFO names {pin}, which is not a port of {cell.name}")
         cell.directions[port] = direction
 
+    # ports with no device
     fill_or_tap = not cell.devices and sorted(p.upper() for p in cell.ports) == sorted(SUPPLIES)
     if not fill_or_tap:
         touched = {net for device in cell.devices for net in device.terminals.values()}

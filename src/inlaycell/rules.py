@@ -1,11 +1,3 @@
-"""inlaycell rules: read the kit's KLayout DRC sources into rules.json, and load that file.
-
-Two sources give rule values:
-  - the main deck's rule decks (rule_decks/**/*.drc), where `x_value = drc_rules['KEY']`
-    takes its value from the two JSON tables, merged as ihp-sg13g2.drc's get_drc_values
-    merges them: tech_rules.merge(default_rules), so sg13g2_tech_default.json wins;
-  - rule_decks/sg13g2_maximal.drc, where the value is the N that ends `.output("RULE", "text = N")`.
-"""
 import json
 import os
 import re
@@ -65,9 +57,15 @@ def shown_path(pdk):
 
 
 def read_kit(pdk):
+    """Every rule of the kit's KLayout DRC sources with its value, merged by rule name.
+
+    Two sources give values. In the rule decks (rule_decks/**/*.drc) an `x_value = drc_rules['KEY']`
+    takes its value from the two JSON tables. In sg13g2_maximal.drc the value is the N that ends
+    `.output("RULE", "text = N")`.
+    """
     kit = KITS[kit_folder(pdk).name]
     decks = pdk / kit["rule_decks"]
-    # kit_folder has found the folder, and kit.layers stops on a missing .lyp.
+    # The kit folder and its .lyp are left out because kit_folder and kit.layers already check them.
     for path in (decks, decks / kit["maximal"], decks / kit["tech_default"], pdk / kit["tech_mod"]):
         if not path.exists():
             raise Stop(f"{path}: no such file or folder")
@@ -82,10 +80,14 @@ def read_kit(pdk):
     return merge(entries)
 
 
-# ---- the two JSON tables
+# JSON TABLES
 
 def read_tables(default_path, mod_path, decks):
-    """Key -> (value, 'file:line') as ihp-sg13g2.drc merges them: tech_default.json wins."""
+    """Key -> (value, path, line) from both tables, and the grid's entry or None.
+
+    The tables merge as get_drc_values in the kit's ihp-sg13g2.drc merges them
+    (tech_rules.merge(default_rules)), so a key in sg13g2_tech_default.json wins.
+    """
     table = {}
     for path in (mod_path, default_path):
         try:
@@ -126,10 +128,10 @@ def number(value, where):
         raise Stop(f"{where}: cannot read {value!r} as a number")
 
 
-# ---- layer names and kinds
+# LAYER NAMES AND KINDS
 
 def read_layer_names(pdk, extra):
-    """Kit layer names as the rule texts write them: Activ, P+Activ, PWell:block, ..."""
+    """A pattern for the kit's layer names as the rule texts write them (Activ, P+Activ, PWell:block)."""
     names = set(extra)
     for name in kit_layers(pdk):
         if "." not in name:
@@ -162,7 +164,7 @@ def kind_of(text):
 
 
 def bound_of(entry):
-    """Which merge applies: 'min' keeps the larger value, others must agree."""
+    """The merge that applies. A 'min' rule keeps the larger value, and any other must agree."""
     if entry["kind"] in MINIMUM_KINDS or (entry["kind"] == "other" and entry["text"].startswith("Min.")):
         return "min"
     return entry["kind"]
@@ -174,7 +176,7 @@ def make_entry(rule, value, text, source, layer_re):
             "layers": layers_in(text, layer_re), "sources": [source], "text": text}
 
 
-# ---- sg13g2_maximal.drc
+# MAXIMAL DECK
 
 def read_maximal(path, decks, layer_re, disagreements):
     source = path.read_text()
@@ -204,7 +206,10 @@ def read_maximal(path, decks, layer_re, disagreements):
 
 
 def block_text(lines, after_line, output_line, output_head):
-    """The `-> do ... end.()` before an output: from its `->` (not past the previous output)."""
+    """The `-> do ... end.()` block before an output, from its `->` but not past the previous output.
+
+    Comments are cut and strings emptied, so that only the block's numbers remain.
+    """
     start = output_line - 1
     while start > after_line and not lines[start - 1].lstrip().startswith("->"):
         start -= 1
@@ -213,7 +218,7 @@ def block_text(lines, after_line, output_line, output_head):
     return re.sub(r"'[^']*'|\"[^\"]*\"", "''", block)
 
 
-# ---- the rule decks
+# RULE DECKS
 
 def read_rule_deck(path, decks, table, layer_re):
     source = path.read_text()
@@ -286,7 +291,7 @@ def rule_variables(lines, line, table):
     return names
 
 
-# ---- loops that name rules: M#{met_no}.a, Seal.b_#{seal_b_lay}, Pad.fR_#{met_abbrev}
+# LOOPS THAT NAME RULES (M#{met_no}.a, Seal.b_#{seal_b_lay}, Pad.fR_#{met_abbrev})
 
 def loop_bindings(path, lines, line, rule):
     """One name -> value dict per pass of the loop that the output's rule name depends on."""
@@ -324,7 +329,7 @@ def loop_bindings(path, lines, line, rule):
 
 
 def counters(path, lines, header_line, body, index_name, index):
-    """`met_no = index + metal_start_index` inside the loop."""
+    """Counters such as `met_no = index + metal_start_index` inside the loop, at this pass."""
     names = {}
     for text in body:
         match = re.match(rf"^\s*(\w+)\s*=\s*(?:{index_name}\s*\+\s*(\w+)|(\w+)\s*\+\s*{index_name})\s*$", text)
@@ -348,7 +353,7 @@ def assigned_literal(path, lines, before_line, name):
 
 
 def list_literal(path, lines, before_line, name):
-    """A Ruby list literal: [a, 'M1', [b, 'M2']] or %w[metal1 metal2]; names stay as None."""
+    """A Ruby list literal such as [a, 'M1', [b, 'M2']] or %w[metal1 metal2], with bare names as None."""
     text = assigned_literal(path, lines, before_line, name)
     words = re.match(r"^%w\[(.*)\]$", text)
     if words:
@@ -385,7 +390,7 @@ def ruby_item(token):
     return quoted.group(2) if quoted else None
 
 
-# ---- merging
+# MERGING
 
 def merge(entries):
     merged = {}
@@ -409,10 +414,10 @@ def merge(entries):
     return [merged[rule] for rule in sorted(merged)]
 
 
-# ---- the loader for the generator
+# LOADER
 
 class Rules:
-    """Rule name -> value, read from a rules.json; a name it does not hold stops the run."""
+    """Rule name -> value, read from a rules.json. A name that it does not hold stops the run."""
 
     def __init__(self, path, entries):
         self.path = path

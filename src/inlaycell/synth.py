@@ -1,4 +1,3 @@
-"""inlaycell synth: a cell's netlist to build/gds/NAME.gds, build/lef/NAME.lef and build/synth/NAME.json."""
 import json
 import re
 from pathlib import Path
@@ -32,7 +31,7 @@ def run(args):
 
 
 def lef_class(path):
-    """The LEF CLASS that a *.CLASS line of the netlist gives; CORE where it gives none."""
+    """The LEF CLASS that a *.CLASS line of the netlist gives, or CORE where it has none."""
     found = re.search(r"^\*\.CLASS\s+(.+?)\s*$", Path(path).read_text(), re.M | re.I)
     return " ".join(found.group(1).upper().split()) if found else "CORE"
 
@@ -56,7 +55,7 @@ def draw_tie(cell, kind, cls, t, r):
 
 
 def draw_inverter(cell, cls, t, r):
-    """One NMOS and one PMOS on one input: Y on a pin track, A on the track left of it."""
+    """One NMOS and one PMOS on one input, the output on a pin track and the input on the track left of it."""
     nmos = [d for d in cell.devices if d.kind == "nmos"]
     pmos = [d for d in cell.devices if d.kind == "pmos"]
     if len(nmos) != 1 or len(pmos) != 1 or len(cell.devices) != 2:
@@ -80,7 +79,7 @@ def draw_inverter(cell, cls, t, r):
 
 
 def fits(t, r, width, gate_x, pad_x, length):
-    """The devices keep clear of both rings, their implants and the cell's sides."""
+    """True where the devices keep clear of both rings, their implants and the cell's sides."""
     side, psd = t["strips"]["side"], t["nmos"]["psd_side"]
     off = mos.sd_offset(r, length)
     reach = r["Cnt.a"] / 2 + r["Cnt.c"]
@@ -111,11 +110,14 @@ def draw_pair(cell, cls, t, r, width, gate_x, pad_x, devices, nets):
     placed = {d.kind: mos.draw(canvas, t, r, d.kind, d.w_um, d.l_um, gate_x, pad_x,
                                (d.terminals["s"], gate, out)) for d in (n, p)}
     pn, pp = placed["nmos"], placed["pmos"]
-    # PMOS S/D region: pSD over it, stopped pSD.d1 short of the ntap ring (DR1).
+
+    # PMOS pSD, held pSD.d1 off the ntap ring (DR1)
     side = t["strips"]["side"]
     inner_top = t["pmos"]["ring_bottom"] + t["strips"]["inner"]
     canvas.rect("pSD", side + r["pSD.d1"], inner_top + r["pSD.d1"], width - side - r["pSD.d1"],
                 t["pmos"]["activ_top"] + r["pSD.i"])
+
+    # Metal1 wiring and pins
     half, grow, wide = r["Cnt.a"] / 2, r["M1.c1"], t["pin_width"] / 2
     xs = pn.sd_x[0]
     canvas.rect("Metal1", xs - half, 0, xs + half, pn.sd_conts[-1] + half + grow, "VSS")
@@ -127,7 +129,7 @@ def draw_pair(cell, cls, t, r, width, gate_x, pad_x, devices, nets):
 
 
 def finish(canvas, t, width, cls, pins):
-    """Rails as pins, pin shapes and labels on Metal1, and the cell boundary."""
+    """The drawn cell, with the rails as pins, pin shapes and labels on Metal1, and the cell boundary."""
     pins = dict(pins)
     pins.setdefault("VDD", ("INOUT", "POWER", canvas.of("Metal1", "VDD")))
     pins.setdefault("VSS", ("INOUT", "GROUND", canvas.of("Metal1", "VSS")))

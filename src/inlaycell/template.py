@@ -1,4 +1,3 @@
-"""Loads templates/NAME.toml and checks every number of it against the kit's rules before synth draws."""
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,11 +11,11 @@ TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 class Check:
     what: str
     rules: tuple
-    margin: float  # the template's number less the rules' bound; below zero breaks the rule
+    margin: float  # template number less the rule's bound, negative where the rule breaks
 
 
 def load(name_or_path, rules):
-    """The template as a dict of dicts, after every check holds; the first broken one stops."""
+    """The template as a dict of dicts. The first check that fails stops the load."""
     path = Path(name_or_path)
     if not path.suffix:
         path = TEMPLATES / f"{name_or_path}.toml"
@@ -50,7 +49,7 @@ def _numbers(t, prefix=""):
 
 
 def checks(t, r):
-    """Every gap of the template beside the rule that bounds it. margin >= 0 where the rule holds."""
+    """Every gap of the template as a Check with the rules that bound it."""
     try:
         return list(_checks(t, r))
     except KeyError as error:
@@ -65,6 +64,7 @@ def _checks(t, r):
     ntap_inner_top = p["ring_bottom"] + strips["inner"]
     contacted = r["Cnt.a"] + 2 * r["Cnt.c"]
 
+    # pitches and strips
     yield Check("track_pitch against Metal1 width and space", ("M1.a", "M1.b"), t["track_pitch"] - r["M1.a"] - r["M1.b"])
     yield Check("height against tracks x track_pitch", ("height",), -abs(h - t["tracks"] * t["track_pitch"]))
     yield Check("site_width against Metal2 width and space", ("M2.a", "M2.b"), site - r["M2.a"] - r["M2.b"])
@@ -78,7 +78,9 @@ def _checks(t, r):
     yield Check("strip Cont spacing along the rail", ("Cnt.b",), site - r["Cnt.a"] - r["Cnt.b"])
     yield Check("strips.tie_run against LU.d", ("LU.d",), r["LU.d"] - strips["tie_run"])
     yield Check("strips.tie_run against LU.d1", ("LU.d1",), r["LU.d1"] - strips["tie_run"])
-    # NMOS band, bottom to top (DR1: pSD over the ring, clear of every NFET gate).
+
+    # NMOS band, bottom to top
+    # pSD covers the ptap ring and must clear every NFET gate (DR1).
     psd_rail_top = strip_half + r["pSD.c1"]
     yield Check("nmos.psd_side over the ring side", ("pSD.c1",), n["psd_side"] - strips["side"] - r["pSD.c1"])
     yield Check("nmos.psd_side column width", ("pSD.a",), 2 * n["psd_side"] - r["pSD.a"])
@@ -95,12 +97,14 @@ def _checks(t, r):
     yield Check("gate Cont Metal1 from the ptap strip's Metal1", ("M1.b",),
                 n["ring_bottom"] + inner_cont - (n["gate_cont_bottom"] + r["Cnt.a"]) - r["M1.b"])
     yield Check("inner strip pSD width", ("pSD.a",), strips["inner"] + 2 * r["pSD.c1"] - r["pSD.a"])
-    # The well edge.
+
+    # well edge
     yield Check("pmos.nwell_bottom from the ptap strip", ("NW.f",), p["nwell_bottom"] - ptap_inner_top - r["NW.f"])
     yield Check("pmos.ring_bottom inside NWell", ("NW.e",), p["ring_bottom"] - p["nwell_bottom"] - r["NW.e"])
     yield Check("NMOS Activ from NWell", ("NW.d",), p["nwell_bottom"] - nmos_top - r["NW.d"])
     yield Check("NWell width", ("NW.a",), h + strip_half + r["NW.e"] - p["nwell_bottom"] - r["NW.a"])
-    # PMOS band.
+
+    # PMOS band
     pad_bottom = p["gate_cont_bottom"] - r["Cnt.d"]
     yield Check("pmos.gate_cont_bottom from the ntap strip", ("Gat.d",), pad_bottom - ntap_inner_top - r["Gat.d"])
     yield Check("gate Cont Metal1 from the ntap strip's Metal1", ("M1.b",),

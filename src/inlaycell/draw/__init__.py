@@ -1,1 +1,0 @@
-"""Drawing primitives: each adds shapes to a Canvas in the kit's layer names."""

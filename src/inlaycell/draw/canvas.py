@@ -1,4 +1,3 @@
-"""A cell being drawn: rectangles by the kit's layer names, on the manufacturing grid."""
 from dataclasses import dataclass, field
 
 import gdstk
@@ -45,7 +44,7 @@ class Canvas:
         return [r for r in self.rects if r.layer == layer and (net is None or r.net == net)]
 
     def to_gds(self, layers):
-        """A gdstk cell; layer names map through the kit's .lyp ('Metal1' is 'Metal1.drawing')."""
+        """A gdstk cell. A layer name without a purpose means its drawing layer ('Metal1' is 'Metal1.drawing')."""
         cell = gdstk.Cell(self.name)
         for r in self.rects:
             number, datatype = _number(layers, r.layer)

@@ -1,14 +1,11 @@
-"""Cont: single squares and columns of them, each covered by Metal1 where asked."""
-
-
 def square(canvas, r, x, y, net=None):
-    """One Cont centred at (x, y): exactly Cnt.a wide."""
+    """One Cont, Cnt.a square, centred at (x, y)."""
     half = r["Cnt.a"] / 2
     return canvas.rect("Cont", x - half, y - half, x + half, y + half, net)
 
 
 def column(r, y0, y1):
-    """Centres of as many Cont as fit between y0 and y1 (their outer edges), centred in the span."""
+    """Centres of as many Cont as fit between the outer edges y0 and y1, centred in the span."""
     size, space = r["Cnt.a"], r["Cnt.b"]
     count = int((y1 - y0 + space) / (size + space) + 1e-9)
     if count < 1:

@@ -1,8 +1,3 @@
-"""A straight-gate sg13_lv MOS in its band: Activ, GatPoly with its contacted pad, S/D Cont columns.
-
-NMOS Activ grows up from nmos.activ_bottom with its gate pad above it; PMOS Activ grows down from
-pmos.activ_top with its gate pad below it, so both gate pads face the middle of the cell.
-"""
 from dataclasses import dataclass
 
 from inlaycell.draw import contact
@@ -26,7 +21,12 @@ def sd_offset(r, length):
 
 
 def vertical(t, r, kind, width):
-    """(Activ y0, y1, gate Cont y0, y1) of a device of this width in its band; too wide a device stops."""
+    """(Activ y0, y1, gate Cont y0, y1) of a device of this width in its band.
+
+    NMOS Activ grows up from nmos.activ_bottom with its gate pad above it, and PMOS Activ grows down from
+    pmos.activ_top with its gate pad below it. Both gate pads then face the middle of the cell. A device
+    too wide for its band stops.
+    """
     if kind == "nmos":
         y0 = t["nmos"]["activ_bottom"]
         cont0 = t["nmos"]["gate_cont_bottom"]
@@ -43,14 +43,15 @@ def vertical(t, r, kind, width):
 
 
 def draw(canvas, t, r, kind, width, length, gate_x, pad_x, nets):
-    """One finger; nets = (source, gate, drain). Source left of the gate, drain right."""
+    """One straight-gate finger. nets is (source, gate, drain), with the source left of the gate."""
     y0, y1, c0, c1 = vertical(t, r, kind, width)
     off = sd_offset(r, length)
     xs, xd = gate_x - off, gate_x + off
     reach = r["Cnt.a"] / 2 + r["Cnt.c"]
     activ = (xs - reach, y0, xd + reach, y1)
     canvas.rect("Activ", *activ)
-    # The gate pad: Cont with GatPoly around it by Cnt.d, joined to the gate column.
+
+    # gate pad and gate
     pad = (min(pad_x - r["Cnt.a"] / 2 - r["Cnt.d"], gate_x - length / 2), c0 - r["Cnt.d"],
            max(pad_x + r["Cnt.a"] / 2 + r["Cnt.d"], gate_x + length / 2), c1 + r["Cnt.d"])
     canvas.rect("GatPoly", *pad, nets[1])
@@ -59,7 +60,8 @@ def draw(canvas, t, r, kind, width, length, gate_x, pad_x, nets):
     else:
         canvas.rect("GatPoly", gate_x - length / 2, pad[3], gate_x + length / 2, y1 + r["Gat.c"], nets[1])
     contact.square(canvas, r, pad_x, (c0 + c1) / 2, nets[1])
-    # S/D Cont: within Activ by Cnt.c, and their Metal1 ends M1.b clear of the gate pad's Metal1.
+
+    # S/D Cont. A column stops short of the gate pad so that its Metal1 keeps M1.b from the pad's Metal1.
     pad_metal = (c0 - r["M1.c1"], c1 + r["M1.c1"])
     if kind == "nmos":
         lo, hi = y0 + r["Cnt.c"], min(y1 - r["Cnt.c"], pad_metal[0] - r["M1.b"] - r["M1.c1"])

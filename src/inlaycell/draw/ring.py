@@ -1,9 +1,3 @@
-"""The two guard rings: ptap around the NMOS band, ntap around the PMOS band, strapped to the rails.
-
-Each ring is the rail strip that the flipped row shares, a side column inside each cell edge, and the
-contacted inner strip. The ptap ring carries pSD (a column straddling each side, DR1); the ntap ring none.
-A tie cell (fill or tap) is too narrow for two sides with Act.b between them: its ties are solid columns.
-"""
 from inlaycell.draw import contact
 from inlaycell.errors import Stop
 
@@ -22,13 +16,13 @@ def bands(t, r):
 
 
 def draw_wells(canvas, t, r, width):
-    """NWell with y edges only: in x it runs NW.e past both sides to enclose the ntap sides."""
+    """NWell across the cell. It runs NW.e past both cell sides to enclose the ntap side columns."""
     y0, y1 = bands(t, r)["nwell"]
     canvas.rect("NWell", -r["NW.e"], y0, width + r["NW.e"], y1)
 
 
 def draw_rails(canvas, t, width):
-    """VSS and VDD on Metal1, centred on y = 0 and y = height; strap_contacts draws the Cont under them."""
+    """VSS and VDD on Metal1, centred on y = 0 and y = height. The Cont under them come from strap_contacts."""
     half = t["rails"]["width"] / 2
     canvas.rect("Metal1", 0, -half, width, half, "VSS")
     canvas.rect("Metal1", 0, t["height"] - half, width, t["height"] + half, "VDD")
@@ -56,18 +50,24 @@ def draw_ntap_straps(canvas, t, r, width):
 
 
 def longest_tie_run(t, width):
-    """The longest path along either ring from a rail-strip Cont: to the side, across the band, to mid-cell."""
+    """The longest path along either ring from a rail-strip Cont, to the side, across the band and to mid-cell."""
     s, h = t["strips"], t["height"]
     across = max(t["nmos"]["ring_bottom"] + s["inner"], h - t["pmos"]["ring_bottom"])
     return s["cont_x0"] + across + width / 2
 
 
 def draw_rings(canvas, t, r, width):
-    """Both rings of a cell with devices, closed inside the cell."""
+    """Both rings of a cell with devices, closed inside the cell.
+
+    The ptap ring runs around the NMOS band and the ntap ring around the PMOS band. Each ring is the rail
+    strip shared with the flipped row, a side column inside each cell edge and the contacted inner strip.
+    """
     run = longest_tie_run(t, width)
     if run > t["strips"]["tie_run"] + 1e-9:
         raise Stop(f"{canvas.name}: its ring's tie Activ runs {run:.2f} um from a Cont, past strips.tie_run "
                    f"{t['strips']['tie_run']}; inner strip Cont are not drawn yet")
+
+    # tie Activ
     b, s, side = bands(t, r), t["strips"], t["strips"]["side"]
     psd = t["nmos"]["psd_side"]
     for ring, (y0, y1), inner in (("ptap", b["ptap"], b["ptap_inner"]), ("ntap", b["ntap"], b["ntap_inner"])):
@@ -77,7 +77,8 @@ def draw_rings(canvas, t, r, width):
         canvas.rect("Activ", 0, inner[0], width, inner[1], net)
         canvas.rect("Activ", 0, y0, side, y1, net)
         canvas.rect("Activ", width - side, y0, width, y1, net)
-    # pSD over the ptap ring only: its two strips across the cell and a column straddling each side.
+
+    # pSD over the ptap ring only (DR1)
     grow = r["pSD.c1"]
     (y0, y1), inner = b["ptap"], b["ptap_inner"]
     canvas.rect("pSD", -psd, y0 - grow, width + psd, s["rail"] / 2 + grow)
@@ -88,7 +89,10 @@ def draw_rings(canvas, t, r, width):
 
 
 def draw_tie_columns(canvas, t, r, width, strapped):
-    """A tie cell: solid ptap and ntap columns across its width; strapped ties carry Cont up their height."""
+    """Solid ptap and ntap columns across a tie cell, strapped to the rails along their height where asked.
+
+    A tie cell (fill or tap) is too narrow for two ring sides with Act.b between them.
+    """
     b = bands(t, r)
     y0, y1 = b["ptap"]
     canvas.rect("Activ", 0, y0, width, y1, "VSS")

@@ -1,1 +1,0 @@
-"""Writers of a drawn cell's views."""

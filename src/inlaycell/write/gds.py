@@ -1,4 +1,3 @@
-"""build/gds/NAME.gds: the drawn cell, pins on Metal1.pin with their labels on Metal1.text."""
 import datetime
 
 import gdstk

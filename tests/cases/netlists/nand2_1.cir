@@ -1,4 +1,4 @@
-* nand2_1: Y = !(A & B); the NMOS pair is a series chain Y - n1 - VSS
+* nand2_1: Y = !(A & B) with the NMOS pair in series from Y through n1 to VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 .SUBCKT nand2_1 A B Y VDD VSS
 XN0 Y A n1 VSS sg13_lv_nmos

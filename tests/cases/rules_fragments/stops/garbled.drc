@@ -1,4 +1,3 @@
-# Replaces sg13g2_maximal.drc: a value that is not a number.
 -> do
     NWell.ext_width(0.62.um)
 end.().output("NW.a", "Min. NWell width = 0.6x")

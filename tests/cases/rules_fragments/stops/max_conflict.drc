@@ -1,4 +1,3 @@
-# Replaces sg13g2_maximal.drc: two LU.d maximums, 6.00 and 6.01.
 -> do
     NAct_NWell.ext_not(size_Cont)
 end.().output("LU.d", "Max. extension of NWell tie Activ tie beyond Cont = 6.00")
