@@ -163,7 +163,7 @@ def test_lyp_not_xml_stops(kit):
 
 
 @pytest.mark.parametrize("missing", [
-    "", DECKS, f"{DECKS}/sg13g2_maximal.drc", TECH_DEFAULT, TECH_MOD,
+    "", DECKS, f"{DECKS}/sg13g2_maximal.drc", TECH_DEFAULT, TECH_MOD, "libs.tech/klayout/tech/sg13g2.lyp",
 ])
 def test_missing_file_stops(kit, missing):
     gone = kit / missing
@@ -191,7 +191,7 @@ def test_load(kit, tmp_path):
         loaded["nope"]
 
 
-# figures read off the kit's decks by hand, against the committed fixture
+# each figure read from its own line of the kit's maximal deck or tech_default.json, apart from rules.py
 def test_kit_fixture_figures():
     kit = rules.load(CASES.parent / "rules.json")
     assert {name: kit[name] for name in ("NW.a", "NW.c", "V1.c1", "M1.b", "Gat.a", "pSD.j", "Act.b")} == {

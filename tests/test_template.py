@@ -28,8 +28,8 @@ def with_number(t, key, value):
     return t
 
 
-# Each value is one grid step (0.005 um) past its bound. The bounds were worked out by hand from the
-# fixture's rule values, apart from template.py. A row is (template key, value, rule named in the stop).
+# Each value is one grid step (0.005 um) past its bound. The bounds were worked out from the fixture's
+# rule values, apart from template.py. A row is (template key, value, rule named in the stop).
 PAST = [
     ("height", 5.045, "height"),
     ("track_pitch", 0.335, "M1.b"),           # M1.a 0.16 + M1.b 0.18 = 0.34
