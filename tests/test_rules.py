@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import shutil
 from pathlib import Path
@@ -8,6 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from inlaycell import rules
+from inlaycell.kit import kit_folder
 from inlaycell.errors import Stop
 
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -50,7 +50,7 @@ def test_every_fixture_file_is_listed():
 
 @pytest.mark.parametrize("fixture, source, ranges", excerpt_table())
 def test_fixture_is_kit_excerpt(fixture, source, ranges):
-    kit_lines = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / source).read_text().splitlines()
+    kit_lines = (kit_folder() / source).read_text().splitlines()
     expected = []
     for span in ranges.split(","):
         first, _, last = span.strip().partition("-")
@@ -60,7 +60,7 @@ def test_fixture_is_kit_excerpt(fixture, source, ranges):
 
 def test_kit_release_as_recorded():
     recorded = re.search(r'newest section is headed "([^"]+)"', (FIXTURES / "README.md").read_text())
-    changelog = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "CHANGELOG.md").read_text()
+    changelog = (kit_folder() / "CHANGELOG.md").read_text()
     assert recorded and re.search(r"^## (\[.+)$", changelog, re.MULTILINE).group(1) == recorded.group(1)
 
 
