@@ -9,8 +9,9 @@ signoff/pending.
 
 Severity is high where the library would be wrong and a check could still pass, and medium where a check
 or a flow step fails or does not end, so the fault is seen. "The sign-off run" is
-``signoff run signoff/inlaycell.toml`` (signoff 1.6c) on the tree of the repair issue, 2026-12-19, with
-invgr_1, tapgr and fillgr_1 in [library].
+``signoff run signoff/inlaycell.toml`` (signoff 1.6c) on the tree of the placer and router issue,
+2026-12-19, with invgr_1, a21oigr_1, tapgr and fillgr_1 in [library]. DR16 onwards were found while the
+placer and router were built, and were reviewed the same way.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,7 @@ invgr_1, tapgr and fillgr_1 in [library].
      - tests/test_synth.py ``test_rings_close_with_one_implant``, ``test_open_ring_is_seen``,
        ``test_tie_cells_are_solid_columns``; tests/test_template.py one grid step past pSD.a, pSD.c1,
        pSD.d, pSD.d1, pSD.i and pSD.j; the sign-off run's drc and abutment
-     - answered for the three cells
+     - answered for the four cells
    * - DR2
      - trit_reg4 without every row cell with devices fails the routed check ("no instance")
      - medium
@@ -82,15 +83,18 @@ invgr_1, tapgr and fillgr_1 in [library].
      - medium
      - Cont along both inner strips; LU.* read as max rules; synth stops past ``strips.tie_run``
      - tests/test_synth.py ``test_longest_tie_run``, ``test_tie_run_past_the_template_stops``;
-       tests/test_template.py one step past LU.d and LU.d1; the sign-off run's drc on invgr_1, the widest
-       cell drawn (1.92 um)
+       tests/test_template.py one step past LU.d and LU.d1; the sign-off run's drc on a21oigr_1, the widest
+       cell drawn (2.88 um)
      - open for wider cells: ``brief:tool:inner-strip-cont``
    * - DR9
      - exhaustive placement of trsd_1's 8-device NMOS row: 10.3 million orders, 2.5 min scored
      - medium
-     - search orders of Euler-trail chains, capped at 10^5 placements, greedy past the cap and reported
-     - synth of trsd_1 under the cap
-     - open: ``brief:tool:place-route``
+     - search orders of Euler-trail chains, capped at 10^5 placements, greedy past the cap and reported in
+       build/synth/NAME.json
+     - tests/test_place.py ``test_eight_device_row_ends_within_the_count`` (a row graph of the plan's
+       latch: 5 and 4 chains, 1.47 million pairs, greedy past the cap), ``test_past_the_cap_goes_greedy``;
+       synth of a21oigr_1 (8 placements, all of them)
+     - answered for the placer; synth of trsd_1 itself comes with its layout (``brief:cell:trsd_1``)``
    * - DR10
      - a ptap ring cut from VSS may leave the NMOS bodies on the extractor's ground, so LVS passes
      - high
@@ -111,7 +115,7 @@ invgr_1, tapgr and fillgr_1 in [library].
      - every shared-strip Cont on site centres, x = 0.24 + 0.48k
      - tests/test_synth.py ``test_rail_strip_contacts_on_site_centres``; tests/test_template.py one step
        past ``strips.cont_x0``; the sign-off run's abutment
-     - answered for the three cells
+     - answered for the four cells
    * - DR13
      - trit 1 written and we falling: R and S fall a few ps apart, so the statetable sets 10 or 01 where
        the extracted latch holds 11
@@ -143,8 +147,9 @@ In the sign-off run the faults check caught all three planted faults on invgr_1.
 strip's Cont left out) failed lvs with "port VDD lacks 1 sg13_lv_pmos body" and a floating well net.
 strap_cut_ptap (the ptap strip's Cont left out) failed lvs with "port VSS lacks 1 sg13_lv_nmos body" and an
 untied substrate net. rule_lowered (Gat.c lowered from 0.18 to 0.10 in the rules fixture) failed drc with
-two Gat.c markers. drc, lvs, pex, lef, original and rebuilt passed for the three cells, and abutment found
-no violation on 21 side-by-side junctions in 7 rows, flipped rows sharing their rails.
+two Gat.c markers. drc, lvs, pex, lef, original and rebuilt passed for the four cells, and abutment found
+no violation on 36 side-by-side junctions in 10 rows, flipped rows sharing their rails. The verdict was
+SIGNOFF OPEN, with routed, logic, liberty, arcs and spec open on signoff/pending.
 
 A second run, ``--only faults,lvs`` on a copy of the tree with ``tap = "tapgr"`` added to [library], showed
 that signoff then takes the row cells as tapless and does not judge a cell's ties to its own wells. Neither

@@ -1,10 +1,11 @@
+import json
 from pathlib import Path
 from types import SimpleNamespace
 
 import gdstk
 import pytest
 
-from inlaycell import synth
+from inlaycell import route, synth
 from inlaycell.errors import Stop
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,7 +15,7 @@ ACTIV, GATPOLY, PSD, NWELL, METAL1 = (1, 0), (5, 0), (14, 0), (31, 0), (8, 0)
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    cells = [str(ROOT / "cells" / f"{name}.cir") for name in ("invgr_1", "tapgr", "fillgr_1")]
+    cells = [str(ROOT / "cells" / f"{name}.cir") for name in ("invgr_1", "a21oigr_1", "tapgr", "fillgr_1")]
     synth.run(SimpleNamespace(netlists=cells, rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(out)))
     return out
 
@@ -28,7 +29,7 @@ def area(polygons):
     return sum(p.area() for p in polygons)
 
 
-@pytest.mark.parametrize("name, sites", [("invgr_1", 4), ("tapgr", 1), ("fillgr_1", 1)])
+@pytest.mark.parametrize("name, sites", [("invgr_1", 4), ("a21oigr_1", 6), ("tapgr", 1), ("fillgr_1", 1)])
 def test_width_in_sites(built, name, sites):
     lef = (built / "lef" / f"{name}.lef").read_text()
     assert f"SIZE {sites * 0.48:.3f} BY 5.040 ;" in lef
@@ -38,6 +39,67 @@ def test_inverter_pins(built):
     lef = (built / "lef" / "invgr_1.lef").read_text()
     assert [line.split()[1] for line in lef.splitlines() if line.startswith("  PIN")] == ["A", "Y", "VDD", "VSS"]
     assert "SITE ring12 ;" in lef and "CLASS CORE ;" in lef
+
+
+def lef_rects(lef, section):
+    """Rectangles of one PIN or of OBS, by layer."""
+    found, inside, layer = {}, False, None
+    for line in lef.splitlines():
+        words = line.split()
+        if line.startswith("  PIN") or line.startswith("  OBS"):
+            inside = words[-1] == section if section != "OBS" else words[0] == "OBS"
+        elif inside and words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif inside and words[:1] == ["RECT"]:
+            found.setdefault(layer, []).append(tuple(float(w) for w in words[1:5]))
+        elif inside and line.startswith("  END"):
+            inside = False
+    return found
+
+
+def contains(rect, x0, y0, x1, y1):
+    return rect[0] <= x0 + 1e-9 and rect[1] <= y0 + 1e-9 and x1 <= rect[2] + 1e-9 and y1 <= rect[3] + 1e-9
+
+
+@pytest.mark.parametrize("name, pins", [("invgr_1", ["A", "Y"]), ("a21oigr_1", ["A1", "A2", "B1", "Y"])])
+def test_every_pin_has_a_via_on_a_metal2_track(built, name, pins):
+    """A Via1 with its V1.c/V1.c1 landing (0.21 x 0.29) fits in one pin rectangle at x = 0.24 + 0.48 k, and
+    no Metal2 of OBS comes within M2.b 0.21 of the block's Metal2 landing (0.20 x 0.29) there."""
+    lef = (built / "lef" / f"{name}.lef").read_text()
+    obstructions = lef_rects(lef, "OBS").get("Metal2", [])
+    for pin in pins:
+        spots = []
+        for rect in lef_rects(lef, pin)["Metal1"]:
+            for k in range(12):
+                x = 0.24 + 0.48 * k
+                for y in (rect[1] + 0.145, rect[3] - 0.145):
+                    if contains(rect, x - 0.105, y - 0.145, x + 0.105, y + 0.145):
+                        spots.append((x, y))
+        clear = [(x, y) for x, y in spots
+                 if all(o[2] <= x - 0.1 - 0.21 + 1e-9 or o[0] >= x + 0.1 + 0.21 - 1e-9 or
+                        o[3] <= y - 0.145 - 0.21 + 1e-9 or o[1] >= y + 0.145 + 0.21 - 1e-9 for o in obstructions)]
+        assert clear, f"{name}/{pin} has no Via1 spot on a Metal2 track"
+
+
+def test_a21oi_report(built):
+    report = json.loads((built / "synth" / "a21oigr_1.json").read_text())
+    assert report["placement"]["search"] == "exhaustive" and report["placement"]["misaligned"] == 0
+    assert report["placement"]["tried"] <= report["placement"]["cap"]
+    assert report["route"]["extra_sites"] == 0
+
+
+def test_a_cell_that_does_not_route_leaves_nothing(tmp_path, monkeypatch):
+    def refuse(cell, *args):
+        raise route.RouteFailed(cell, "Y", "no room")
+    out = tmp_path / "out"
+    for folder, suffix in (("gds", "gds"), ("lef", "lef"), ("synth", "json")):
+        (out / folder).mkdir(parents=True)
+        (out / folder / f"invgr_1.{suffix}").write_text("from an earlier run")
+    monkeypatch.setattr(route, "route", refuse)
+    with pytest.raises(Stop, match="^invgr_1: net Y does not fit"):
+        synth.run(SimpleNamespace(netlists=[str(ROOT / "cells/invgr_1.cir")], rules=str(ROOT / "tests/cases/rules.json"),
+                                  template="ring12", out=str(out)))
+    assert not list(out.glob("*/invgr_1.*"))
 
 
 def test_tie_classes(built):

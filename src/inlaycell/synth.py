@@ -1,14 +1,17 @@
 import json
+import math
 import re
+import time
 from pathlib import Path
 
-from inlaycell import kit, netlist, rules, template
-from inlaycell.draw import mos, ring
+from inlaycell import kit, netlist, place, route, rules, template
+from inlaycell.draw import ring, row
 from inlaycell.draw.canvas import Canvas
 from inlaycell.errors import Stop
 from inlaycell.write import gds, lef
 
 TIE_CLASSES = {"CORE WELLTAP": "tap", "CORE SPACER": "fill"}
+EXTRA_SITES = 4       # sites added, one at a time, to a cell that does not route at its least width
 
 
 def run(args):
@@ -20,14 +23,27 @@ def run(args):
     (out / "lef" / f"{t['name']}_site.lef").write_text(lef.site(t))
     for path in args.netlists:
         cell = netlist.read(path)
-        drawn = draw(cell, lef_class(path), t, r)
+        start = time.perf_counter()
+        try:
+            drawn = draw(cell, lef_class(path), t, r)
+        except Stop:
+            remove_views(out, cell.name)
+            raise
+        seconds = time.perf_counter() - start
         gds.write(drawn["canvas"], layers, out / "gds" / f"{cell.name}.gds")
         (out / "lef" / f"{cell.name}.lef").write_text(
             lef.macro(cell.name, drawn["canvas"], drawn["width"], t, drawn["class"], drawn["pins"]))
         report = {key: value for key, value in drawn.items() if key not in ("canvas", "pins")}
         (out / "synth").mkdir(parents=True, exist_ok=True)
         (out / "synth" / f"{cell.name}.json").write_text(json.dumps(report, indent=1) + "\n")
-        print(f"synth {cell.name}: {report['sites']} sites, {report['width']:.2f} x {t['height']:.2f} um")
+        print(f"synth {cell.name}: {report['sites']} sites, {report['width']:.2f} x {t['height']:.2f} um, "
+              f"{seconds:.2f} s")
+
+
+def remove_views(out, name):
+    """A cell that stops leaves no GDS, LEF or report, not even one from an earlier run."""
+    for path in (out / "gds" / f"{name}.gds", out / "lef" / f"{name}.lef", out / "synth" / f"{name}.json"):
+        path.unlink(missing_ok=True)
 
 
 def lef_class(path):
@@ -41,7 +57,7 @@ def draw(cell, cls, t, r):
         if cls not in TIE_CLASSES:
             raise Stop(f"{cell.name}: a cell with no devices must be *.CLASS CORE WELLTAP or CORE SPACER")
         return draw_tie(cell, TIE_CLASSES[cls], cls, t, r)
-    return draw_inverter(cell, cls, t, r)
+    return draw_cell(cell, cls, t, r)
 
 
 def draw_tie(cell, kind, cls, t, r):
@@ -54,62 +70,74 @@ def draw_tie(cell, kind, cls, t, r):
     return finish(canvas, t, width, cls, {})
 
 
-def draw_inverter(cell, cls, t, r):
-    """One NMOS and one PMOS on one input, the output on a pin track and the input on the track left of it."""
-    nmos = [d for d in cell.devices if d.kind == "nmos"]
-    pmos = [d for d in cell.devices if d.kind == "pmos"]
-    if len(nmos) != 1 or len(pmos) != 1 or len(cell.devices) != 2:
-        raise Stop(f"{cell.name}: only one NMOS and one PMOS on one input are drawn yet")
-    n, p = nmos[0], pmos[0]
-    if n.terminals["g"] != p.terminals["g"] or n.l_um != p.l_um:
-        raise Stop(f"{cell.name}: the NMOS and PMOS must share their gate and length")
-    rails = {n.terminals["s"], p.terminals["s"]}
-    if rails != {"VSS", "VDD"} or n.terminals["d"] != p.terminals["d"]:
-        raise Stop(f"{cell.name}: the devices must have their sources on VSS and VDD and share a drain")
-    gate, out, length = n.terminals["g"], n.terminals["d"], n.l_um
-    site, x0 = t["site_width"], t["pin_track_x0"]
-    for sites in range(2, 12):
+def draw_cell(cell, cls, t, r):
+    """Rows placed with shared diffusion, then routed; a cell that does not route is tried one site wider."""
+    found = place.place(cell, r)
+    ports = {p for p in cell.ports if p not in netlist.SUPPLIES}
+    rows, shifts = found.rows, {}
+    for kind, other in (("nmos", "pmos"), ("pmos", "nmos")):
+        leaving = row.exits(rows[kind], rows[other], ports, kind)
+        shifts[kind] = row.pad_shifts(rows[kind], leaving, r)
+    check_supplies(cell, rows)
+    origin_least, right_least = clearances(rows, shifts, t, r)
+    site = t["site_width"]
+    first = math.ceil(round((origin_least + right_least) / site, 6))
+    failure = None
+    for sites in range(first, first + EXTRA_SITES + 1):
         width = sites * site
-        for track in range(sites - 1):
-            pad_x, drain_x = x0 + track * site, x0 + (track + 1) * site
-            gate_x = drain_x - mos.sd_offset(r, length)
-            if fits(t, r, width, gate_x, pad_x, length):
-                return draw_pair(cell, cls, t, r, width, gate_x, pad_x, (n, p), (gate, out))
-    raise Stop(f"{cell.name}: no width up to 11 sites fits")
+        origin = _grid(origin_least + (width - origin_least - right_least) / 2, r.grid)
+        try:
+            drawn = draw_rows_and_route(cell, cls, t, r, width, origin, rows, shifts, ports)
+        except route.RouteFailed as failed:
+            failure = failed
+            continue
+        drawn["placement"] = found.report()
+        drawn["route"]["extra_sites"] = sites - first
+        return drawn
+    raise failure
 
 
-def fits(t, r, width, gate_x, pad_x, length):
-    """True where the devices keep clear of both rings, their implants and the cell's sides."""
+def check_supplies(cell, rows):
+    for kind, columns in rows.items():
+        for column in columns:
+            wrong = column.net in netlist.SUPPLIES and (column.kind == "gate" or column.net != row.RAIL[kind])
+            if wrong:
+                raise Stop(f"{cell.name}: {column.net} on a {kind} {column.kind} is not drawn yet")
+
+
+def clearances(rows, shifts, t, r):
+    """The least origin of the rows, and the least room right of them, that keep every rule at both sides."""
     side, psd = t["strips"]["side"], t["nmos"]["psd_side"]
-    off = mos.sd_offset(r, length)
-    reach = r["Cnt.a"] / 2 + r["Cnt.c"]
-    activ = (gate_x - off - reach, gate_x + off + reach)
-    gate = (gate_x - length / 2, gate_x + length / 2)
-    pad = pad_x - r["Cnt.a"] / 2 - r["Cnt.d"]
     pmos_psd = side + r["pSD.d1"]
-    need = [
-        activ[0] - side - r["Act.b"], width - side - activ[1] - r["Act.b"],
-        activ[0] - psd - r["pSD.d"], width - psd - activ[1] - r["pSD.d"],
-        gate[0] - psd - r["pSD.j"], width - psd - gate[1] - r["pSD.j"],
-        activ[0] - pmos_psd - r["pSD.c"], width - pmos_psd - activ[1] - r["pSD.c"],
-        gate[0] - pmos_psd - r["pSD.i"], width - pmos_psd - gate[1] - r["pSD.i"],
-        pad - side - r["Gat.d"],
-        pad_x - t["pin_width"] / 2 - r["M1.b"] / 2,
-        width - (gate_x + off + t["pin_width"] / 2) - r["M1.b"] / 2,
-    ]
-    return min(need) >= -1e-9
+    need = {
+        "nmos": {"activ": max(side + r["Act.b"], psd + r["pSD.d"]), "gate": psd + r["pSD.j"]},
+        "pmos": {"activ": pmos_psd + r["pSD.c"], "gate": pmos_psd + r["pSD.i"]},
+    }
+    reach, half, cover = r["Cnt.a"] / 2 + r["Cnt.c"], row.pad_half(r), r["Cnt.a"] / 2
+    edges = []
+    for kind, columns in rows.items():
+        for k, column in enumerate(columns):
+            if column.kind == "sd":
+                edges.append((column.x - reach, column.x + reach, need[kind]["activ"]))
+                edges.append((column.x - cover, column.x + cover, r["M1.b"] / 2))
+                continue
+            pad_x = column.x + shifts[kind][k]
+            edges.append((column.x - column.length / 2, column.x + column.length / 2, need[kind]["gate"]))
+            edges.append((pad_x - half, pad_x + half, side + r["Gat.d"]))
+            edges.append((pad_x - cover, pad_x + cover, r["M1.b"] / 2))
+    origin = max(needed - left for left, _, needed in edges)
+    right = max(right + needed for _, right, needed in edges)
+    return origin, right
 
 
-def draw_pair(cell, cls, t, r, width, gate_x, pad_x, devices, nets):
-    n, p = devices
-    gate, out = nets
+def draw_rows_and_route(cell, cls, t, r, width, origin, rows, shifts, ports):
     canvas = Canvas(cell.name, r.grid)
     ring.draw_rings(canvas, t, r, width)
     ring.strap_contacts(canvas, t, r, width)
     ring.draw_rails(canvas, t, width)
-    placed = {d.kind: mos.draw(canvas, t, r, d.kind, d.w_um, d.l_um, gate_x, pad_x,
-                               (d.terminals["s"], gate, out)) for d in (n, p)}
-    pn, pp = placed["nmos"], placed["pmos"]
+    bars, pads = {}, {}
+    for kind in ("nmos", "pmos"):
+        bars[kind], pads[kind] = row.draw(canvas, t, r, kind, rows[kind], origin, shifts[kind])
 
     # PMOS pSD, held pSD.d1 off the ntap ring (DR1)
     side = t["strips"]["side"]
@@ -117,15 +145,66 @@ def draw_pair(cell, cls, t, r, width, gate_x, pad_x, devices, nets):
     canvas.rect("pSD", side + r["pSD.d1"], inner_top + r["pSD.d1"], width - side - r["pSD.d1"],
                 t["pmos"]["activ_top"] + r["pSD.i"])
 
-    # Metal1 wiring and pins
-    half, grow, wide = r["Cnt.a"] / 2, r["M1.c1"], t["pin_width"] / 2
-    xs = pn.sd_x[0]
-    canvas.rect("Metal1", xs - half, 0, xs + half, pn.sd_conts[-1] + half + grow, "VSS")
-    canvas.rect("Metal1", xs - half, pp.sd_conts[0] - half - grow, xs + half, t["height"], "VDD")
-    a = canvas.rect("Metal1", pad_x - wide, pn.pad_cont[0] - grow, pad_x + wide, pp.pad_cont[1] + grow, gate)
-    xd = pn.sd_x[1]
-    y = canvas.rect("Metal1", xd - wide, pn.sd_conts[0] - half - grow, xd + wide, pp.sd_conts[-1] + half + grow, out)
-    return finish(canvas, t, width, cls, {gate: ("INPUT", "SIGNAL", [a]), out: ("OUTPUT", "SIGNAL", [y])})
+    nets = routed_nets(bars, pads, ports)
+    xs, ys, access = routing_grid(t, r, width, bars, pads)
+    fixed = [route.Shape(s.layer, s.x0, s.y0, s.x1, s.y1, s.net) for s in canvas.of("Metal1")]
+    bounds = {"Metal1": (r["M1.b"] / 2, -t["height"], width - r["M1.b"] / 2, 2 * t["height"]),
+              "Metal2": (r["M2.b"] / 2, r["M2.b"] / 2, width - r["M2.b"] / 2, t["height"] - r["M2.b"] / 2),
+              "Via1": (0, 0, width, t["height"])}
+    result = route.route(cell.name, r, xs, ys, bounds, fixed, nets, access)
+    for shape in result.shapes:
+        if shape.net is not None:
+            canvas.rect(shape.layer, shape.x0, shape.y0, shape.x1, shape.y1, shape.net)
+
+    directions = {"I": "INPUT", "O": "OUTPUT"}
+    pins = {name: (directions.get(cell.directions.get(name), "INOUT"), "SIGNAL", canvas.of("Metal1", name))
+            for name in cell.ports if name in ports}
+    drawn = finish(canvas, t, width, cls, pins)
+    drawn["route"] = {"attempts": result.attempts, "order": result.order}
+    return drawn
+
+
+def routed_nets(bars, pads, ports):
+    """Every net with two or more terminals, and every pin, as the router takes them."""
+    terminals = {}
+    for kind in ("nmos", "pmos"):
+        for bar in bars[kind]:
+            if bar.net not in netlist.SUPPLIES:
+                nodes = [(bar.x, y) for y in bar.conts]
+                terminals.setdefault(bar.net, []).append(route.Terminal(nodes, f"{kind} S/D at x = {bar.x:.3f}"))
+        for pad in pads[kind]:
+            terminals.setdefault(pad.net, []).append(route.Terminal([(pad.x, pad.y)], f"{kind} gate pad at x = {pad.x:.3f}"))
+    return [route.Net(net, found, net in ports) for net, found in sorted(terminals.items())
+            if len(found) > 1 or net in ports]
+
+
+def routing_grid(t, r, width, bars, pads):
+    """Node columns and rows of the router, and the Metal2 tracks and rows where a pin may be reached."""
+    site, x0 = t["site_width"], t["pin_track_x0"]
+    tracks = [x0 + k * site for k in range(round(width / site))]
+    xs = {b.x for kind in bars for b in bars[kind]} | {p.x for kind in pads for p in pads[kind]} | set(tracks)
+    xs = _filled(sorted(xs), r["M1.a"] / 2 + r["M1.b"] / 2, r.grid)
+    low, high = pads["nmos"][0].y if pads["nmos"] else None, pads["pmos"][0].y if pads["pmos"] else None
+    step = _grid((r["M1.a"] + r["M1.b"]) / 2, r.grid)
+    channel = [low + k * step for k in range(1, int((high - low) / step)) if high - (low + k * step) >= step - 1e-9]
+    ys = {y for kind in bars for b in bars[kind] for y in b.conts} | {low, high} | set(channel)
+    ys = sorted(_grid(y, r.grid) for y in ys)
+    return xs, ys, (tracks, ys)
+
+
+def _filled(values, most, grid):
+    """values, with points added so that no two neighbours lie more than most apart."""
+    out = [values[0]]
+    for value in values[1:]:
+        parts = math.ceil(round((value - out[-1]) / most, 6))
+        for k in range(1, parts):
+            out.append(_grid(out[-1] + (value - out[-1]) / (parts - k + 1), grid))
+        out.append(value)
+    return out
+
+
+def _grid(value, grid):
+    return round(round(value / grid) * grid, 6)
 
 
 def finish(canvas, t, width, cls, pins):
