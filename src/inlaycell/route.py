@@ -135,13 +135,30 @@ def _overlap(a, b):
 class Board:
     """Shapes drawn so far, a grid of nodes on Metal1 and Metal2, and the legal steps between them."""
 
+    BUCKET = 0.5      # um, the side of the squares that shapes are filed under for the spacing checks
+
     def __init__(self, cell, rules, xs, ys, bounds, shapes):
         self.cell, self.rules = cell, rules
         self.xs, self.ys = sorted(set(xs)), sorted(set(ys))
         self.bounds = bounds                 # layer -> (x0, y0, x1, y1) that its shapes must keep inside
         self.shapes = {layer: [] for layer in METAL + ("Via1",)}
-        for shape in shapes:
-            self.shapes[shape.layer].append(shape)
+        self.buckets = {layer: {} for layer in self.shapes}
+        self.reach = max([m.long_space for m in rules.metal.values()] + [rules.via_space])
+        self.add(shapes)
+
+    def _squares(self, shape, grow):
+        size = self.BUCKET
+        for i in range(math.floor((shape.x0 - grow) / size), math.floor((shape.x1 + grow) / size) + 1):
+            for j in range(math.floor((shape.y0 - grow) / size), math.floor((shape.y1 + grow) / size) + 1):
+                yield i, j
+
+    def near(self, shape):
+        """Shapes on the layer of shape that may lie within any spacing of it."""
+        buckets, found = self.buckets[shape.layer], {}
+        for square in self._squares(shape, self.reach):
+            for old in buckets.get(square, ()):
+                found[id(old)] = old
+        return found.values()
 
     def index(self, x, y):
         return self._find(self.xs, x), self._find(self.ys, y)
@@ -172,7 +189,7 @@ class Board:
         x0, y0, x1, y1 = self.bounds[shape.layer]
         if shape.x0 < x0 - EPS or shape.x1 > x1 + EPS or shape.y0 < y0 - EPS or shape.y1 > y1 + EPS:
             return False
-        return not any(self.rules.clash(shape, old, strict) for old in self.shapes[shape.layer])
+        return not any(self.rules.clash(shape, old, strict) for old in self.near(shape))
 
     def via_choice(self, x, y, net, strict=True):
         for turns in ((False, True), (True, True), (False, False), (True, False)):
@@ -184,6 +201,13 @@ class Board:
     def add(self, shapes):
         for shape in shapes:
             self.shapes[shape.layer].append(shape)
+            for square in self._squares(shape, 0):
+                self.buckets[shape.layer].setdefault(square, []).append(shape)
+
+    def remove(self, shape):
+        self.shapes[shape.layer].remove(shape)
+        for square in self._squares(shape, 0):
+            self.buckets[shape.layer][square].remove(shape)
 
     def routed(self):
         return [s for layer in self.shapes.values() for s in layer if not s.fixed]
@@ -357,7 +381,7 @@ def access_shapes(board, net, x, y):
     keepout = Shape("Metal2", x - m2_across - space, y - m2_along - space, x + m2_across + space,
                     y + m2_along + space, None, fixed=False)
     probe = Shape("Metal2", x - m2_across, y - m2_along, x + m2_across, y + m2_along, net, fixed=False)
-    clear = all(gap(probe, old) >= space - EPS for old in board.shapes["Metal2"])
+    clear = all(gap(probe, old) >= space - EPS for old in board.near(probe))
     return (landing, [keepout]) if clear else (None, [])
 
 
@@ -473,8 +497,8 @@ def grow(board, island, least):
                 if not _legal_except(board, grown, shape):
                     break
                 if area([s for s in island if s is not shape] + [grown]) >= least - EPS:
-                    board.shapes[shape.layer].remove(shape)
-                    board.shapes[shape.layer].append(grown)
+                    board.remove(shape)
+                    board.add([grown])
                     return True
     return False
 
@@ -489,8 +513,8 @@ def _grown(shape, vertical, sign, by):
 
 
 def _legal_except(board, shape, old):
-    board.shapes[shape.layer].remove(old)
+    board.remove(old)
     try:
         return board.legal(shape)
     finally:
-        board.shapes[shape.layer].append(old)
+        board.add([old])
