@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from inlaycell import netlist, place
+from inlaycell.place import layout
 from inlaycell.errors import Stop
 
 
@@ -131,19 +132,25 @@ def test_past_the_cap_goes_greedy(tmp_path, kit_rules):
     assert_complete(cell, placement)
 
 
-def test_eight_device_row_ends_within_the_count(kit_rules):
+def test_eight_device_row_ends_within_the_count(kit_rules, monkeypatch):
     # DR9: 8 NMOS devices searched one by one are 8! * 2^8 = 10.3 million orders. As chains the NMOS row
     # is 5 (two diode loads of their own width, and three trails of the 0.74 um devices at VSS) and the PMOS
     # row 4, so 5! * 2^5 * 4! * 2^4 = 1.47 million pairs: the ordered search stops at the cap and the greedy
     # moves end within one more cap.
     path = Path(__file__).parent / "cases" / "netlists" / "latch_rows.cir"
     cell = netlist.read(path)
+    built = []
+    monkeypatch.setattr(place, "layout", lambda *args: built.append(args) or layout(*args))
     placement = place.place(cell, kit_rules)
     report = placement.report()
     assert report["chains"] == {"nmos": 5, "pmos": 4}
     assert (report["search"], report["cap_reached"]) == ("greedy", True)
     assert place.PLACEMENT_CAP < report["tried"] <= 2 * place.PLACEMENT_CAP
     assert_complete(cell, placement)
+
+    # the search leaves its loops at the cap: 10^5 placements of one offset or more are at most 261 NMOS
+    # orders of 384 PMOS ones, where the whole search would lay out all 3,840 + 384 rows
+    assert len(built) < 1000
 
 
 def test_gates_that_cannot_line_up_still_place(tmp_path, kit_rules):

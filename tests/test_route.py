@@ -154,7 +154,7 @@ def test_island_with_no_room_stops(kit_rules):
 
 def test_pin_reaches_a_metal2_track(kit_rules):
     # a pin whose only terminal is at x = 1.0 reaches the track at x = 1.2 in Metal1; Metal2 is then kept
-    # clear by M2.b around the block's Via1 landing there
+    # clear by M2.b around the block's Via1 landing there, 0.20 x 0.29
     found = board(kit_rules, [1.0, 1.2], [1.0])
     net = route.Net("A", [route.Terminal([(1.0, 1.0)], "pad")], pin=True)
     route.route_net(found, net, ([1.2], [1.0]))
@@ -163,3 +163,22 @@ def test_pin_reaches_a_metal2_track(kit_rules):
     assert landing
     assert (keepout.x1 - keepout.x0, keepout.y1 - keepout.y0) == pytest.approx((0.2 + 0.42, 0.29 + 0.42))
     assert not found.legal(wire(1.2, 0.5, 1.4, 1.5, "B", "Metal2"))
+
+
+@pytest.mark.parametrize("room, fits", [(0.715, False), (0.72, True)])
+def test_access_leaves_the_block_its_least_metal2(kit_rules, room, fits):
+    # net B's Metal2 above and below a pin's access point on x = 1.2 leaves room between them, less M2.b
+    # each side, for the block's Metal2: it needs M2.d / M2.a = 0.72 um along the track, and walls at each
+    # side, M2.b from a 0.50 um piece across the track, bar that way too
+    found = board(kit_rules, [1.2], [1.0])
+    found.access["A"] = (1.2, 1.0)
+    low, high = 1.0 - 0.145 - 0.21, 1.0 - 0.145 + room + 0.21
+    walls = [wire(0.0, low - 0.2, 4.0, low, "B", "Metal2"), wire(0.0, high, 4.0, high + 0.2, "B", "Metal2"),
+             wire(1.2 - 0.25 - 0.21 - 0.2, low, 1.2 - 0.1 - 0.21, high, "B", "Metal2"),
+             wire(1.2 + 0.1 + 0.21, low, 1.2 + 0.25 + 0.21 + 0.2, high, "B", "Metal2")]
+    found.add(walls)
+    if fits:
+        route.check_access_room(found)
+    else:
+        with pytest.raises(route.RouteFailed, match="net A does not fit .no room for the block's Metal2"):
+            route.check_access_room(found)

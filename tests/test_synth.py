@@ -61,10 +61,24 @@ def contains(rect, x0, y0, x1, y1):
     return rect[0] <= x0 + 1e-9 and rect[1] <= y0 + 1e-9 and x1 <= rect[2] + 1e-9 and y1 <= rect[3] + 1e-9
 
 
+def patches(x, y):
+    """The block's least Metal2 at a via at (x, y): its 0.20 x 0.29 landing grown to M2.d 0.144 um2, 0.72 um
+    along the track (both ways, up or down) or 0.50 um across it (both ways, right or left)."""
+    for low in (y - 0.36, y - 0.145, y + 0.145 - 0.72):
+        yield (x - 0.1, low, x + 0.1, low + 0.72)
+    for left in (x - 0.25, x - 0.1, x + 0.1 - 0.5):
+        yield (left, y - 0.145, left + 0.5, y + 0.145)
+
+
+def clear(patch, obstructions):
+    return all(o[2] <= patch[0] - 0.21 + 1e-9 or o[0] >= patch[2] + 0.21 - 1e-9 or
+               o[3] <= patch[1] - 0.21 + 1e-9 or o[1] >= patch[3] + 0.21 - 1e-9 for o in obstructions)
+
+
 @pytest.mark.parametrize("name, pins", [("invgr_1", ["A", "Y"]), ("a21oigr_1", ["A1", "A2", "B1", "Y"])])
 def test_every_pin_has_a_via_on_a_metal2_track(built, name, pins):
     """A Via1 with its V1.c/V1.c1 landing (0.21 x 0.29) fits in one pin rectangle at x = 0.24 + 0.48 k, and
-    no Metal2 of OBS comes within M2.b 0.21 of the block's Metal2 landing (0.20 x 0.29) there."""
+    the block's least Metal2 there keeps M2.b 0.21 from every Metal2 of OBS."""
     lef = (built / "lef" / f"{name}.lef").read_text()
     obstructions = lef_rects(lef, "OBS").get("Metal2", [])
     for pin in pins:
@@ -75,10 +89,22 @@ def test_every_pin_has_a_via_on_a_metal2_track(built, name, pins):
                 for y in (rect[1] + 0.145, rect[3] - 0.145):
                     if contains(rect, x - 0.105, y - 0.145, x + 0.105, y + 0.145):
                         spots.append((x, y))
-        clear = [(x, y) for x, y in spots
-                 if all(o[2] <= x - 0.1 - 0.21 + 1e-9 or o[0] >= x + 0.1 + 0.21 - 1e-9 or
-                        o[3] <= y - 0.145 - 0.21 + 1e-9 or o[1] >= y + 0.145 + 0.21 - 1e-9 for o in obstructions)]
-        assert clear, f"{name}/{pin} has no Via1 spot on a Metal2 track"
+        room = [spot for spot in spots if any(clear(patch, obstructions) for patch in patches(*spot))]
+        assert room, f"{name}/{pin} has no Via1 spot on a Metal2 track with room for the block's Metal2"
+
+
+@pytest.mark.parametrize("name, pin, kind, area", [
+    ("a21oigr_1", "A1", "ANTENNAGATEAREA", 0.2418),   # (0.74 + 1.12) x 0.13
+    ("a21oigr_1", "Y", "ANTENNADIFFAREA", 0.662),     # 0.74 x (0.51 - 0.13) + 1.12 x (0.15 + 0.255 - 0.065)
+    ("invgr_1", "Y", "ANTENNADIFFAREA", 0.6324),      # (0.74 + 1.12) x 0.34
+])
+def test_antenna_areas(built, name, pin, kind, area):
+    """Each figure is worked out from the rule pitches in its comment, and equals the kit's LEF of
+    sg13g2_a21oi_1 and sg13g2_inv_1."""
+    lef = (built / "lef" / f"{name}.lef").read_text()
+    section = lef.split(f"  PIN {pin}\n")[1].split(f"  END {pin}\n")[0]
+    values = [float(line.split()[1]) for line in section.splitlines() if line.split()[:1] == [kind]]
+    assert values == [pytest.approx(area)]
 
 
 def test_a21oi_report(built):
@@ -100,6 +126,23 @@ def test_a_cell_that_does_not_route_leaves_nothing(tmp_path, monkeypatch):
         synth.run(SimpleNamespace(netlists=[str(ROOT / "cells/invgr_1.cir")], rules=str(ROOT / "tests/cases/rules.json"),
                                   template="ring12", out=str(out)))
     assert not list(out.glob("*/invgr_1.*"))
+
+
+def test_narrow_stack_node_holds_its_area(tmp_path):
+    """A 0.5 um NMOS leaves the stack node n1 one Cont, a 0.16 x 0.26 bar: it is run on to M1.d 0.09 um2."""
+    synth.run(SimpleNamespace(netlists=[str(ROOT / "tests/cases/netlists/nand2_narrow.cir")],
+                              rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(tmp_path)))
+    metal = gdstk.boolean(shapes(tmp_path / "gds" / "nand2_narrow.gds", METAL1), [], "or")
+    assert min(p.area() for p in metal) >= 0.09 - 1e-9
+
+
+def test_odd_widths_keep_cont_on_the_grid(tmp_path):
+    """w = 0.385, 0.745 and 1.155 um leave an odd number of 0.005 um steps around their Cont columns."""
+    synth.run(SimpleNamespace(netlists=[str(ROOT / "tests/cases/netlists/odd_widths.cir")],
+                              rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(tmp_path)))
+    conts = shapes(tmp_path / "gds" / "odd_widths.gds", (6, 0))
+    edges = [v for p in conts for point in p.points for v in point]
+    assert all(abs(v / 0.005 - round(v / 0.005)) < 1e-6 for v in edges)
 
 
 def test_tie_classes(built):

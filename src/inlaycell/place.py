@@ -248,10 +248,14 @@ class Search:
 
     def exhaustive(self):
         """Every order and flip of both rows, in a fixed order, until the count tried reaches the cap."""
-        return select(candidate
-                      for nmos in arrangements(len(self.found["nmos"]))
-                      for pmos in arrangements(len(self.found["pmos"]))
-                      for candidate in self.candidates(nmos, pmos, self.cap))
+        return select(candidate for nmos, pmos in self.pairs() for candidate in self.candidates(nmos, pmos, self.cap))
+
+    def pairs(self):
+        for nmos in arrangements(len(self.found["nmos"])):
+            for pmos in arrangements(len(self.found["pmos"])):
+                if self.tried >= self.cap:
+                    return
+                yield nmos, pmos
 
     def greedy(self, best):
         """Single swaps and flips from the best placement so far, while one scores better, for one more cap."""

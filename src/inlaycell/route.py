@@ -144,6 +144,7 @@ class Board:
         self.shapes = {layer: [] for layer in METAL + ("Via1",)}
         self.buckets = {layer: {} for layer in self.shapes}
         self.reach = max([m.long_space for m in rules.metal.values()] + [rules.via_space])
+        self.access = {}                     # pin net -> (x, y) of its access point
         self.add(shapes)
 
     def _squares(self, shape, grow):
@@ -185,11 +186,12 @@ class Board:
             shapes.append(Shape(layer, x - hx, y - hy, x + hx, y + hy, net, fixed=False))
         return shapes
 
-    def legal(self, shape, strict=True):
+    def inside(self, shape):
         x0, y0, x1, y1 = self.bounds[shape.layer]
-        if shape.x0 < x0 - EPS or shape.x1 > x1 + EPS or shape.y0 < y0 - EPS or shape.y1 > y1 + EPS:
-            return False
-        return not any(self.rules.clash(shape, old, strict) for old in self.near(shape))
+        return x0 - EPS <= shape.x0 and shape.x1 <= x1 + EPS and y0 - EPS <= shape.y0 and shape.y1 <= y1 + EPS
+
+    def legal(self, shape, strict=True):
+        return self.inside(shape) and not any(self.rules.clash(shape, old, strict) for old in self.near(shape))
 
     def via_choice(self, x, y, net, strict=True):
         for turns in ((False, True), (True, True), (False, False), (True, False)):
@@ -331,8 +333,8 @@ def _steps_near(board, path, bad):
 
 # NETS
 
-def route_net(board, net, access):
-    """Joins a net's terminals nearest first, then reaches one pin access point where the net is a pin."""
+def route_net(board, net, access, early=True):
+    """Joins a net's terminals nearest first, and then, where early, its pin access point."""
     terminals = [[board.index(x, y) for x, y in t.nodes] for t in net.terminals]
     tree = {(i, j, 0) for i, j in terminals[0]}
     left = list(range(1, len(terminals)))
@@ -345,7 +347,7 @@ def route_net(board, net, access):
         tree.update(path)
         tree.update(targets)
         left.pop(0)
-    if net.pin:
+    if net.pin and early:
         reach_access(board, net, tree, access)
     return tree
 
@@ -370,19 +372,47 @@ def reach_access(board, net, tree, access):
     landing, keepout = spots[path[-1]]
     board.add([landing])
     board.add(keepout)
+    board.access[net.name] = (board.xs[path[-1][0]], board.ys[path[-1][1]])
 
 
 def access_shapes(board, net, x, y):
-    """The Metal1 landing of a Via1 at (x, y), and the Metal2 that the block will put there grown by its space."""
-    along, across = board.rules.landing["Metal1"]
+    """The Metal1 landing of a Via1 at (x, y), and the block's Metal2 landing there grown by its space."""
+    rules = board.rules
+    along, across = rules.landing["Metal1"]
     landing = Shape("Metal1", x - across, y - along, x + across, y + along, net, fixed=False)
-    m2_along, m2_across = board.rules.landing["Metal2"]
-    space = board.rules.metal["Metal2"].space
-    keepout = Shape("Metal2", x - m2_across - space, y - m2_along - space, x + m2_across + space,
-                    y + m2_along + space, None, fixed=False)
+    m2_along, m2_across = rules.landing["Metal2"]
+    space = rules.metal["Metal2"].space
     probe = Shape("Metal2", x - m2_across, y - m2_along, x + m2_across, y + m2_along, net, fixed=False)
-    clear = all(gap(probe, old) >= space - EPS for old in board.near(probe))
-    return (landing, [keepout]) if clear else (None, [])
+    if not board.legal(probe) or any(gap(probe, old) < space - EPS for old in board.near(probe)):
+        return None, []
+    keepout = Shape("Metal2", probe.x0 - space, probe.y0 - space, probe.x1 + space, probe.y1 + space, None,
+                    fixed=False)
+    return landing, [keepout]
+
+
+def check_access_room(board):
+    """Each pin's access point must leave the block room for its least piece of Metal2.
+
+    That piece is the via's landing grown to M2.d, along the track (up, down or both ways from the via) or
+    across it, and one of these must keep M2.b from the cell's Metal2.
+    """
+    space = board.rules.metal["Metal2"].space
+    for net, (x, y) in board.access.items():
+        if not any(board.inside(probe) and all(gap(probe, old) >= space - EPS for old in board.near(probe)
+                                               if old.net is not None)
+                   for probe in _patches(board.rules, net, x, y)):
+            raise RouteFailed(board.cell, net, "no room for the block's Metal2 at its access point")
+
+
+def _patches(rules, net, x, y):
+    along, across = rules.landing["Metal2"]
+    grid = rules.grid
+    length = math.ceil(round(rules.area["Metal2"] / (2 * across) / grid, 6)) * grid
+    for low in (y - length / 2, y - along, y + along - length):
+        yield Shape("Metal2", x - across, low, x + across, low + length, net, fixed=False)
+    length = math.ceil(round(rules.area["Metal2"] / (2 * along) / grid, 6)) * grid
+    for left in (x - length / 2, x - across, x + across - length):
+        yield Shape("Metal2", left, y - along, left + length, y + along, net, fixed=False)
 
 
 def left_edge_order(nets):
@@ -394,23 +424,29 @@ def left_edge_order(nets):
 
 
 def route(cell, r, xs, ys, bounds, fixed, nets, access, attempts=None):
-    """Routes every net, in left-edge order first; a net that fails is moved to the front and all are routed again.
+    """Routes every net in left-edge order, and then gives each pin its access point.
 
-    Returns the routed shapes; raises RouteFailed naming the last net that did not fit.
+    A net that fails is moved to the front, its access point is then reached as soon as the net is joined,
+    and all nets are routed again. Returns the routed shapes; raises RouteFailed naming the last net that
+    did not fit.
     """
     rules = Rules(r)
-    order = left_edge_order(nets)
+    order, early = left_edge_order(nets), set()
     attempts = attempts or len(order) + 1
     failure = None
     for attempt in range(1, attempts + 1):
         board = Board(cell, rules, xs, ys, bounds, fixed)
         try:
+            trees = {net.name: route_net(board, net, access, net.name in early) for net in order}
             for net in order:
-                route_net(board, net, access)
+                if net.pin and net.name not in early:
+                    reach_access(board, net, trees[net.name], access)
             fill_notches(board)
             fix_areas(board)
+            check_access_room(board)
         except RouteFailed as failed:
             failure = failed
+            early.add(failed.net)
             order = [n for n in order if n.name == failed.net] + [n for n in order if n.name != failed.net]
             continue
         return Result(board.routed(), attempt, [n.name for n in order])

@@ -32,8 +32,9 @@ def run(args):
         seconds = time.perf_counter() - start
         gds.write(drawn["canvas"], layers, out / "gds" / f"{cell.name}.gds")
         (out / "lef" / f"{cell.name}.lef").write_text(
-            lef.macro(cell.name, drawn["canvas"], drawn["width"], t, drawn["class"], drawn["pins"]))
-        report = {key: value for key, value in drawn.items() if key not in ("canvas", "pins")}
+            lef.macro(cell.name, drawn["canvas"], drawn["width"], t, drawn["class"], drawn["pins"],
+                      drawn.get("antenna")))
+        report = {key: value for key, value in drawn.items() if key not in ("canvas", "pins", "antenna")}
         (out / "synth").mkdir(parents=True, exist_ok=True)
         (out / "synth" / f"{cell.name}.json").write_text(json.dumps(report, indent=1) + "\n")
         print(f"synth {cell.name}: {report['sites']} sites, {report['width']:.2f} x {t['height']:.2f} um, "
@@ -93,8 +94,30 @@ def draw_cell(cell, cls, t, r):
             continue
         drawn["placement"] = found.report()
         drawn["route"]["extra_sites"] = sites - first
+        drawn["antenna"] = antenna_areas(rows, ports, r)
         return drawn
     raise failure
+
+
+def antenna_areas(rows, ports, r):
+    """Gate area (W x L) and S/D diffusion area of each pin, the latter from gate edge to gate edge or to the
+    end of its Activ."""
+    reach = r["Cnt.a"] / 2 + r["Cnt.c"]
+    areas = {}
+    for columns in rows.values():
+        for k, column in enumerate(columns):
+            gate, diffusion = areas.get(column.net, (0.0, 0.0))
+            if column.kind == "gate":
+                gate += column.width * column.length
+            else:
+                left, right = column.x - reach, column.x + reach
+                if k > 0 and columns[k - 1].kind == "gate" and columns[k - 1].chain == column.chain:
+                    left = columns[k - 1].x + columns[k - 1].length / 2
+                if k + 1 < len(columns) and columns[k + 1].kind == "gate" and columns[k + 1].chain == column.chain:
+                    right = columns[k + 1].x - columns[k + 1].length / 2
+                diffusion += column.width * (right - left)
+            areas[column.net] = (gate, diffusion)
+    return {net: (round(gate, 6), round(diffusion, 6)) for net, (gate, diffusion) in areas.items() if net in ports}
 
 
 def check_supplies(cell, rows):

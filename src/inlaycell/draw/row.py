@@ -37,8 +37,9 @@ def pad_shifts(columns, leaving, r):
     """Sideways shift of each gate's pad, away from a neighbouring S/D column whose net leaves the row.
 
     A wire of the least Metal1 width can then pass the pad row beside a pad carrying a Via1 landing. The shift
-    is held to what keeps the pad's GatPoly Gat.b from the next gate and its pad; where two pads would close
-    on each other and neither can follow the other, both go back to the centre.
+    is held to what keeps the pad's GatPoly Gat.b from the next gate's line, and a neighbour that would be
+    crowded follows it. Every pad of a chain whose pads still come closer than Gat.b goes back to the centre,
+    where they always keep it.
     """
     landing = r["V1.a"] / 2 + r["V1.c"]
     shifts = [0.0] * len(columns)
@@ -53,7 +54,23 @@ def pad_shifts(columns, leaving, r):
     for _ in range(len(columns)):
         if not _settle(columns, shifts, r):
             break
+    for chain in _crowded_chains(columns, shifts, r):
+        for k, column in enumerate(columns):
+            if column.chain == chain:
+                shifts[k] = 0.0
     return shifts
+
+
+def _crowded_chains(columns, shifts, r):
+    """Chains in which two neighbouring gates' GatPoly at the pad row come closer than Gat.b."""
+    def extent(k):
+        column, half = columns[k], pad_half(r)
+        pad = column.x + shifts[k]
+        return min(pad - half, column.x - column.length / 2), max(pad + half, column.x + column.length / 2)
+
+    gates = [k for k, c in enumerate(columns) if c.kind == "gate"]
+    return {columns[a].chain for a, b in zip(gates, gates[1:])
+            if columns[a].chain == columns[b].chain and extent(b)[0] - extent(a)[1] < r["Gat.b"] - 1e-9}
 
 
 def _room(columns, k, side, r):
@@ -117,6 +134,11 @@ def draw(canvas, t, r, kind, columns, origin, shifts):
         else:
             lo, hi = max(y0 + r["Cnt.c"], pad_metal[1] + r["M1.b"] + grow), y1 - r["Cnt.c"]
         ys = contact.column(r, lo, hi)
+        rail = t["rails"]["width"] / 2 + r["M1.b"]
+        if kind == "nmos":
+            room = (rail, pad_metal[0] - r["M1.b"])
+        else:
+            room = (pad_metal[1] + r["M1.b"], t["height"] - rail)
         if not ys:
             raise Stop(f"{canvas.name}: a {kind} of w = {chain[0].width} um has no room for S/D Cont")
         for column in sd:
@@ -126,9 +148,24 @@ def draw(canvas, t, r, kind, columns, origin, shifts):
             bottom, top = ys[0] - half - grow, ys[-1] + half + grow
             if column.net == RAIL[kind]:
                 bottom, top = (0, top) if kind == "nmos" else (bottom, t["height"])
+            else:
+                bottom, top = lengthened(canvas, t, r, column.net, bottom, top, room)
             canvas.rect("Metal1", x - half, bottom, x + half, top, column.net)
             bars.append(Bar(column.net, x, ys))
     return bars, pads
+
+
+def lengthened(canvas, t, r, net, bottom, top, room):
+    """A bar's ends, run on within room (lowest, highest) until the bar alone holds M1.d."""
+    least = math.ceil(round(r["M1.d"] / r["M1.a"] / r.grid, 6)) * r.grid
+    short = least - (top - bottom)
+    if short <= 1e-9:
+        return bottom, top
+    down = min(short, bottom - room[0])
+    bottom, top = bottom - down, top + (short - down)
+    if top > room[1] + 1e-9:
+        raise Stop(f"{canvas.name}: the S/D bar of {net} has no room for M1.d")
+    return round(bottom, 6), round(top, 6)
 
 
 def draw_gate(canvas, r, kind, column, x, pad_x, vertical):

@@ -5,11 +5,13 @@ def _rects(rects, indent="        "):
     return "".join(f"{indent}RECT {r.x0:.3f} {r.y0:.3f} {r.x1:.3f} {r.y1:.3f} ;\n" for r in rects)
 
 
-def macro(cell, canvas, width, template, lef_class, pins):
+def macro(cell, canvas, width, template, lef_class, pins, antenna=None):
     """The MACRO text.
 
-    pins maps a name to (direction, use, [Rect]). Every other Metal1 or Metal2 Rect goes under OBS.
+    pins maps a name to (direction, use, [Rect]). Every other Metal1 or Metal2 Rect goes under OBS. antenna
+    maps a pin to its gate area and its S/D diffusion area in um2; a zero is left out.
     """
+    antenna = antenna or {}
     height = template["height"]
     lines = [HEADER, "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n",
              f"MACRO {cell}\n  CLASS {lef_class} ;\n  ORIGIN 0 0 ;\n  FOREIGN {cell} 0 0 ;\n",
@@ -18,7 +20,13 @@ def macro(cell, canvas, width, template, lef_class, pins):
     for name, (direction, use, rects) in pins.items():
         in_pins.update(id(r) for r in rects)
         shape = "    SHAPE ABUTMENT ;\n" if use in ("POWER", "GROUND") else ""
-        lines.append(f"  PIN {name}\n    DIRECTION {direction} ;\n    USE {use} ;\n{shape}    PORT\n      LAYER Metal1 ;\n")
+        gate, diffusion = antenna.get(name, (0, 0))
+        lines.append(f"  PIN {name}\n    DIRECTION {direction} ;\n    USE {use} ;\n{shape}")
+        if gate:
+            lines.append(f"    ANTENNAMODEL OXIDE1 ;\n    ANTENNAGATEAREA {gate:.4f} LAYER Metal1 ;\n")
+        if diffusion:
+            lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} LAYER Metal1 ;\n")
+        lines.append("    PORT\n      LAYER Metal1 ;\n")
         lines.append(_rects(rects))
         lines.append(f"    END\n  END {name}\n")
     obstructions = {}
