@@ -139,6 +139,86 @@ placer and router were built, and were reviewed the same way.
        S
      - signoff's arcs check at the width and 30 % short of it; OpenSTA in the block
      - open: ``brief:case:min-pulse-width``
+   * - DR16
+     - the plan's channel router on a21oigr_1: a gate pad and its S/D column are 0.255 um apart, two Metal2
+       branches need 0.41 um (M2.a + M2.b), every input's two pads must be joined across the channel, and Y
+       must cross B1's join, so left-edge tracks with Metal2 branches at the terminals leave nets unjoined
+     - medium
+     - a least-cost search over Metal1 and Metal2 nodes, nets in left-edge order, Metal1 preferred
+       horizontal and Metal2 vertical, each step checked against M1.b, M1.e, M2.b, M2.e and V1.b; pads moved
+       aside where an S/D net leaves its row; notches filled, short islands lengthened
+     - tests/test_route.py; the sign-off run's drc, lvs and abutment on a21oigr_1
+     - answered; deviation from the plan's left-edge track assignment
+   * - DR17
+     - no LEF carried antenna data, so the block's antenna check and repair never see these inputs (the kit
+       gives 0.2418 um2 on each input of sg13g2_a21oi_1 and 0.662 um2 on Y)
+     - high
+     - ANTENNAGATEAREA (W x L) on every pin that gates a device, ANTENNADIFFAREA (S/D Activ) on every pin
+       on a source or drain
+     - tests/test_synth.py ``test_antenna_areas``
+     - answered
+   * - DR18
+     - a row graph of the plan's latch does not route at 8.16 to 10.08 um: the net that fails moves to the
+       front and hands the blockage on (gb, yb, ga, ya and round again), 55 attempts
+     - medium
+     - retries stop when an order comes round again; a router that can take room from the nets that block
+       one (negotiated congestion) is not built
+     - tests/test_route.py ``test_retries_stop_when_an_order_comes_round_again``
+     - open for trsd_1: ``brief:cell:trsd_1``
+   * - DR19
+     - a stack node of a 0.5 um NMOS holds one Cont, a 0.042 um2 bar under M1.d, and is never routed, so
+       every attempt stops on it
+     - medium
+     - a bar that is not a rail runs on along its column, away from the pad row first, to M1.d
+     - tests/test_synth.py ``test_narrow_stack_node_holds_its_area``
+     - answered
+   * - DR20
+     - widths such as 1.155, 0.745 and 0.385 um leave an odd number of grid steps around the Cont column,
+       so synth stops on a Cont off the 0.005 um grid
+     - medium
+     - the extra step goes above the column
+     - tests/test_row.py ``test_cont_column_on_the_grid``; tests/test_synth.py
+       ``test_odd_widths_keep_cont_on_the_grid``
+     - answered
+   * - DR21
+     - a chain of gate lengths 0.15, 0.15, 0.20, 0.20, 0.13 and 0.30 um ends its pad moves unsettled, with
+       pads 0.155 and 0.17 um apart (Gat.b 0.18)
+     - medium
+     - every pad of a chain whose pads still come closer than Gat.b goes back to its gate's centre line
+     - tests/test_row.py ``test_mixed_lengths_keep_gat_b``, ``test_no_pads_closer_than_gat_b`` (every
+       four-gate chain of L 0.13, 0.15 and 0.20 um with every pattern of leaving nets)
+     - answered
+   * - DR22
+     - 6 and 4 chains a row took 186 to 247 s to place: the search stopped counting at the cap but still
+       laid out all 17.7 million pairs
+     - medium
+     - the search leaves its loops at the cap
+     - tests/test_place.py ``test_eight_device_row_ends_within_the_count`` (rows laid out, counted)
+     - answered
+   * - DR23
+     - a pin's Metal2 keep-out of one via landing can leave the block 0.70 um of Metal2 on the track, under
+       the 0.72 um that M2.d asks of a 0.20 um wire
+     - medium
+     - each access point must leave room, M2.b clear, for a 0.72 um piece along the track or a 0.50 um
+       piece across it; a cell that does not is routed again
+     - tests/test_route.py ``test_access_leaves_the_block_its_least_metal2``; tests/test_synth.py
+       ``test_every_pin_has_a_via_on_a_metal2_track``
+     - answered
+   * - DR24
+     - aoi22 with one Euler trail a chain, read from its smallest net: 2 gates misaligned by 4.08 um and a
+       span of 2.85 um, where the PMOS loop read from p1 lines all up in 2.34 um
+     - low
+     - the search also tries the other Euler trails of each chain, up to 16
+     - tests/test_place.py ``test_other_euler_trails_line_up_aoi22``, ``test_variants_of_a_loop``
+     - answered
+   * - DR25
+     - M1.e's text gives "wider than 0.15 um", while the kit's deck sizes by half of M1_e_w and so applies
+       the rule above 0.30 um (M2.e likewise), so the router keeps 0.22 um where 0.18 um would do
+     - low
+     - none: the wider space is never less than the kit asks, and with the deck's limits invgr_1 and
+       a21oigr_1 still take 4 and 6 sites
+     - tests/test_route.py ``test_long_run_limits_come_from_the_rule_text``
+     - no fix
 
 Runs behind the answered rows
 -----------------------------

@@ -86,7 +86,7 @@ def test_columns_of_two_chains(tmp_path, kit_rules):
     # S/D 0, gate 0.255, S/D 0.51; next chain at 0.51 + 0.51 = 1.02, gate 1.275, S/D 1.53; Activ -0.15 to 1.68
     cell = read(tmp_path, "pair", "A B Y VSS",
                 [nmos("MN0", "Y", "A", "n1", w=1.0), nmos("MN1", "n1", "B", "VSS")])
-    row = place.layout(place.chains(cell.devices), ((1, False), (0, True)), kit_rules)
+    row = place.layout([[chain] for chain in place.chains(cell.devices)], ((1, False, 0), (0, True, 0)), kit_rules)
     assert [column.x for column in row.columns] == pytest.approx([0, 0.255, 0.51, 1.02, 1.275, 1.53])
     assert [column.net for column in row.columns] == ["Y", "A", "n1", "n1", "B", "VSS"]
     assert [column.chain for column in row.columns] == [0, 0, 0, 1, 1, 1]
@@ -112,9 +112,9 @@ def test_least_span_wins_over_a_widening_alignment(tmp_path, kit_rules):
     assert gates(placement, "pmos") == {"D": 0.915, "C": 1.425}
     assert_complete(cell, placement)
 
-    unflipped = ((0, False),)
-    lower = place.layout(place.chains(row_devices(cell, "nmos")), unflipped, kit_rules)
-    upper = place.layout(place.chains(row_devices(cell, "pmos")), unflipped, kit_rules)
+    unflipped = ((0, False, 0),)
+    lower = place.layout([place.chains(row_devices(cell, "nmos"))], unflipped, kit_rules)
+    upper = place.layout([place.chains(row_devices(cell, "pmos"))], unflipped, kit_rules)
     assert place.score(lower, upper, 204, ["C"]) == (0, 468, 0)
 
 
@@ -183,19 +183,42 @@ def test_a21oi(tmp_path, kit_rules):
     # one chain Y -B1- n2 -A1- VDD -A2- n2, the parallel pair in device-name order.
     # Both unflipped, B1, A1, A2 meet at 0.255, 0.765, 1.275 at offset 0: nothing misaligned and both
     # Activ -0.15 to 1.68, span 3 * 0.51 + 2 * 0.15 = 1.83.
-    # Offsets scored: 1 (both unflipped) + 3 + 3 (one flipped, each net its own offset) + 1 = 8.
+    # Variants: the NMOS loop read from VSS, Y or n1 (3), the PMOS chain with its parallel pair either way
+    # (2). With flips that is 6 x 4 = 24 pairs, each scoring offset 0 and at most one offset a shared net.
     cell = read(tmp_path, "a21oigr_1", "A1 A2 B1 Y VDD VSS",
                 [nmos("MN0", "Y", "B1", "VSS"), nmos("MN2", "n1", "A2", "VSS"), nmos("MN1", "Y", "A1", "n1"),
                  pmos("MP2", "Y", "B1", "n2"), pmos("MP1", "n2", "A2", "VDD"), pmos("MP0", "n2", "A1", "VDD")])
     assert names(place.chains(row_devices(cell, "pmos"))[0]) == ["Y", "MP2", "n2", "MP0", "VDD", "MP1", "n2"]
     placement = place.place(cell, kit_rules)
     report = placement.report()
-    assert report == {"span": 1.83, "tried": 8, "cap": place.PLACEMENT_CAP, "cap_reached": False,
+    assert 24 <= report.pop("tried") <= 24 * 4
+    assert report == {"span": 1.83, "cap": place.PLACEMENT_CAP, "cap_reached": False,
                       "search": "exhaustive", "misaligned": 0, "distance": 0.0,
                       "chains": {"nmos": 1, "pmos": 1}}
     assert json.loads(json.dumps(report)) == report
     assert gates(placement, "nmos") == gates(placement, "pmos") == {"B1": 0.405, "A1": 0.915, "A2": 1.425}
     assert_complete(cell, placement)
+
+
+def test_other_euler_trails_line_up_aoi22(kit_rules):
+    # NMOS is the loop Y -A1- n1 -A2- VSS -B2- n2 -B1- Y; PMOS has p1 of degree 4, so its one closed chain
+    # can run p1 -A1- VDD -A2- p1 -B2- Y -B1- p1. Both read A1 A2 B2 B1, so nothing is misaligned, and each
+    # row is 4 * 0.51 + 2 * 0.15 = 2.34 wide. Read only from its smallest net name, the PMOS chain gave 2
+    # gates misaligned and a span of 2.85.
+    cell = netlist.read(Path(__file__).parent / "cases" / "netlists" / "aoi22.cir")
+    placement = place.place(cell, kit_rules)
+    assert (placement.misaligned, placement.span) == (0, pytest.approx(2.34))
+    assert_complete(cell, placement)
+
+
+def test_variants_of_a_loop(tmp_path):
+    # three devices in a loop of nets a, b, c: read from a, b or c, each once whichever way round
+    cell = read(tmp_path, "loop", "a b c VSS",
+                [nmos("MN0", "a", "x", "b"), nmos("MN1", "b", "y", "c"), nmos("MN2", "c", "z", "a")])
+    (chain,) = place.chains(cell.devices)
+    found = [names(variant) for variant in place.variants(chain)]
+    assert len(found) == 3 and len({tuple(v[1::2]) for v in found}) == 3
+    assert {v[0] for v in found} == {"a", "b", "c"}
 
 
 def test_empty_cell_places_nothing(tmp_path, kit_rules):

@@ -182,3 +182,15 @@ def test_access_leaves_the_block_its_least_metal2(kit_rules, room, fits):
     else:
         with pytest.raises(route.RouteFailed, match="net A does not fit .no room for the block's Metal2"):
             route.check_access_room(found)
+
+
+def test_retries_stop_when_an_order_comes_round_again(kit_rules, monkeypatch):
+    # orders P Q, Q P, then both with early access: P Q, Q P. The fifth attempt would repeat the third, so
+    # routing stops after 4 attempts of 2 nets, however many attempts are allowed, and names P, which failed last
+    xs, ys, bounds, nets = crossing(kit_rules)
+    calls = []
+    joined = route.route_net
+    monkeypatch.setattr(route, "route_net", lambda *args: calls.append(args[1].name) or joined(*args))
+    with pytest.raises(route.RouteFailed, match="net P does not fit"):
+        route.route("cell", kit_rules, xs, ys, bounds, [], nets, ([], []), attempts=10)
+    assert calls == ["P", "Q", "Q", "P", "P", "Q", "Q", "P"]

@@ -7,6 +7,7 @@ from inlaycell.draw.mos import sd_offset
 from inlaycell.errors import Stop
 
 PLACEMENT_CAP = 100_000
+MOST_VARIANTS = 16         # Euler trails tried for one chain
 KINDS = ("nmos", "pmos")
 VIRTUAL = ("virtual",)     # a node that no net name can equal
 
@@ -135,6 +136,49 @@ def orient(chain):
     return chain
 
 
+def variants(chain):
+    """The chain, then the other Euler trails over its devices, up to MOST_VARIANTS.
+
+    An open chain keeps its ends; a closed one may start at any of its nets. A trail and its reverse count
+    once, since every chain is also tried flipped.
+    """
+    devices = chain[1::2]
+    closed = chain[0] == chain[-1]
+    starts = sorted(set(chain[0::2])) if closed else [chain[0]]
+    found, seen = [chain], {_key(chain)}
+    for start in starts:
+        for trail in _trails_from(start, devices):
+            key = _key(trail)
+            if key not in seen and key[::-1] not in seen:
+                seen.add(key)
+                found.append(trail)
+            if len(found) >= MOST_VARIANTS:
+                return found
+    return found
+
+
+def _key(chain):
+    return tuple(device.name for device in chain[1::2])
+
+
+def _trails_from(start, devices):
+    """Every trail from start that uses each device once, in order of device names."""
+    devices = sorted(devices, key=lambda device: device.name)
+
+    def walk(net, used, trail):
+        if len(used) == len(devices):
+            yield trail
+            return
+        for device in devices:
+            ends = (device.terminals["s"], device.terminals["d"])
+            if device.name in used or net not in ends:
+                continue
+            other = ends[1] if ends[0] == net else ends[0]
+            yield from walk(other, used | {device.name}, trail + [device, other])
+
+    yield from walk(start, frozenset(), [start])
+
+
 # ROW GEOMETRY
 
 def snap(x, grid):
@@ -146,13 +190,16 @@ def steps(x, grid):
 
 
 def layout(found, arrangement, r):
-    """Columns of a row whose chains are (index, flipped) in arrangement order, first S/D at x = 0."""
+    """Columns of a row whose chains are (index, flipped, variant) in arrangement order, first S/D at x = 0.
+
+    found holds the variants of each chain.
+    """
     grid = r.grid
     reach = r["Cnt.a"] / 2 + r["Cnt.c"]
     gap = 2 * reach + r["Act.b"]
     columns = []
-    for position, (index, flipped) in enumerate(arrangement):
-        chain = found[index][::-1] if flipped else found[index]
+    for position, (index, flipped, variant) in enumerate(arrangement):
+        chain = found[index][variant][::-1] if flipped else found[index][variant]
         width = chain[1].w_um
         x = snap(columns[-1].x + gap, grid) if columns else 0.0
         columns.append(Column("sd", chain[0], x, None, position, width, None))
@@ -170,21 +217,26 @@ def layout(found, arrangement, r):
     return Row(columns, steps(columns[0].x - reach, grid), steps(columns[-1].x + reach, grid), gates)
 
 
-def arrangements(count):
-    for order in itertools.permutations(range(count)):
-        for flips in itertools.product((False, True), repeat=count):
-            yield tuple(zip(order, flips))
+def arrangements(counts):
+    """Every order, flip and variant of chains with counts[k] variants each."""
+    for order in itertools.permutations(range(len(counts))):
+        for flips in itertools.product((False, True), repeat=len(counts)):
+            for choice in itertools.product(*(range(counts[index]) for index in order)):
+                yield tuple(zip(order, flips, choice))
 
 
-def moves(arrangement):
-    """Every arrangement one swap of two chains or one flip away."""
+def moves(arrangement, counts):
+    """Every arrangement one swap of two chains, one flip or one other variant away."""
     found = []
     for first, second in itertools.combinations(range(len(arrangement)), 2):
         swapped = list(arrangement)
         swapped[first], swapped[second] = swapped[second], swapped[first]
         found.append(tuple(swapped))
-    for position, (index, flipped) in enumerate(arrangement):
-        found.append(arrangement[:position] + ((index, not flipped),) + arrangement[position + 1:])
+    for position, (index, flipped, variant) in enumerate(arrangement):
+        found.append(arrangement[:position] + ((index, not flipped, variant),) + arrangement[position + 1:])
+        for other in range(counts[index]):
+            if other != variant:
+                found.append(arrangement[:position] + ((index, flipped, other),) + arrangement[position + 1:])
     return found
 
 
@@ -224,7 +276,8 @@ def select(candidates):
 
 class Search:
     def __init__(self, found, r, cap):
-        self.found = found
+        self.found = {kind: [variants(chain) for chain in row] for kind, row in found.items()}
+        self.counts = {kind: [len(chain) for chain in row] for kind, row in self.found.items()}
         self.r = r
         self.cap = cap
         self.tried = 0
@@ -247,22 +300,24 @@ class Search:
             yield score(lower, upper, offset, self.shared), (nmos, pmos, offset)
 
     def exhaustive(self):
-        """Every order and flip of both rows, in a fixed order, until the count tried reaches the cap."""
+        """Every order, flip and variant of both rows, in a fixed order, until the count tried reaches the cap."""
         return select(candidate for nmos, pmos in self.pairs() for candidate in self.candidates(nmos, pmos, self.cap))
 
     def pairs(self):
-        for nmos in arrangements(len(self.found["nmos"])):
-            for pmos in arrangements(len(self.found["pmos"])):
+        for nmos in arrangements(self.counts["nmos"]):
+            for pmos in arrangements(self.counts["pmos"]):
                 if self.tried >= self.cap:
                     return
                 yield nmos, pmos
 
     def greedy(self, best):
-        """Single swaps and flips from the best placement so far, while one scores better, for one more cap."""
+        """Single swaps, flips and variants from the best placement so far, while one scores better, for one more
+        cap."""
         limit = self.tried + self.cap
         while self.tried < limit:
             nmos, pmos, _ = best[1]
-            neighbours = [(other, pmos) for other in moves(nmos)] + [(nmos, other) for other in moves(pmos)]
+            neighbours = ([(other, pmos) for other in moves(nmos, self.counts["nmos"])] +
+                          [(nmos, other) for other in moves(pmos, self.counts["pmos"])])
             move = select(candidate for pair in neighbours for candidate in self.candidates(*pair, limit))
             if move is None or move[0] >= best[0]:
                 break

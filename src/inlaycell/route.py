@@ -427,14 +427,18 @@ def route(cell, r, xs, ys, bounds, fixed, nets, access, attempts=None):
     """Routes every net in left-edge order, and then gives each pin its access point.
 
     A net that fails is moved to the front, its access point is then reached as soon as the net is joined,
-    and all nets are routed again. Returns the routed shapes; raises RouteFailed naming the last net that
-    did not fit.
+    and all nets are routed again, until an order and its early access points come round a second time.
+    Returns the routed shapes; raises RouteFailed naming the last net that did not fit.
     """
     rules = Rules(r)
     order, early = left_edge_order(nets), set()
     attempts = attempts or len(order) + 1
-    failure = None
+    failure, seen = None, set()
     for attempt in range(1, attempts + 1):
+        state = (tuple(n.name for n in order), frozenset(early))
+        if state in seen:
+            break
+        seen.add(state)
         board = Board(cell, rules, xs, ys, bounds, fixed)
         try:
             trees = {net.name: route_net(board, net, access, net.name in early) for net in order}

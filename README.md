@@ -12,12 +12,13 @@ Four cells are drawn so far: `invgr_1` (an inverter sized as the kit's sg13g2_in
 
 A cell with devices is placed and routed. The placer splits the devices into an NMOS and a PMOS row and
 each row into diffusion-sharing chains (Euler trails of its source/drain graph). It then tries chain orders,
-flips and row offsets so that an input's NMOS and PMOS gates line up, up to 10^5 placements, and improves
-greedily from there on a larger cell. The router joins each net over a grid of Metal1 and Metal2 nodes, in
-left-edge order, with Metal1 preferred horizontal and Metal2 vertical, and checks every step against the
-kit's Metal1, Metal2 and Via1 spacing rules. Every signal pin gets a Metal1 landing for a Via1 on a Metal2
-track (x = 0.24 + 0.48k) with Metal2 kept clear around it. build/synth/NAME.json records the placement
-count, whether the cap was reached, and the routing attempts.
+flips, other Euler trails of each chain and row offsets so that an input's NMOS and PMOS gates line up, up
+to 10^5 placements, and improves greedily from there on a larger cell. The router joins each net over a
+grid of Metal1 and Metal2 nodes, in left-edge order, with Metal1 preferred horizontal and Metal2 vertical,
+and checks every step against the kit's Metal1, Metal2 and Via1 spacing rules. Every signal pin gets a
+Metal1 landing for a Via1 on a Metal2 track (x = 0.24 + 0.48k), with room kept clear for the block's least
+Metal2 there, and its antenna areas in the LEF. build/synth/NAME.json records the placement count, whether
+the cap was reached, and the routing attempts.
 
 ## Set up and run
 
