@@ -10,8 +10,9 @@ signoff/pending.
 Severity is high where the library would be wrong and a check could still pass, and medium where a check
 or a flow step fails or does not end, so the fault is seen. "The sign-off run" is
 ``signoff run signoff/inlaycell.toml`` (signoff 1.6c) on the tree of the placer and router issue,
-2026-12-19, with invgr_1, a21oigr_1, tapgr and fillgr_1 in [library]. DR16 onwards were found while the
-placer and router were built, and were reviewed the same way.
+2026-12-19, with invgr_1, a21oigr_1, tapgr and fillgr_1 in [library]. DR16 was found while the router
+was built, and changes the plan. The placer and router, with that change, were then put through the same
+review, which found DR17 to DR25 on netlists of the next cells and of the latch.
 
 .. list-table::
    :header-rows: 1

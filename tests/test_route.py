@@ -194,3 +194,19 @@ def test_retries_stop_when_an_order_comes_round_again(kit_rules, monkeypatch):
     with pytest.raises(route.RouteFailed, match="net P does not fit"):
         route.route("cell", kit_rules, xs, ys, bounds, [], nets, ([], []), attempts=10)
     assert calls == ["P", "Q", "Q", "P", "P", "Q", "Q", "P"]
+
+
+def test_vias_of_one_net_keep_their_space(rules):
+    # V1.a is exact, so two Via1 of one net that overlap would merge into one shape of the wrong size
+    first = route.Shape("Via1", 0, 0, 0.19, 0.19, "A")
+    assert not rules.clash(route.Shape("Via1", 0, 0, 0.19, 0.19, "A"), first)
+    assert rules.clash(route.Shape("Via1", 0.17, 0, 0.36, 0.19, "A"), first)
+
+
+def test_a_path_keeps_its_own_vias_apart(kit_rules):
+    # two vias of one path 0.17 apart (V1.b 0.22): the second is the bad shape
+    found = board(kit_rules, [1.0, 1.17, 1.5], [1.0])
+    path = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 0, 0)]
+    shapes = route.path_shapes(found, "A", path)
+    bad = route._first_bad(found, shapes)
+    assert bad is not None and bad.layer == "Via1"

@@ -15,6 +15,7 @@ EPS = 1e-6
 STEP_COST = {("Metal1", "h"): 1.0, ("Metal1", "v"): 1.5, ("Metal2", "v"): 2.0, ("Metal2", "h"): 3.0}
 VIA_COST = 1.0
 REPAIRS = 20          # paths searched again for one connection after a merged wire breaks a spacing
+NEAR = 0.5            # um, steps this close to a shape that broke a rule are barred from the next search
 
 
 class RouteFailed(Stop):
@@ -114,8 +115,8 @@ class Rules:
         Without strict, a shape of the same net never clashes: a path being searched will touch it.
         """
         if new.layer == "Via1":
-            same_spot = gap(new, old) == 0 and new.net == old.net
-            return not same_spot and gap(new, old) < self.via_space - EPS
+            same = new.net == old.net and (new.x0, new.y0, new.x1, new.y1) == (old.x0, old.y0, old.x1, old.y1)
+            return not same and gap(new, old) < self.via_space - EPS
         if old.net is None or new.net is None:
             return gap(new, old) < EPS and _overlap(new, old)
         distance = gap(new, old)
@@ -309,10 +310,14 @@ def connect(board, net, sources, goal):
 
 
 def _first_bad(board, shapes):
+    """The first shape of a path that breaks a rule against the board, or against another via of the path."""
     if shapes is None:
         return ()
+    vias = [shape for shape in shapes if shape.layer == "Via1"]
     for shape in shapes:
         if not board.legal(shape, strict=False):
+            return shape
+        if shape.layer == "Via1" and any(board.rules.clash(shape, other) for other in vias if other is not shape):
             return shape
     return None
 
@@ -326,7 +331,7 @@ def _steps_near(board, path, bad):
     for a, b in steps:
         xa, ya, xb, yb = board.xs[a[0]], board.ys[a[1]], board.xs[b[0]], board.ys[b[1]]
         probe = Shape(bad.layer, min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb), None)
-        if gap(probe, bad) < 0.5:
+        if gap(probe, bad) < NEAR:
             near.append((a, b))
     return near or steps
 
