@@ -37,8 +37,8 @@ def run(args):
         report = {key: value for key, value in drawn.items() if key not in ("canvas", "pins", "antenna")}
         (out / "synth").mkdir(parents=True, exist_ok=True)
         (out / "synth" / f"{cell.name}.json").write_text(json.dumps(report, indent=1) + "\n")
-        print(f"synth {cell.name}: {report['sites']} sites, {report['width']:.2f} x {t['height']:.2f} um, "
-              f"{seconds:.2f} s")
+        print(f"synth {cell.name}: {report['width']:.2f} x {t['height']:.2f} um ({report['sites']} x "
+              f"{t['site_width']} um), {seconds:.2f} s")
 
 
 def remove_views(out, name):
