@@ -3,6 +3,7 @@ from dataclasses import dataclass, replace
 
 import networkx as nx
 
+from inlaycell.draw.canvas import nearest as snap
 from inlaycell.draw.mos import sd_offset
 from inlaycell.errors import Stop
 
@@ -180,10 +181,6 @@ def _trails_from(start, devices):
 
 
 # ROW GEOMETRY
-
-def snap(x, grid):
-    return round(round(x / grid) * grid, 6)
-
 
 def steps(x, grid):
     return round(x / grid)

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from inlaycell.draw.canvas import above, nearest
 from inlaycell.errors import Stop
 
 METAL = ("Metal1", "Metal2")
@@ -412,10 +413,10 @@ def check_access_room(board):
 def _patches(rules, net, x, y):
     along, across = rules.landing["Metal2"]
     grid = rules.grid
-    length = math.ceil(round(rules.area["Metal2"] / (2 * across) / grid, 6)) * grid
+    length = above(rules.area["Metal2"] / (2 * across), grid)
     for low in (y - length / 2, y - along, y + along - length):
         yield Shape("Metal2", x - across, low, x + across, low + length, net, fixed=False)
-    length = math.ceil(round(rules.area["Metal2"] / (2 * along) / grid, 6)) * grid
+    length = above(rules.area["Metal2"] / (2 * along), grid)
     for left in (x - length / 2, x - across, x + across - length):
         yield Shape("Metal2", left, y - along, left + length, y + along, net, fixed=False)
 
@@ -482,15 +483,11 @@ def fill_notches(board):
                     continue
                 (x0, y0), (x1, y1) = extra.bounding_box()
                 grid = board.rules.grid
-                filler = Shape(layer, _snap(x0, grid), _snap(y0, grid), _snap(x1, grid), _snap(y1, grid), net,
+                filler = Shape(layer, nearest(x0, grid), nearest(y0, grid), nearest(x1, grid), nearest(y1, grid), net,
                                fixed=False)
                 if not board.legal(filler, strict=False):
                     raise RouteFailed(board.cell, net, f"a {layer} notch cannot be filled")
                 board.add([filler])
-
-
-def _snap(value, grid):
-    return round(round(value / grid) * grid, 6)
 
 
 def fix_areas(board):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from inlaycell import kit, netlist, place, route, rules, template
 from inlaycell.draw import ring, row
-from inlaycell.draw.canvas import Canvas
+from inlaycell.draw.canvas import Canvas, nearest
 from inlaycell.errors import Stop
 from inlaycell.write import gds, lef
 
@@ -86,7 +86,7 @@ def draw_cell(cell, cls, t, r):
     failure = None
     for sites in range(first, first + EXTRA_SITES + 1):
         width = sites * site
-        origin = _grid(origin_least + (width - origin_least - right_least) / 2, r.grid)
+        origin = nearest(origin_least + (width - origin_least - right_least) / 2, r.grid)
         try:
             drawn = draw_rows_and_route(cell, cls, t, r, width, origin, rows, shifts, ports)
         except route.RouteFailed as failed:
@@ -169,7 +169,7 @@ def draw_rows_and_route(cell, cls, t, r, width, origin, rows, shifts, ports):
                 t["pmos"]["activ_top"] + r["pSD.i"])
 
     nets = routed_nets(bars, pads, ports)
-    xs, ys, access = routing_grid(t, r, width, bars, pads)
+    xs, ys, access = routingnearest(t, r, width, bars, pads)
     fixed = [route.Shape(s.layer, s.x0, s.y0, s.x1, s.y1, s.net) for s in canvas.of("Metal1")]
     bounds = {"Metal1": (r["M1.b"] / 2, -t["height"], width - r["M1.b"] / 2, 2 * t["height"]),
               "Metal2": (r["M2.b"] / 2, r["M2.b"] / 2, width - r["M2.b"] / 2, t["height"] - r["M2.b"] / 2),
@@ -201,17 +201,17 @@ def routed_nets(bars, pads, ports):
             if len(found) > 1 or net in ports]
 
 
-def routing_grid(t, r, width, bars, pads):
+def routingnearest(t, r, width, bars, pads):
     """Node columns and rows of the router, and the Metal2 tracks and rows where a pin may be reached."""
     site, x0 = t["site_width"], t["pin_track_x0"]
     tracks = [x0 + k * site for k in range(round(width / site))]
     xs = {b.x for kind in bars for b in bars[kind]} | {p.x for kind in pads for p in pads[kind]} | set(tracks)
     xs = _filled(sorted(xs), r["M1.a"] / 2 + r["M1.b"] / 2, r.grid)
     low, high = pads["nmos"][0].y if pads["nmos"] else None, pads["pmos"][0].y if pads["pmos"] else None
-    step = _grid((r["M1.a"] + r["M1.b"]) / 2, r.grid)
+    step = nearest((r["M1.a"] + r["M1.b"]) / 2, r.grid)
     channel = [low + k * step for k in range(1, int((high - low) / step)) if high - (low + k * step) >= step - 1e-9]
     ys = {y for kind in bars for b in bars[kind] for y in b.conts} | {low, high} | set(channel)
-    ys = sorted(_grid(y, r.grid) for y in ys)
+    ys = sorted(nearest(y, r.grid) for y in ys)
     return xs, ys, (tracks, ys)
 
 
@@ -221,13 +221,10 @@ def _filled(values, most, grid):
     for value in values[1:]:
         parts = math.ceil(round((value - out[-1]) / most, 6))
         for k in range(1, parts):
-            out.append(_grid(out[-1] + (value - out[-1]) / (parts - k + 1), grid))
+            out.append(nearest(out[-1] + (value - out[-1]) / (parts - k + 1), grid))
         out.append(value)
     return out
 
-
-def _grid(value, grid):
-    return round(round(value / grid) * grid, 6)
 
 
 def finish(canvas, t, width, cls, pins):

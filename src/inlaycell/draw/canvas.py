@@ -1,8 +1,19 @@
+import math
 from dataclasses import dataclass, field
 
 import gdstk
 
 from inlaycell.errors import Stop
+
+
+def nearest(value, grid):
+    """value on the grid, the float noise of the division rounded away."""
+    return round(round(value / grid) * grid, 6)
+
+
+def above(value, grid):
+    """The least grid point at or above value."""
+    return round(math.ceil(round(value / grid, 6)) * grid, 6)
 
 
 @dataclass

@@ -1,7 +1,7 @@
-import math
 from dataclasses import dataclass
 
 from inlaycell.draw import contact, mos
+from inlaycell.draw.canvas import above
 from inlaycell.errors import Stop
 
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
@@ -48,7 +48,7 @@ def pad_shifts(columns, leaving, r):
             continue
         for side, sd, other in ((+1, k - 1, k + 1), (-1, k + 1, k - 1)):
             if leaving[sd] and not leaving[other]:
-                need = _snap(r["M1.a"] / 2 + r["M1.b"] + landing - abs(column.x - columns[sd].x), r.grid)
+                need = above(r["M1.a"] / 2 + r["M1.b"] + landing - abs(column.x - columns[sd].x), r.grid)
                 if 0 < need <= _room(columns, k, side, r) + 1e-9:
                     shifts[k] = side * need
     for _ in range(len(columns)):
@@ -103,28 +103,25 @@ def _settle(columns, shifts, r):
     return moved
 
 
-def _snap(value, grid):
-    return round(math.ceil(round(value / grid, 6)) * grid, 6)
-
-
 def draw(canvas, t, r, kind, columns, origin, shifts):
     """Activ, gates, pads, S/D Cont and their Metal1 bars of one row; returns its bars and pads."""
     bars, pads = [], []
     reach = r["Cnt.a"] / 2 + r["Cnt.c"]
     half, grow = r["Cnt.a"] / 2, r["M1.c1"]
     chains = {}
-    for column in columns:
-        chains.setdefault(column.chain, []).append(column)
+    for k, column in enumerate(columns):
+        chains.setdefault(column.chain, []).append(k)
 
-    for chain in chains.values():
+    for indexes in chains.values():
+        chain = [columns[k] for k in indexes]
         y0, y1, c0, c1 = mos.vertical(t, r, kind, chain[0].width)
         sd = [c for c in chain if c.kind == "sd"]
         canvas.rect("Activ", origin + sd[0].x - reach, y0, origin + sd[-1].x + reach, y1)
 
         # gates and their pads
-        for column in (c for c in chain if c.kind == "gate"):
-            x = origin + column.x
-            pad_x = x + shifts[columns.index(column)]
+        for k in (k for k in indexes if columns[k].kind == "gate"):
+            column, x = columns[k], origin + columns[k].x
+            pad_x = x + shifts[k]
             pads.append(draw_gate(canvas, r, kind, column, x, pad_x, (y0, y1, c0, c1)))
 
         # S/D Cont, stopped short of the pad row so that their Metal1 keeps M1.b from the pads'
@@ -157,7 +154,7 @@ def draw(canvas, t, r, kind, columns, origin, shifts):
 
 def lengthened(canvas, t, r, net, bottom, top, room):
     """A bar's ends, run on within room (lowest, highest) until the bar alone holds M1.d."""
-    least = math.ceil(round(r["M1.d"] / r["M1.a"] / r.grid, 6)) * r.grid
+    least = above(r["M1.d"] / r["M1.a"], r.grid)
     short = least - (top - bottom)
     if short <= 1e-9:
         return bottom, top
