@@ -8,7 +8,7 @@ LIBRARY := invgr_1 a21oigr_1 tapgr fillgr_1
 CELLS ?= $(LIBRARY)
 CONFIG := signoff/inlaycell.toml
 
-.PHONY: all install install-test rules gds extract lib views test signoff clean
+.PHONY: all install install-test rules gds extract lib views openloop test signoff clean
 all: lib
 
 install:
@@ -35,6 +35,10 @@ lib: install rules extract
 # committed views, never run by CI
 views:
 	cp build/lef/*.lef lef/
+
+# the latch's loop broken at one side, on its extracted netlist once drawn, else on its schematic
+openloop: install
+	$(TOOL) openloop cells/trsd_1.cir --corner tt,ss
 
 test: install-test
 	$(PYTHON) -m pytest -q

@@ -43,8 +43,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - an ngspice run in a fresh folder with an empty HOME loads no OSDI library, so every run fails
      - medium
      - spice.py writes .spiceinit into each run folder and loads corners by section
-     - one deck in a fresh folder with an empty HOME
-     - open: ``brief:tool:spice``
+     - tests/test_spice.py ``test_a_kit_deck_runs_in_a_fresh_folder_with_an_empty_home`` (a PSP NMOS at
+       tt, HOME set to an empty folder that stays empty); every openloop run goes through the same runner
+     - answered
    * - DR4
      - faults planted in build/gds, which is not committed, change nothing that the fault's build draws
      - medium
@@ -220,6 +221,15 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        a21oigr_1 still take 4 and 6 sites
      - tests/test_route.py ``test_long_run_limits_come_from_the_rule_text``
      - no fix
+   * - DR26
+     - trsd_1 in [library] with no layout yet leaves its drc item open; signoff 1.6c's faults check then
+       names the clean invgr_1 item and the faulted invgr_1/Gat.c item differently, and reports that
+       rule_lowered caught nothing
+     - medium
+     - none in the project, since the fault is sound and the check is signoff's; a 'tool:' row stands
+       until trsd_1 is drawn
+     - ``signoff run --only drc,faults`` with and without trsd_1 in [library] (see below)
+     - open: ``inlaycell:faults:rule_lowered``
 
 Runs behind the answered rows
 -----------------------------
@@ -236,6 +246,13 @@ A second run, ``--only faults,lvs`` on a copy of the tree with ``tap = "tapgr"``
 that signoff then takes the row cells as tapless and does not judge a cell's ties to its own wells. Neither
 strap cut failed lvs there. The configuration therefore names no tap cell, because every cell of this
 library ties its own wells.
+
+DR26 was found on the tree of the latch schematic issue. With trsd_1 in [library] and ``layout = ""``,
+``signoff run --only drc,lvs,faults`` reported drc open on trsd_1 alone and rule_lowered failing with "no item
+of drc went from pass to fail", while the faulted copy's own log shows invgr_1/Gat.c failing with two
+markers. ``signoff run --only drc,faults`` on the tree before trsd_1 joined [library] passed drc and caught
+all three faults.
+Naming the item (``fails = "drc:invgr_1"``) was not caught either.
 
 DR6 deviation. The kit's maximal deck has two blocks whose one number disagrees with their output text:
 Rsil.c (block 1.0, text 0.00) and LBE.b2 (block 250000, text 30000). Stopping on them, as the fix asks,

@@ -1,0 +1,407 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import networkx as nx
+import numpy as np
+
+from inlaycell import rules, spice
+from inlaycell.errors import Stop
+from inlaycell.netlist import SUPPLIES, logical_lines, number
+
+STEPS = 600                  # DC sweep points over 0 to vdd, past the first
+OCTAVES = 2                  # diode-load width scales from 1/4 to 4 times
+STEPS_PER_OCTAVE = 10
+RULES = Path("tests/cases/rules.json")
+MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+SWEPT = "openloop_in"
+
+
+@dataclass
+class Figures:
+    crossings: list
+    t_peak_low: float
+    t_peak_high: float
+    t_valley: float
+
+    def holds(self):
+        return (len(self.crossings) == 5 and self.t_peak_low > 1.0 and self.t_peak_high > 1.0
+                and self.t_valley < 1.0)
+
+
+@dataclass
+class Mos:
+    name: str
+    nodes: list          # d g s b
+    model: str
+    params: dict
+    line: int
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    cards: list          # (line, tokens) of every card inside, devices and parasitics alike
+    path: str
+    mos: list = field(default_factory=list)
+
+
+@dataclass
+class Loop:
+    side: list           # the MOS of the side whose gates are swept
+    other: list          # the MOS of the side that closes the loop
+    fed_back: str        # the net that drove the swept gates, now the loop's output
+    loads: list          # names of the diode-connected MOS in both sides
+
+
+# CURVES
+
+def crossings(vin, vout):
+    """Vin at each zero of Vout - Vin, by linear interpolation between sweep points."""
+    difference = np.asarray(vout) - np.asarray(vin)
+    found = []
+    for index in range(len(difference) - 1):
+        a, b = difference[index], difference[index + 1]
+        if a == 0.0:
+            found.append(float(vin[index]))
+        elif a * b < 0.0:
+            found.append(float(vin[index] + (vin[index + 1] - vin[index]) * a / (a - b)))
+    if difference[-1] == 0.0:
+        found.append(float(vin[-1]))
+    return found
+
+
+def figures(vin, vout, vdd, steps=STEPS):
+    """Crossings, the peak of T on each side of the middle crossing, and the least T between the peaks.
+
+    The middle crossing splits the sweep; with an even count or none, the middle of the sweep does.
+    A sweep that holds a NaN, stops short of 0 or vdd, or has a point missing stops.
+    """
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if vin.shape != vout.shape or vin.ndim != 1:
+        raise Stop("openloop: Vin and Vout are not two curves of one length")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise Stop("openloop: the sweep holds a NaN or an infinity")
+    step = vdd / steps
+    if len(vin) != steps + 1 or abs(vin[0]) > step / 2 or abs(vin[-1] - vdd) > step / 2:
+        raise Stop(f"openloop: the sweep has {len(vin)} points from {vin[0]:g} to {vin[-1]:g} V; "
+                   f"{steps + 1} from 0 to {vdd:g} V were asked for")
+    if np.any(np.diff(vin) <= 0):
+        raise Stop("openloop: Vin does not rise at every sweep point")
+
+    found = crossings(vin, vout)
+    split = found[len(found) // 2] if len(found) % 2 else vdd / 2
+    gain = np.gradient(vout, vin)
+    low = np.flatnonzero(vin < split)
+    high = np.flatnonzero(vin >= split)
+    if not len(low) or not len(high):
+        raise Stop(f"openloop: the middle crossing at {split:g} V leaves no sweep on one side")
+    at_low = low[np.argmax(gain[low])]
+    at_high = high[np.argmax(gain[high])]
+    return Figures(found, float(gain[at_low]), float(gain[at_high]),
+                   float(np.min(gain[at_low:at_high + 1])))
+
+
+# NETLIST
+
+def read_subckt(path):
+    """The one .subckt of a schematic or extracted netlist, with its MOS found by model name."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise Stop(f"{path}: no such netlist") from None
+    cell = None
+    for line, card in logical_lines(text, str(path)):
+        tokens = re.sub(r"\s*=\s*", "=", card).split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if cell is not None:
+                raise Stop(f"{path}:{line}: a second .subckt; openloop reads a flat cell")
+            cell = Subckt(tokens[1], [t for t in tokens[2:] if "=" not in t], [], str(path))
+        elif keyword == ".ends":
+            break
+        elif cell is not None and not keyword.startswith("*"):
+            cell.cards.append((line, tokens))
+            mos = mos_card(tokens, line)
+            if mos:
+                cell.mos.append(mos)
+    if cell is None:
+        raise Stop(f"{path}: no .subckt")
+    if not cell.mos:
+        raise Stop(f"{path}: {cell.name} holds no MOS")
+    return cell
+
+
+def mos_card(tokens, line):
+    if tokens[0][0].lower() not in "xm":
+        return None
+    positional = [t for t in tokens[1:] if "=" not in t]
+    if len(positional) != 5 or positional[-1].lower() not in MOS_MODELS:
+        return None
+    params = dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
+    return Mos(tokens[0], positional[:4], positional[-1].lower(), params, line)
+
+
+def is_supply(net):
+    return net.upper() in SUPPLIES
+
+
+def find_loop(cell):
+    """The cross-coupled pair: two channel-connected groups whose nets drive each other's gates.
+
+    The group that sorts first by its nets is the side whose gates are swept.
+    """
+    channels = nx.Graph()
+    for mos in cell.mos:
+        d, g, s, b = mos.nodes
+        channels.add_node(mos.name)
+        for net in (d, s):
+            if not is_supply(net):
+                channels.add_edge(mos.name, "net:" + net)
+    groups = {}
+    for index, component in enumerate(nx.connected_components(channels)):
+        for node in component:
+            groups[node] = index
+
+    drives = nx.DiGraph()
+    for mos in cell.mos:
+        gate = mos.nodes[1]
+        if not is_supply(gate) and "net:" + gate in groups:
+            source, target = groups["net:" + gate], groups[mos.name]
+            if source != target:
+                drives.add_edge(source, target)
+    cycles = sorted(sorted(c) for c in nx.simple_cycles(drives))
+    if not cycles:
+        raise Stop(f"{cell.path}: {cell.name} has no cross-coupled loop")
+    if len(cycles) > 1 or len(cycles[0]) != 2:
+        raise Stop(f"{cell.path}: {cell.name} has loops through groups {cycles}; openloop breaks one pair")
+
+    def members(group):
+        return [m for m in cell.mos if groups[m.name] == group]
+
+    def nets(group):
+        return sorted(n[4:] for n, g in groups.items() if g == group and n.startswith("net:"))
+
+    first, second = sorted(cycles[0], key=nets)
+    side, other = members(first), members(second)
+    fed = sorted({m.nodes[1] for m in side if m.nodes[1] in nets(second)})
+    if len(fed) != 1:
+        raise Stop(f"{cell.path}: side {nets(first)} takes {len(fed)} nets from the other side; one was expected")
+    loads = [m.name for m in side + other if m.nodes[1] in (m.nodes[0], m.nodes[2])]
+    if not loads:
+        raise Stop(f"{cell.path}: {cell.name}'s loop has no diode-connected load to scale")
+    return Loop(side, other, fed[0], loads)
+
+
+def held_low(cell):
+    """Ports that only reach gates (R and S on the latch); they are held at 0."""
+    channel = {net for mos in cell.mos for net in (mos.nodes[0], mos.nodes[2])}
+    return [port for port in cell.ports if not is_supply(port) and port not in channel]
+
+
+def scaled(value, factor):
+    figure = number(value)
+    if figure is None:
+        raise Stop(f"openloop: cannot scale '{value}'")
+    return f"{figure * factor:.6g}"
+
+
+def open_subckt(cell, loop, scale):
+    """The cell's text with the swept side's fed-back gates on a new port, and its loads scaled."""
+    side = {m.name for m in loop.side}
+    loads = set(loop.loads)
+    lines = [f".subckt {cell.name}_open {' '.join(cell.ports)} {SWEPT}"]
+    for line, tokens in cell.cards:
+        mos = mos_card(tokens, line)
+        if mos and (mos.name in side or mos.name in loads):
+            nodes = list(mos.nodes)
+            if mos.name in side and nodes[1] == loop.fed_back:
+                nodes[1] = SWEPT
+            params = dict(mos.params)
+            if mos.name in loads:
+                for key in ("w", "ad", "as"):
+                    if key in params:
+                        params[key] = scaled(params[key], scale)
+            tokens = [mos.name, *nodes, mos.model] + [f"{k}={v}" for k, v in params.items()]
+        lines.append(" ".join(tokens))
+    lines.append(f".ends {cell.name}_open")
+    return "\n".join(lines)
+
+
+def deck(cell, loop, scale, vdd, header, steps=STEPS):
+    nodes = ["0" if port.upper() == "VSS" else port.lower() for port in cell.ports]
+    probe = loop.fed_back.lower() if loop.fed_back in cell.ports else f"xdut.{loop.fed_back.lower()}"
+    sources = [f"vsupply vdd 0 {vdd:g}", f"vin {SWEPT} 0 0"]
+    sources += [f"v{port.lower()} {port.lower()} 0 0" for port in held_low(cell)]
+    return "\n".join([
+        f"openloop {cell.name} scale {scale:.4f}",
+        header,
+        open_subckt(cell, loop, scale),
+        *sources,
+        f"xdut {' '.join(nodes)} {SWEPT} {cell.name}_open",
+        ".control",
+        f"dc vin 0 {vdd:g} {vdd / steps:.6g}",
+        f"wrdata openloop.txt v({probe})",
+        ".endc",
+    ])
+
+
+def grid(cell, loop, least):
+    """Scales of the loads' width, STEPS_PER_OCTAVE to an octave, none below the least width (um)."""
+    narrowest = min(number(m.params["w"]) for m in cell.mos if m.name in loop.loads) * 1e6
+    if narrowest < least * (1 - 1e-9):
+        raise Stop(f"openloop {cell.name}: a load is {narrowest:g} um wide, under Act.a ({least:g} um)")
+    last = OCTAVES * STEPS_PER_OCTAVE
+    points = [2.0 ** (k / STEPS_PER_OCTAVE) for k in range(-last, last + 1)]
+    return [p for p in points if p * narrowest >= least * (1 - 1e-9)]
+
+
+def least_width(path=RULES):
+    return rules.load(path)["Act.a"]
+
+
+def window(results):
+    """Least and greatest scale of the run of grid points, around scale 1, where every corner holds.
+
+    results maps scale to a list of Figures, one a corner. Returns (least, greatest), or None when
+    scale 1 itself fails.
+    """
+    scales = sorted(results)
+    good = [all(f.holds() for f in results[s]) for s in scales]
+    if 1.0 not in results or not good[scales.index(1.0)]:
+        return None
+    index = scales.index(1.0)
+    low = high = index
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < len(scales) - 1 and good[high + 1]:
+        high += 1
+    return scales[low], scales[high]
+
+
+# RUNS
+
+def netlist_for(cir):
+    """The extracted netlist when the cell is drawn, else the schematic, and which it is."""
+    cir = Path(cir)
+    name = cir.stem
+    extracted = Path("build/extracted") / f"{name}.spice"
+    if extracted.is_file():
+        return extracted, "extracted"
+    if not (Path("build/gds") / f"{name}.gds").is_file():
+        return cir, "schematic"
+    done = subprocess.run(["signoff", "extract", "signoff/inlaycell.toml", name],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not extracted.is_file():
+        raise Stop(f"signoff extract {name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return extracted, "extracted"
+
+
+def sweep(cell, loop, scales, corners, folder, headers):
+    jobs, keys = [], []
+    for corner in corners:
+        for scale in scales:
+            name = f"{corner.name}_{scale:.4f}".replace(".", "p")
+            jobs.append(spice.Run(name, deck(cell, loop, scale, corner.vdd, headers[corner.name]),
+                                  ["openloop.txt"]))
+            keys.append((corner, scale))
+    outputs = spice.run_all(jobs, folder, f"openloop {cell.name}")
+    curves = {}
+    for (corner, scale), output in zip(keys, outputs):
+        data = output["openloop.txt"]
+        if data.shape[1] < 2:
+            raise Stop(f"openloop {cell.name}: {corner.name} scale {scale:.4f} wrote {data.shape[1]} columns")
+        curves[corner.name, scale] = (data[:, 0], data[:, 1])
+    return curves
+
+
+def plot(path, vin, vout, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    gain = np.gradient(vout, vin)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 6))
+    upper.plot(vin, vout - vin)
+    upper.axhline(0, color="grey", linewidth=0.5)
+    upper.set_ylabel("Vout - Vin (V)")
+    upper.set_title(title)
+    lower.plot(vin, gain)
+    lower.axhline(1, color="grey", linewidth=0.5)
+    lower.set_ylabel("T = dVout/dVin")
+    lower.set_xlabel("Vin (V)")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def run(args):
+    if args.signoff:
+        return run_signoff()
+    path, kind = netlist_for(args.netlist)
+    cell = read_subckt(path)
+    loop = find_loop(cell)
+    corners = spice.corners([c for c in args.corner.split(",") if c])
+    if kind == "schematic":
+        print(f"openloop {cell.name}: no layout yet, so this runs on the schematic {path}")
+    else:
+        print(f"openloop {cell.name}: extracted netlist {path}")
+    print(f"openloop {cell.name}: swept side {sorted(m.name for m in loop.side)}, "
+          f"loop output {loop.fed_back}, loads {loop.loads}")
+
+    scales = grid(cell, loop, least_width(args.rules))
+    headers = {c.name: spice.header(c) for c in corners}
+    curves = sweep(cell, loop, scales, corners, Path(args.out) / "runs" / cell.name, headers)
+
+    results = {}
+    for scale in scales:
+        results[scale] = [figures(*curves[c.name, scale], c.vdd) for c in corners]
+    for corner, found in zip(corners, results[1.0]):
+        vin, vout = curves[corner.name, 1.0]
+        picture = Path(args.out) / cell.name / f"{corner.name}.png"
+        plot(picture, vin, vout, f"{cell.name}, {corner.name}, {kind}")
+        print(f"openloop {cell.name} {corner.name}: {len(found.crossings)} crossings at "
+              f"{', '.join(f'{x:.3f}' for x in found.crossings)} V; T peaks {found.t_peak_low:.3f} and "
+              f"{found.t_peak_high:.3f}, valley {found.t_valley:.3f}; plot {picture}")
+    span = window(results)
+    if span is None:
+        print(f"openloop {cell.name}: no window; the four conditions fail at scale 1")
+    else:
+        edges = [s for s in span if s in (scales[0], scales[-1])]
+        note = " (a grid edge; the window may be wider)" if edges else ""
+        print(f"openloop {cell.name}: window {span[0]:.3f} to {span[1]:.3f} of the loads' width, "
+              f"ratio {span[1] / span[0]:.3f} at {', '.join(c.name for c in corners)}{note}")
+    return 0 if all(f.holds() for f in results[1.0]) else 1
+
+
+def run_signoff():
+    """One corner under signoff: the figures named in the locked limits, as 'name = number'."""
+    try:
+        path = Path(os.environ["SIGNOFF_NETLIST"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        corner_name = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        raise Stop(f"openloop --signoff: ${error.args[0]} is not set") from None
+    cell = read_subckt(path)
+    loop = find_loop(cell)
+    corner = spice.Corner(corner_name, os.environ.get("SIGNOFF_PROCESS", ""), vdd,
+                          float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    scales = grid(cell, loop, least_width())
+    curves = sweep(cell, loop, scales, [corner], folder / "openloop",
+                   {corner_name: f".include '{header.resolve()}'"})
+    results = {scale: [figures(*curves[corner_name, scale], vdd)] for scale in scales}
+    found = results[1.0][0]
+    span = window(results)
+    print(f"crossings = {len(found.crossings)}")
+    print(f"t_peak_low = {found.t_peak_low:.4f}")
+    print(f"t_peak_high = {found.t_peak_high:.4f}")
+    print(f"t_valley = {found.t_valley:.4f}")
+    print(f"window_ratio = {0.0 if span is None else span[1] / span[0]:.4f}")
+    return 0

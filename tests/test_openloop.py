@@ -1,0 +1,244 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from inlaycell import openloop, spice
+from inlaycell.errors import Stop
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+VIN = np.linspace(0.0, VDD, openloop.STEPS + 1)
+
+
+def polynomial_loop(zeros):
+    """Vout = Vin - (Vin - z1)(Vin - z2)..., which crosses Vin exactly at the zeros."""
+    product = np.ones_like(VIN)
+    for zero in zeros:
+        product *= VIN - zero
+    return VIN - product
+
+
+def bump_loop(base, low, high, at_low=0.35, at_high=0.85, width=0.05, middle=0.6):
+    """Vout whose slope is base plus two Gaussian bumps of height low and high.
+
+    The curve is shifted to meet Vin at the middle, between the bumps.
+    """
+    def integral(v, centre):
+        return width * math.sqrt(math.pi) / 2 * (math.erf((v - centre) / width) + 1)
+
+    vout = np.array([base * v + low * integral(v, at_low) + high * integral(v, at_high) for v in VIN])
+    at_middle = np.interp(middle, VIN, vout)
+    return vout - at_middle + middle
+
+
+# CROSSINGS
+
+def test_five_crossings_found_where_the_polynomial_is_zero():
+    zeros = [0.1, 0.35, 0.6, 0.85, 1.1]
+    found = openloop.figures(VIN, polynomial_loop(zeros), VDD)
+    assert found.crossings == pytest.approx(zeros, abs=1e-6)
+
+
+def test_three_crossings_and_the_middle_one_splits_the_sweep():
+    zeros = [0.2, 0.5, 1.0]
+    vout = polynomial_loop(zeros)
+    found = openloop.figures(VIN, vout, VDD)
+    assert found.crossings == pytest.approx(zeros, abs=1e-6)
+    gain = np.gradient(vout, VIN)
+    assert found.t_peak_low == pytest.approx(gain[VIN < 0.5].max())
+    assert found.t_peak_high == pytest.approx(gain[VIN >= 0.5].max())
+    assert not found.holds()
+
+
+# PEAKS AND VALLEY
+
+@pytest.mark.parametrize("low, high", [(1.8, 1.3), (1.3, 1.8)])
+def test_each_peak_is_read_on_its_own_side(low, high):
+    found = openloop.figures(VIN, bump_loop(0.2, low, high), VDD)
+    assert found.t_peak_low == pytest.approx(0.2 + low, rel=1e-3)
+    assert found.t_peak_high == pytest.approx(0.2 + high, rel=1e-3)
+    # between bumps 0.5 V apart and 0.05 V wide, only the base is left
+    assert found.t_valley == pytest.approx(0.2, abs=1e-3)
+
+
+def test_a_valley_that_stays_above_unity_does_not_hold():
+    found = openloop.figures(VIN, bump_loop(1.05, 1.0, 1.0), VDD)
+    assert found.t_valley == pytest.approx(1.05, abs=1e-3)
+    assert not found.holds()
+
+
+def test_a_peak_just_below_unity_does_not_hold():
+    vout = bump_loop(0.2, 0.79, 1.5)
+    found = openloop.figures(VIN, vout, VDD)
+    assert found.t_peak_low == pytest.approx(0.99, abs=2e-3)
+    assert not found.holds()
+
+
+@pytest.mark.parametrize("crossings, low, high, valley, expected", [
+    (5, 1.001, 1.5, 0.5, True),
+    (5, 0.999, 1.5, 0.5, False),
+    (5, 1.5, 1.001, 0.5, True),
+    (5, 1.5, 0.999, 0.5, False),
+    (5, 1.5, 1.5, 0.999, True),
+    (5, 1.5, 1.5, 1.001, False),
+    (4, 1.5, 1.5, 0.5, False),
+    (6, 1.5, 1.5, 0.5, False),
+])
+def test_each_condition_just_either_side_of_its_limit(crossings, low, high, valley, expected):
+    found = openloop.Figures([0.1 * k for k in range(crossings)], low, high, valley)
+    assert found.holds() is expected
+
+
+# BROKEN SWEEPS
+
+def test_a_nan_in_the_sweep_stops():
+    vout = polynomial_loop([0.1, 0.35, 0.6, 0.85, 1.1])
+    vout[300] = np.nan
+    with pytest.raises(Stop, match="NaN"):
+        openloop.figures(VIN, vout, VDD)
+
+
+def test_a_sweep_cut_short_stops():
+    vout = polynomial_loop([0.1, 0.35, 0.6, 0.85, 1.1])
+    with pytest.raises(Stop, match="points"):
+        openloop.figures(VIN[:450], vout[:450], VDD)
+
+
+def test_a_sweep_to_the_wrong_supply_stops():
+    vout = polynomial_loop([0.1, 0.35, 0.6, 0.85, 1.1])
+    with pytest.raises(Stop, match="points"):
+        openloop.figures(VIN * 0.9, vout, VDD)
+
+
+# WINDOW
+
+def passing(holds):
+    figures = openloop.Figures([0.1, 0.3, 0.5, 0.7, 0.9], 1.5, 1.5, 0.5)
+    failing = openloop.Figures([0.5], 1.5, 1.5, 0.5)
+    return [figures if h else failing for h in holds]
+
+
+def test_the_window_is_the_run_around_scale_one_at_every_corner():
+    results = {
+        0.5: passing([True, False]),
+        0.7: passing([True, True]),
+        1.0: passing([True, True]),
+        1.4: passing([True, True]),
+        2.0: passing([False, True]),
+        2.8: passing([True, True]),
+    }
+    assert openloop.window(results) == (0.7, 1.4)
+
+
+def test_the_window_is_none_when_scale_one_fails():
+    results = {0.7: passing([True, True]), 1.0: passing([True, False]), 1.4: passing([True, True])}
+    assert openloop.window(results) is None
+
+
+def test_the_grid_stops_at_the_least_width_and_holds_scale_one():
+    cell = openloop.read_subckt(ROOT / "cells/trsd_1.cir")
+    loop = openloop.find_loop(cell)
+    narrowest = min(openloop.number(m.params["w"]) for m in cell.mos if m.name in loop.loads) * 1e6
+    scales = openloop.grid(cell, loop, 0.15)
+    assert 1.0 in scales
+    assert scales[0] * narrowest >= 0.15 > scales[0] / 2 ** 0.1 * narrowest
+    assert scales[-1] == pytest.approx(4.0)
+
+
+def test_a_load_under_the_least_width_stops():
+    cell = openloop.read_subckt(ROOT / "cells/trsd_1.cir")
+    loop = openloop.find_loop(cell)
+    with pytest.raises(Stop, match="under Act.a"):
+        openloop.grid(cell, loop, 0.5)
+
+
+# THE LATCH'S LOOP
+
+def test_the_loop_of_trsd_1_is_broken_at_one_side():
+    cell = openloop.read_subckt(ROOT / "cells/trsd_1.cir")
+    loop = openloop.find_loop(cell)
+    side = {m.name for m in loop.side}
+    other = {m.name for m in loop.other}
+    assert not side & other
+    assert len(loop.loads) == 4
+    assert loop.fed_back in {"g0", "g1"}
+    # every swept gate is the fed-back net, and the other side's gates are this side's node
+    assert any(m.nodes[1] == loop.fed_back for m in loop.side)
+    text = openloop.open_subckt(cell, loop, 1.0)
+    assert openloop.SWEPT in text
+
+
+def test_a_garbled_netlist_stops(tmp_path):
+    path = tmp_path / "garbled.cir"
+    path.write_text("XP1 p1 g0 VDD VDD sg13_lv_pmos w=1u l=0.13u\n")
+    with pytest.raises(Stop, match="no .subckt"):
+        openloop.read_subckt(path)
+
+
+def test_a_missing_netlist_stops(tmp_path):
+    with pytest.raises(Stop, match="no such netlist"):
+        openloop.read_subckt(tmp_path / "none.cir")
+
+
+def test_a_cell_with_no_loop_stops():
+    cell = openloop.read_subckt(ROOT / "cells/invgr_1.cir")
+    with pytest.raises(Stop, match="no cross-coupled loop"):
+        openloop.find_loop(cell)
+
+
+def test_the_load_scale_reaches_width_and_diffusion_area():
+    cell = openloop.read_subckt(ROOT / "tests/cases/netlists/latch_extracted.spice")
+    loop = openloop.find_loop(cell)
+    text = openloop.open_subckt(cell, loop, 2.0)
+    load = next(line for line in text.splitlines() if line.startswith(loop.loads[0] + " "))
+    assert "w=6e-07" in load and "ad=2e-13" in load
+
+
+# T AGAINST NGSPICE'S .tf
+
+def test_slope_of_the_sweep_matches_tf_at_one_bias(tmp_path):
+    corner = spice.corners(["tt"], ROOT / "signoff/inlaycell.limits.toml")[0]
+    cell = openloop.read_subckt(ROOT / "cells/trsd_1.cir")
+    loop = openloop.find_loop(cell)
+    header = spice.header(corner)
+    sweep = openloop.deck(cell, loop, 1.0, corner.vdd, header)
+    vin, vout = spice.run(spice.Run("sweep", sweep, ["openloop.txt"]), tmp_path / "sweep")["openloop.txt"].T
+    gain = np.gradient(vout, vin)
+    found = openloop.figures(vin, vout, corner.vdd)
+
+    # the low peak, where T changes fastest, is the hardest point for a finite difference
+    bias = float(vin[np.argmin(abs(gain - found.t_peak_low))])
+    probe = sweep.split(".control")[0].replace(f"vin {openloop.SWEPT} 0 0", f"vin {openloop.SWEPT} 0 {bias:.6g}")
+    node = f"xdut.{loop.fed_back.lower()}"
+    tf = probe + f"\n.control\ntf v({node}) vin\nprint all > tf.txt\n.endc"
+    spice.run(spice.Run("tf", tf, []), tmp_path / "tf")
+    text = (tmp_path / "tf" / "tf.txt").read_text()
+    transfer = float(next(line for line in text.splitlines() if "transfer_function" in line).split("=")[1])
+    assert transfer == pytest.approx(np.interp(bias, vin, gain), rel=0.05)
+
+
+# CROSSINGS AGAINST THE CLOSED LATCH
+
+def test_stable_crossings_are_the_closed_latchs_operating_points(tmp_path):
+    corner = spice.corners(["tt"], ROOT / "signoff/inlaycell.limits.toml")[0]
+    cell = openloop.read_subckt(ROOT / "cells/trsd_1.cir")
+    loop = openloop.find_loop(cell)
+    sweep = openloop.deck(cell, loop, 1.0, corner.vdd, spice.header(corner))
+    vin, vout = spice.run(spice.Run("sweep", sweep, ["openloop.txt"]), tmp_path / "sweep")["openloop.txt"].T
+    low, _, middle, _, high = openloop.figures(vin, vout, corner.vdd).crossings
+
+    # the swept gates took the fed-back net, so OP1 puts the fed-back net at the first crossing
+    fed = loop.fed_back.lower()
+    other = ({"g0", "g1"} - {fed}).pop()
+    schematic = (ROOT / "cells/trsd_1.cir").read_text()
+    for start_fed, start_other, expected in ((0.1, 1.0, low), (0.6, 0.6, middle), (1.0, 0.1, high)):
+        closed = "\n".join([
+            "closed latch", spice.header(corner), schematic,
+            f"vsupply vdd 0 {corner.vdd}", "vr r 0 0", "vs s 0 0",
+            "xdut r s q1 q0 vdd 0 trsd_1",
+            f".nodeset v(xdut.{fed})={start_fed} v(xdut.{other})={start_other}",
+            ".control", "op", f"wrdata op.txt v(xdut.{fed})", ".endc"])
+        found = spice.run(spice.Run("closed", closed, ["op.txt"]), tmp_path / f"op{start_fed}")["op.txt"][0, -1]
+        assert found == pytest.approx(expected, abs=0.005)
