@@ -198,13 +198,20 @@ def test_the_load_scale_reaches_width_and_diffusion_area():
 
 # T AGAINST NGSPICE'S .tf
 
-def test_slope_of_the_sweep_matches_tf_at_one_bias(tmp_path):
+@pytest.fixture(scope="module")
+def tt_sweep(tmp_path_factory):
+    """trsd_1's open loop at tt and scale 1: corner, loop, deck and the swept curves."""
     corner = spice.corners(["tt"], ROOT / "signoff/inlaycell.limits.toml")[0]
     cell = openloop.read_subckt(ROOT / "cells/trsd_1.cir")
     loop = openloop.find_loop(cell)
-    header = spice.header(corner)
-    sweep = openloop.deck(cell, loop, 1.0, corner.vdd, header)
-    vin, vout = spice.run(spice.Run("sweep", sweep, ["openloop.txt"]), tmp_path / "sweep")["openloop.txt"].T
+    sweep = openloop.deck(cell, loop, 1.0, corner.vdd, spice.header(corner))
+    folder = tmp_path_factory.mktemp("sweep")
+    vin, vout = spice.run(spice.Run("sweep", sweep, ["openloop.txt"]), folder)["openloop.txt"].T
+    return corner, loop, sweep, vin, vout
+
+
+def test_slope_of_the_sweep_matches_tf_at_one_bias(tmp_path, tt_sweep):
+    corner, loop, sweep, vin, vout = tt_sweep
     gain = np.gradient(vout, vin)
     found = openloop.figures(vin, vout, corner.vdd)
 
@@ -221,12 +228,8 @@ def test_slope_of_the_sweep_matches_tf_at_one_bias(tmp_path):
 
 # CROSSINGS AGAINST THE CLOSED LATCH
 
-def test_stable_crossings_are_the_closed_latchs_operating_points(tmp_path):
-    corner = spice.corners(["tt"], ROOT / "signoff/inlaycell.limits.toml")[0]
-    cell = openloop.read_subckt(ROOT / "cells/trsd_1.cir")
-    loop = openloop.find_loop(cell)
-    sweep = openloop.deck(cell, loop, 1.0, corner.vdd, spice.header(corner))
-    vin, vout = spice.run(spice.Run("sweep", sweep, ["openloop.txt"]), tmp_path / "sweep")["openloop.txt"].T
+def test_stable_crossings_are_the_closed_latchs_operating_points(tmp_path, tt_sweep):
+    corner, loop, _, vin, vout = tt_sweep
     low, _, middle, _, high = openloop.figures(vin, vout, corner.vdd).crossings
 
     # the swept gates took the fed-back net, so OP1 puts the fed-back net at the first crossing

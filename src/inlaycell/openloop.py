@@ -15,7 +15,7 @@ STEPS = 600                  # DC sweep points over 0 to vdd, past the first
 OCTAVES = 2                  # diode-load width scales from 1/4 to 4 times
 STEPS_PER_OCTAVE = 10
 RULES = Path("tests/cases/rules.json")
-MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SWEPT = "openloop_in"
 
 
@@ -37,14 +37,13 @@ class Mos:
     nodes: list          # d g s b
     model: str
     params: dict
-    line: int
 
 
 @dataclass
 class Subckt:
     name: str
     ports: list
-    cards: list          # (line, tokens) of every card inside, devices and parasitics alike
+    cards: list          # tokens of every card inside, devices and parasitics alike
     path: str
     mos: list = field(default_factory=list)
 
@@ -125,8 +124,8 @@ def read_subckt(path):
         elif keyword == ".ends":
             break
         elif cell is not None and not keyword.startswith("*"):
-            cell.cards.append((line, tokens))
-            mos = mos_card(tokens, line)
+            cell.cards.append(tokens)
+            mos = mos_card(tokens)
             if mos:
                 cell.mos.append(mos)
     if cell is None:
@@ -136,14 +135,14 @@ def read_subckt(path):
     return cell
 
 
-def mos_card(tokens, line):
+def mos_card(tokens):
     if tokens[0][0].lower() not in "xm":
         return None
     positional = [t for t in tokens[1:] if "=" not in t]
     if len(positional) != 5 or positional[-1].lower() not in MOS_MODELS:
         return None
     params = dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
-    return Mos(tokens[0], positional[:4], positional[-1].lower(), params, line)
+    return Mos(tokens[0], positional[:4], positional[-1].lower(), params)
 
 
 def is_supply(net):
@@ -214,10 +213,11 @@ def open_subckt(cell, loop, scale):
     """The cell's text with the swept side's fed-back gates on a new port, and its loads scaled."""
     side = {m.name for m in loop.side}
     loads = set(loop.loads)
+    changed = {m.name: m for m in cell.mos if m.name in side or m.name in loads}
     lines = [f".subckt {cell.name}_open {' '.join(cell.ports)} {SWEPT}"]
-    for line, tokens in cell.cards:
-        mos = mos_card(tokens, line)
-        if mos and (mos.name in side or mos.name in loads):
+    for tokens in cell.cards:
+        mos = changed.get(tokens[0])
+        if mos:
             nodes = list(mos.nodes)
             if mos.name in side and nodes[1] == loop.fed_back:
                 nodes[1] = SWEPT

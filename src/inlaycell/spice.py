@@ -32,8 +32,6 @@ class Run:
     name: str
     deck: str                      # the deck's text, with no models and no .end
     outputs: list = field(default_factory=list)   # files that the deck writes with wrdata
-    folder: Path = None
-    log: str = ""
 
 
 def corners(names, limits=LIMITS):
@@ -110,9 +108,9 @@ def run(job, folder, pdk=None):
     environment = {key: value for key, value in os.environ.items() if key != "HOME"}
     done = subprocess.run([ngspice(), "-b", deck.name], cwd=folder, env=environment,
                           capture_output=True, text=True)
-    job.folder, job.log = folder, done.stdout + done.stderr
-    (folder / f"{job.name}.log").write_text(job.log, encoding="utf-8")
-    failed = [line for line in job.log.splitlines()
+    log = done.stdout + done.stderr
+    (folder / f"{job.name}.log").write_text(log, encoding="utf-8")
+    failed = [line for line in log.splitlines()
               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()]
     if done.returncode != 0 or failed:
         why = failed[0] if failed else f"ngspice exited {done.returncode}"
