@@ -7,6 +7,7 @@ TEMPLATE := ring12
 LIBRARY := invgr_1 a21oigr_1 tapgr fillgr_1
 CELLS ?= $(LIBRARY)
 CONFIG := signoff/inlaycell.toml
+PVT_CONFIG := signoff/trsd_1-pvt.toml
 
 .PHONY: all install install-test rules gds extract lib views openloop test signoff clean
 all: lib
@@ -36,15 +37,18 @@ lib: install rules extract
 views:
 	cp build/lef/*.lef lef/
 
-# the latch's loop broken at one side, on its extracted netlist once drawn, else on its schematic
+# the latch's loop broken at one side, on its extracted netlist once drawn, else on its schematic,
+# at the locked corners and then over every point of the study configuration
 openloop: install
 	$(TOOL) openloop cells/trsd_1.cir --corner tt,ss
+	$(TOOL) openloop cells/trsd_1.cir --config $(PVT_CONFIG) -o build/openloop-pvt
 
 test: install-test
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(PVT_CONFIG)
 
 clean:
 	rm -rf build

@@ -114,3 +114,12 @@ def test_no_subckt_and_two_subckts_stop(tmp_path):
 def test_missing_file_stops(tmp_path):
     with pytest.raises(Stop, match=r"absent\.cir"):
         netlist.read(tmp_path / "absent.cir")
+
+
+# DR27: straight Activ needs Cnt.a + 2 Cnt.c to contact a source or drain
+@pytest.mark.parametrize("path", sorted((Path(__file__).parents[1] / "cells").glob("*.cir")), ids=lambda p: p.stem)
+def test_every_schematic_device_can_be_contacted(path, kit_rules):
+    least = kit_rules["Cnt.a"] + 2 * kit_rules["Cnt.c"]
+    narrow = [(device.name, device.w_um) for device in netlist.read(path).devices
+              if device.kind != "res" and device.w_um < least - 1e-9]
+    assert not narrow, f"{path.name}: narrower than {least:.3f} um: {narrow}"

@@ -52,6 +52,19 @@ def test_three_crossings_and_the_middle_one_splits_the_sweep():
     assert not found.holds()
 
 
+# MARGIN
+
+@pytest.mark.parametrize("zeros", [[0.1, 0.45, 0.6, 0.8, 1.1], [0.1, 0.4, 0.6, 0.75, 1.1]])
+def test_the_margin_is_the_nearer_unstable_crossing(zeros):
+    found = openloop.figures(VIN, polynomial_loop(zeros), VDD)
+    assert found.margin() == pytest.approx(0.15, abs=1e-6)
+
+
+def test_three_crossings_give_no_margin():
+    found = openloop.figures(VIN, polynomial_loop([0.2, 0.5, 1.0]), VDD)
+    assert found.margin() is None
+
+
 # PEAKS AND VALLEY
 
 @pytest.mark.parametrize("low, high", [(1.8, 1.3), (1.3, 1.8)])
@@ -114,27 +127,75 @@ def test_a_sweep_to_the_wrong_supply_stops():
 
 # WINDOW
 
+SCALES = [0.5, 0.7, 1.0, 1.4, 2.0, 2.8]
+
+
 def passing(holds):
     figures = openloop.Figures([0.1, 0.3, 0.5, 0.7, 0.9], 1.5, 1.5, 0.5)
     failing = openloop.Figures([0.5], 1.5, 1.5, 0.5)
     return [figures if h else failing for h in holds]
 
 
-def test_the_window_is_the_run_around_scale_one_at_every_corner():
-    results = {
-        0.5: passing([True, False]),
-        0.7: passing([True, True]),
-        1.0: passing([True, True]),
-        1.4: passing([True, True]),
-        2.0: passing([False, True]),
-        2.8: passing([True, True]),
-    }
-    assert openloop.window(results) == (0.7, 1.4)
+def made_up(failures, names=("a", "b", "c")):
+    """Results on the full grid where each point fails at the scales listed for it."""
+    return {(name, scale): passing([scale not in failures.get(name, ())])[0] for name in names for scale in SCALES}
 
 
-def test_the_window_is_none_when_scale_one_fails():
-    results = {0.7: passing([True, True]), 1.0: passing([True, False]), 1.4: passing([True, True])}
-    assert openloop.window(results) is None
+@pytest.mark.parametrize("failures, expected", [
+    ({}, (0.5, 2.8)),
+    ({"a": [0.5], "c": [2.0]}, (0.7, 1.4)),
+    ({"b": [0.7], "c": [2.8]}, (1.0, 2.0)),
+    ({"c": [0.7, 1.4]}, (1.0, 1.0)),
+    # a point that holds again past a failing scale does not widen the window
+    ({"a": [0.7], "b": [1.4]}, (1.0, 1.0)),
+    ({"b": [1.0]}, None),
+])
+def test_the_window_over_points_is_the_narrowest(failures, expected):
+    assert openloop.window(made_up(failures), ["a", "b", "c"], SCALES) == expected
+
+
+def test_one_point_alone_keeps_its_own_window():
+    results = made_up({"a": [0.7], "b": [2.0]})
+    assert openloop.window(results, ["a"], SCALES) == (1.0, 2.8)
+    assert openloop.window(results, ["b"], SCALES) == (0.5, 1.4)
+
+
+@pytest.mark.parametrize("failures", [
+    {},
+    {"a": [0.5], "c": [2.0]},
+    {"a": [0.7, 2.8], "b": [1.4]},
+    {"c": [1.0], "b": [0.5, 2.0]},
+    {"a": [1.0], "b": [1.0], "c": [1.0]},
+])
+def test_the_walk_from_scale_one_gives_the_full_grids_windows(failures):
+    full = made_up(failures)
+    asked = []
+
+    def measure(requests):
+        asked.extend(requests)
+        return [full[request] for request in requests]
+
+    groups = [["a"], ["b"], ["a", "b", "c"]]
+    walked = openloop.walk(SCALES, ["a", "b", "c"], groups, measure)
+    assert len(asked) == len(set(asked)) == len(walked)
+    for names in [*groups, ["a", "b"]]:
+        assert openloop.window(walked, names, SCALES) == openloop.window(full, names, SCALES)
+    assert all((name, 1.0) in walked for name in "abc")
+
+
+def test_the_walk_stops_a_group_at_its_first_failing_scale():
+    full = made_up({"c": [2.0]})
+    walked = openloop.walk(SCALES, ["a", "b", "c"], [["a"], ["a", "b", "c"]],
+                           lambda requests: [full[request] for request in requests])
+    assert ("c", 2.0) in walked and ("a", 2.8) in walked
+    assert ("b", 2.8) not in walked and ("c", 2.8) not in walked
+
+
+def test_a_window_with_a_point_left_unswept_stops():
+    results = made_up({})
+    del results["b", 1.4]
+    with pytest.raises(Stop, match="b has no sweep at scale 1.4"):
+        openloop.window(results, ["a", "b"], SCALES)
 
 
 def test_the_grid_stops_at_the_least_width_and_holds_scale_one():
@@ -152,6 +213,45 @@ def test_a_load_under_the_least_width_stops():
     loop = openloop.find_loop(cell)
     with pytest.raises(Stop, match="under Act.a"):
         openloop.grid(cell, loop, 0.5)
+
+
+# POINTS
+
+def test_vdd_and_temp_put_every_corner_at_each_combination():
+    corners, points, _ = openloop.plan("tt,ss", None, "1.08,1.2,1.32", "-40,25,125", root=ROOT)
+    assert [c.name for c in corners] == ["tt", "ss"]
+    assert len(points) == 18
+    assert points[0] == spice.Corner("tt_1.08V_-40C", "tt", 1.08, -40.0, "typ")
+    assert points[-1] == spice.Corner("ss_1.32V_125C", "ss", 1.32, 125.0, "wcs")
+    assert {(p.vdd, p.temp) for p in points if p.process == "ss"} == {
+        (v, t) for v in (1.08, 1.2, 1.32) for t in (-40.0, 25.0, 125.0)}
+
+
+def test_vdd_alone_keeps_each_corners_own_temperature():
+    _, points, _ = openloop.plan("tt,ss", None, "1.1,1.3", None, root=ROOT)
+    assert [(p.name, p.temp) for p in points] == [
+        ("tt_1.1V_25C", 25.0), ("tt_1.3V_25C", 25.0), ("ss_1.1V_125C", 125.0), ("ss_1.3V_125C", 125.0)]
+
+
+def test_without_a_grid_the_points_are_the_corners():
+    corners, points, _ = openloop.plan(None, None, None, None, root=ROOT)
+    assert points == corners == spice.corners(["tt", "ss"], ROOT / spice.LIMITS)
+
+
+def test_a_hand_given_supply_takes_the_place_of_the_configurations(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/locked.toml").write_text((ROOT / spice.LIMITS).read_text())
+    path = tmp_path / "signoff/pvt.toml"
+    path.write_text('include = "signoff/locked.toml"\n[[spec]]\nname = "pvt"\nfigure = "openloop_point.crossings"\n'
+                    'at = {temp = [-40, 125], vdd = [1.08, 1.32]}\n')
+    _, points, text = openloop.plan("ss", path, "1.2", None, root=tmp_path)
+    assert [p.name for p in points] == ["ss_1.2V_-40C", "ss_1.2V_125C"]
+    assert "(--vdd)" in text and f"({path})" in text
+
+
+def test_a_list_that_is_not_numbers_stops():
+    with pytest.raises(Stop, match="--temp -40,hot"):
+        openloop.plan("tt", None, None, "-40,hot", root=ROOT)
 
 
 # THE LATCH'S LOOP
@@ -245,3 +345,22 @@ def test_stable_crossings_are_the_closed_latchs_operating_points(tmp_path, tt_sw
             ".control", "op", f"wrdata op.txt v(xdut.{fed})", ".endc"])
         found = spice.run(spice.Run("closed", closed, ["op.txt"]), tmp_path / f"op{start_fed}")["op.txt"][0, -1]
         assert found == pytest.approx(expected, abs=0.005)
+
+
+# UNDER SIGNOFF
+
+def test_signoff_without_the_window_prints_one_point_on_one_worker(tmp_path, monkeypatch, capsys, tt_sweep):
+    corner, _, _, vin, vout = tt_sweep
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header(corner))
+    for key, value in (("NETLIST", ROOT / "cells/trsd_1.cir"), ("HEADER", header), ("CORNER", "tt"),
+                       ("PROCESS", "tt"), ("VDD", corner.vdd), ("TEMP", corner.temp), ("DIR", tmp_path / "run")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    assert openloop.run_signoff(no_window=True) == 0
+
+    printed, progress = capsys.readouterr()
+    found = dict(line.split(" = ") for line in printed.splitlines())
+    assert list(found) == ["crossings", "t_peak_low", "t_peak_high", "t_valley", "margin_v"]
+    margin = openloop.figures(vin, vout, corner.vdd).margin()
+    assert float(found["margin_v"]) == pytest.approx(margin, abs=1e-4) and margin > 0.1
+    assert "1 ngspice run on 1 worker" in progress

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 
 from inlaycell.errors import Stop
@@ -18,13 +19,25 @@ def main(argv=None):
     synth.add_argument("--template", default="ring12")
     synth.add_argument("-o", "--out", default="build")
 
-    openloop = sub.add_parser("openloop", help="the latch's loop broken at one side, swept at each corner")
+    openloop = sub.add_parser("openloop", help="the latch's loop broken at one side, swept at each point")
     openloop.add_argument("netlist", nargs="?", help="the cell's .cir; its extracted netlist is used once drawn")
-    openloop.add_argument("--corner", default="tt,ss", help="corners of the limits file, such as tt,ss")
+    openloop.add_argument("--corner", help="corners by name, such as tt,ss (default: every corner of --config, "
+                                           "or tt,ss of the limits file)")
+    openloop.add_argument("--config", help="a signoff configuration whose corners, with those it includes, "
+                                           "and the at grid of its openloop rows give the points")
+    openloop.add_argument("--vdd", help="supplies in V for every corner, such as 1.08,1.2,1.32")
+    openloop.add_argument("--temp", help="temperatures in C for every corner, such as -40,25,125")
     openloop.add_argument("--rules", default="tests/cases/rules.json", help="the kit's rules, for the least width")
     openloop.add_argument("-o", "--out", default="build/openloop")
     openloop.add_argument("--signoff", action="store_true",
-                          help="one corner under signoff, on $SIGNOFF_NETLIST, printing its figures")
+                          help="one point under signoff, on $SIGNOFF_NETLIST, printing its figures")
+    openloop.add_argument("--no-window", action="store_true", help="scale 1 only, with no sweep of the loads' width")
+
+    # argparse reads a value such as -40,25 as an option, so it is joined to its option first
+    argv = sys.argv[1:] if argv is None else list(argv)
+    for index in range(len(argv) - 1, 0, -1):
+        if argv[index - 1] in ("--temp", "--vdd") and re.match(r"-\.?\d", argv[index]):
+            argv[index - 1:index + 1] = [f"{argv[index - 1]}={argv[index]}"]
 
     args = parser.parse_args(argv)
     try:
@@ -34,6 +47,9 @@ def main(argv=None):
             from inlaycell import openloop as module
             if not args.signoff and not args.netlist:
                 parser.error("openloop needs a netlist, or --signoff")
+            if args.signoff and any((args.corner, args.config, args.vdd, args.temp)):
+                parser.error("openloop --signoff takes its point from signoff, not from "
+                             "--corner, --config, --vdd or --temp")
         else:
             from inlaycell import synth as module
         return module.run(args) or 0

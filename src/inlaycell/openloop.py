@@ -1,3 +1,5 @@
+import csv
+import math
 import os
 import re
 import subprocess
@@ -29,6 +31,13 @@ class Figures:
     def holds(self):
         return (len(self.crossings) == 5 and self.t_peak_low > 1.0 and self.t_peak_high > 1.0
                 and self.t_valley < 1.0)
+
+    def margin(self):
+        """The middle state's distance to its nearer unstable crossing in volts, or None without five crossings."""
+        if len(self.crossings) != 5:
+            return None
+        below, middle, above = self.crossings[1:4]
+        return min(middle - below, above - middle)
 
 
 @dataclass
@@ -264,23 +273,106 @@ def least_width(path=RULES):
     return rules.load(path)["Act.a"]
 
 
-def window(results):
-    """Least and greatest scale of the run of grid points, around scale 1, where every corner holds.
+def window(results, names, scales):
+    """Least and greatest scale of the run of grid scales, around scale 1, where every named point holds.
 
-    results maps scale to a list of Figures, one a corner. Returns (least, greatest), or None when
-    scale 1 itself fails.
+    results maps (point name, scale) to Figures, as walk() leaves them. Returns None when scale 1 fails.
     """
-    scales = sorted(results)
-    good = [all(f.holds() for f in results[s]) for s in scales]
-    if 1.0 not in results or not good[scales.index(1.0)]:
+    def holds(scale):
+        missing = [name for name in names if (name, scale) not in results]
+        if missing:
+            raise Stop(f"openloop: {missing[0]} has no sweep at scale {scale:.4f}")
+        return all(results[name, scale].holds() for name in names)
+
+    if 1.0 not in scales:
+        raise Stop("openloop: the scale grid has no scale 1")
+    centre = scales.index(1.0)
+    if not holds(1.0):
         return None
-    index = scales.index(1.0)
-    low = high = index
-    while low > 0 and good[low - 1]:
+    low = high = centre
+    while low > 0 and holds(scales[low - 1]):
         low -= 1
-    while high < len(scales) - 1 and good[high + 1]:
+    while high < len(scales) - 1 and holds(scales[high + 1]):
         high += 1
     return scales[low], scales[high]
+
+
+def walk(scales, names, groups, measure):
+    """Figures of every named point at scale 1, then outwards one grid scale a step on each side.
+
+    A step sweeps only the points of the groups that have held on that side so far. A window is the
+    contiguous run around scale 1, so it cannot reach past a group's first failing scale, and window() on
+    these results gives what the full grid would for any group or union of groups. measure takes a list
+    of (point name, scale) and returns their Figures in order. Returns {(point name, scale): Figures}.
+    """
+    if 1.0 not in scales:
+        raise Stop("openloop: the scale grid has no scale 1")
+    centre = scales.index(1.0)
+    asked = [(name, 1.0) for name in dict.fromkeys([*names, *(name for group in groups for name in group)])]
+    results = dict(zip(asked, measure(asked)))
+    holding = {(index, side) for index, group in enumerate(groups) for side in (-1, 1)
+               if all(results[name, 1.0].holds() for name in group)}
+
+    for step in range(1, len(scales)):
+        reach = {}
+        for index, side in sorted(holding):
+            position = centre + side * step
+            if 0 <= position < len(scales):
+                reach[index, side] = scales[position]
+        if not reach:
+            break
+        asked = [pair for pair in dict.fromkeys((name, scale) for (index, _), scale in reach.items()
+                                                for name in groups[index]) if pair not in results]
+        results.update(zip(asked, measure(asked)))
+        holding = {(index, side) for (index, side), scale in reach.items()
+                   if all(results[name, scale].holds() for name in groups[index])}
+    return results
+
+
+# POINTS
+
+def numbers(text, option):
+    """A comma-separated list of numbers from the command line, or None where the option is not given."""
+    if text is None:
+        return None
+    try:
+        values = [float(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        values = None
+    if not values or not all(math.isfinite(value) for value in values):
+        raise Stop(f"{option} {text}: not a list of numbers such as 1.08,1.2,1.32")
+    return values
+
+
+def plan(corner_names=None, config=None, vdd=None, temp=None, root="."):
+    """The nominal corners, the points to sweep, and a line that says where the points came from.
+
+    Corners come from config, else from the locked limits file. Supplies and temperatures given by hand
+    take the place of those on the configuration's openloop rows.
+    """
+    source = config or Path(root) / spice.LIMITS
+    found = spice.configuration(source, root)
+    if corner_names is None:
+        names = list(found.corners) if config else ["tt", "ss"]
+    else:
+        names = [name for name in corner_names.split(",") if name]
+    corners = spice.choose(found, names, source)
+
+    grid = spice.grid_of(found, "openloop") if config else {}
+    axes = []
+    for key, option, unit, text in (("vdd", "--vdd", "V", vdd), ("temp", "--temp", "C", temp)):
+        values = numbers(text, option)
+        origin = option
+        if values is None and key in grid:
+            values, origin = grid[key], str(config)
+        if values is None:
+            axes.append((None, f"each corner's own {key}"))
+        else:
+            axes.append((values, f"{key} {', '.join(f'{v:g}' for v in values)} {unit} ({origin})"))
+    (vdds, vdd_text), (temps, temp_text) = axes
+    points = spice.points(corners, vdds, temps)
+    text = f"{len(points)} points, corners {', '.join(c.name for c in corners)} at {vdd_text} and {temp_text}"
+    return corners, points, text
 
 
 # RUNS
@@ -301,22 +393,82 @@ def netlist_for(cir):
     return extracted, "extracted"
 
 
-def sweep(cell, loop, scales, corners, folder, headers):
-    jobs, keys = [], []
-    for corner in corners:
-        for scale in scales:
-            name = f"{corner.name}_{scale:.4f}".replace(".", "p")
-            jobs.append(spice.Run(name, deck(cell, loop, scale, corner.vdd, headers[corner.name]),
-                                  ["openloop.txt"]))
-            keys.append((corner, scale))
-    outputs = spice.run_all(jobs, folder, f"openloop {cell.name}")
-    curves = {}
-    for (corner, scale), output in zip(keys, outputs):
+def sweep(cell, loop, requests, headers, folder, workers=None):
+    """The open loop's (Vin, Vout) for each (point, scale) asked for, one ngspice run each."""
+    jobs = []
+    for point, scale in requests:
+        name = f"{point.name}_{scale:.4f}".replace(".", "p")
+        jobs.append(spice.Run(name, deck(cell, loop, scale, point.vdd, headers[point.name]), ["openloop.txt"]))
+    outputs = spice.run_all(jobs, folder, f"openloop {cell.name}", workers=workers)
+    curves = []
+    for (point, scale), output in zip(requests, outputs):
         data = output["openloop.txt"]
         if data.shape[1] < 2:
-            raise Stop(f"openloop {cell.name}: {corner.name} scale {scale:.4f} wrote {data.shape[1]} columns")
-        curves[corner.name, scale] = (data[:, 0], data[:, 1])
+            raise Stop(f"openloop {cell.name}: {point.name} scale {scale:.4f} wrote {data.shape[1]} columns")
+        curves.append((data[:, 0], data[:, 1]))
     return curves
+
+
+def measurer(cell, loop, points, headers, folder, workers=None, kept=None):
+    """A measure for walk() that sweeps each (point name, scale) and keeps the curves at scale 1 in kept."""
+    def measure(requests):
+        found = []
+        curves = sweep(cell, loop, [(points[name], scale) for name, scale in requests], headers, folder, workers)
+        for (name, scale), (vin, vout) in zip(requests, curves):
+            if scale == 1.0 and kept is not None:
+                kept[name] = (vin, vout)
+            found.append(figures(vin, vout, points[name].vdd))
+        return found
+    return measure
+
+
+# REPORTS
+
+def summary(found):
+    margin = found.margin()
+    return (f"{len(found.crossings)} crossings at {', '.join(f'{x:.3f}' for x in found.crossings)} V; "
+            f"T peaks {found.t_peak_low:.3f} and {found.t_peak_high:.3f}, valley {found.t_valley:.3f}; "
+            f"margin {'failed' if margin is None else f'{margin:.3f} V'}")
+
+
+def table(points, found):
+    """One line a point, in columns padded to their widest entry."""
+    rows = [["point", "process", "vdd (V)", "temp (C)", "crossings (V)", "T low", "T high", "valley",
+             "margin (V)", "holds"]]
+    for point, figures in zip(points, found):
+        margin = figures.margin()
+        rows.append([point.name, point.process, f"{point.vdd:g}", f"{point.temp:g}",
+                     f"{len(figures.crossings)}: " + " ".join(f"{x:.3f}" for x in figures.crossings),
+                     f"{figures.t_peak_low:.3f}", f"{figures.t_peak_high:.3f}", f"{figures.t_valley:.3f}",
+                     "failed" if margin is None else f"{margin:.3f}", "yes" if figures.holds() else "no"])
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    return ["  ".join(entry.ljust(width) for entry, width in zip(row, widths)).rstrip() for row in rows]
+
+
+def write_points(path, points, found):
+    """The points as CSV, with a column for each crossing up to the most that any point has."""
+    count = max([5] + [len(figures.crossings) for figures in found])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="", encoding="utf-8") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["point", "process", "vdd", "temp", "crossings",
+                         *(f"crossing_{k}_v" for k in range(1, count + 1)),
+                         "t_peak_low", "t_peak_high", "t_valley", "margin_v", "holds"])
+        for point, figures in zip(points, found):
+            margin = figures.margin()
+            voltages = [f"{x:.6g}" for x in figures.crossings]
+            writer.writerow([point.name, point.process, f"{point.vdd:g}", f"{point.temp:g}", len(figures.crossings),
+                             *voltages, *[""] * (count - len(voltages)),
+                             f"{figures.t_peak_low:.6g}", f"{figures.t_peak_high:.6g}", f"{figures.t_valley:.6g}",
+                             "" if margin is None else f"{margin:.6g}", "yes" if figures.holds() else "no"])
+
+
+def describe(span, scales):
+    if span is None:
+        return "no window; the four conditions fail at scale 1"
+    edges = [s for s in span if s in (scales[0], scales[-1])]
+    note = " (a grid edge; the window may be wider)" if edges else ""
+    return f"window {span[0]:.3f} to {span[1]:.3f} of the loads' width, ratio {span[1] / span[0]:.3f}{note}"
 
 
 def plot(path, vin, vout, title):
@@ -342,45 +494,78 @@ def plot(path, vin, vout, title):
 
 def run(args):
     if args.signoff:
-        return run_signoff()
+        return run_signoff(args.no_window)
     path, kind = netlist_for(args.netlist)
     cell = read_subckt(path)
     loop = find_loop(cell)
-    corners = spice.corners([c for c in args.corner.split(",") if c])
+    corners, points, text = plan(args.corner, args.config, args.vdd, args.temp)
     if kind == "schematic":
         print(f"openloop {cell.name}: no layout yet, so this runs on the schematic {path}")
     else:
         print(f"openloop {cell.name}: extracted netlist {path}")
     print(f"openloop {cell.name}: swept side {sorted(m.name for m in loop.side)}, "
           f"loop output {loop.fed_back}, loads {loop.loads}")
+    print(f"openloop {cell.name}: {text}")
 
-    scales = grid(cell, loop, least_width(args.rules))
-    headers = {c.name: spice.header(c) for c in corners}
-    curves = sweep(cell, loop, scales, corners, Path(args.out) / "runs" / cell.name, headers)
+    # a nominal corner that is also a point is swept once
+    nominal = {}
+    for corner in corners:
+        values = (corner.process, corner.res, corner.vdd, corner.temp)
+        same = [p for p in points if (p.process, p.res, p.vdd, p.temp) == values]
+        nominal[corner.name] = same[0] if same else corner
+    swept = {p.name: p for p in [*points, *nominal.values()]}
 
-    results = {}
-    for scale in scales:
-        results[scale] = [figures(*curves[c.name, scale], c.vdd) for c in corners]
-    for corner, found in zip(corners, results[1.0]):
-        vin, vout = curves[corner.name, 1.0]
-        picture = Path(args.out) / cell.name / f"{corner.name}.png"
-        plot(picture, vin, vout, f"{cell.name}, {corner.name}, {kind}")
-        print(f"openloop {cell.name} {corner.name}: {len(found.crossings)} crossings at "
-              f"{', '.join(f'{x:.3f}' for x in found.crossings)} V; T peaks {found.t_peak_low:.3f} and "
-              f"{found.t_peak_high:.3f}, valley {found.t_valley:.3f}; plot {picture}")
-    span = window(results)
-    if span is None:
-        print(f"openloop {cell.name}: no window; the four conditions fail at scale 1")
+    # scale 1 at every point, and further scales only while a window can still grow
+    scales = [1.0] if args.no_window else grid(cell, loop, least_width(args.rules))
+    centres = list(dict.fromkeys(p.name for p in nominal.values()))
+    groups = [] if args.no_window else [*([name] for name in centres), [p.name for p in points]]
+    headers = {name: spice.header(point) for name, point in swept.items()}
+    kept = {}
+    measure = measurer(cell, loop, swept, headers, Path(args.out) / "runs" / cell.name, kept=kept)
+    results = walk(scales, list(swept), groups, measure)
+
+    # points
+    found = [results[p.name, 1.0] for p in points]
+    for line in table(points, found):
+        print(line)
+    listing = Path(args.out) / cell.name / "points.csv"
+    write_points(listing, points, found)
+    margins = [(f.margin(), p.name, len(f.crossings)) for p, f in zip(points, found)]
+    failed = [entry for entry in margins if entry[0] is None]
+    if failed:
+        print(f"openloop {cell.name}: least margin failed at {failed[0][1]} ({failed[0][2]} crossings), "
+              f"and at {len(failed)} of {len(points)} points in all")
     else:
-        edges = [s for s in span if s in (scales[0], scales[-1])]
-        note = " (a grid edge; the window may be wider)" if edges else ""
-        print(f"openloop {cell.name}: window {span[0]:.3f} to {span[1]:.3f} of the loads' width, "
-              f"ratio {span[1] / span[0]:.3f} at {', '.join(c.name for c in corners)}{note}")
-    return 0 if all(f.holds() for f in results[1.0]) else 1
+        least = min(margins)
+        print(f"openloop {cell.name}: least margin {least[0]:.3f} V at {least[1]}")
+    held = sum(f.holds() for f in found)
+    print(f"openloop {cell.name}: {held} of {len(points)} points hold at scale 1; table {listing}")
+
+    # nominal corners
+    for corner in corners:
+        point = nominal[corner.name]
+        picture = Path(args.out) / cell.name / f"{corner.name}.png"
+        plot(picture, *kept[point.name], f"{cell.name}, {corner.name}, {kind}")
+        if point is corner and points != corners:
+            print(f"openloop {cell.name} {corner.name} ({corner.vdd:g} V, {corner.temp:g} C, off the grid): "
+                  f"{summary(results[corner.name, 1.0])}")
+        where = "" if args.no_window else describe(window(results, [point.name], scales), scales) + "; "
+        print(f"openloop {cell.name} {corner.name}: {where}plot {picture}")
+
+    # windows
+    if not args.no_window:
+        print(f"openloop {cell.name}: {describe(window(results, centres, scales), scales)} "
+              f"at {', '.join(c.name for c in corners)}")
+        if points != corners:
+            span = window(results, [p.name for p in points], scales)
+            print(f"openloop {cell.name} over all {len(points)} points: {describe(span, scales)}")
+        print(f"openloop {cell.name}: {len(results)} of {len(swept) * len(scales)} sweeps of the full scale grid run")
+    everything = [results[name, 1.0] for name in swept]
+    return 0 if all(f.holds() for f in everything) else 1
 
 
-def run_signoff():
-    """One corner under signoff: the figures named in the locked limits, as 'name = number'."""
+def run_signoff(no_window=False):
+    """One point under signoff: the figures of the limits' rows, as 'name = number', on one worker."""
     try:
         path = Path(os.environ["SIGNOFF_NETLIST"])
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -393,15 +578,24 @@ def run_signoff():
     loop = find_loop(cell)
     corner = spice.Corner(corner_name, os.environ.get("SIGNOFF_PROCESS", ""), vdd,
                           float(os.environ.get("SIGNOFF_TEMP", "nan")))
-    scales = grid(cell, loop, least_width())
-    curves = sweep(cell, loop, scales, [corner], folder / "openloop",
-                   {corner_name: f".include '{header.resolve()}'"})
-    results = {scale: [figures(*curves[corner_name, scale], vdd)] for scale in scales}
-    found = results[1.0][0]
-    span = window(results)
+
+    scales = [1.0] if no_window else grid(cell, loop, least_width())
+
+    # signoff hands a command one core
+    measure = measurer(cell, loop, {corner_name: corner}, {corner_name: f".include '{header.resolve()}'"},
+                       folder / "openloop", workers=1)
+    results = walk(scales, [corner_name], [] if no_window else [[corner_name]], measure)
+
+    found = results[corner_name, 1.0]
+    margin = found.margin()
     print(f"crossings = {len(found.crossings)}")
     print(f"t_peak_low = {found.t_peak_low:.4f}")
     print(f"t_peak_high = {found.t_peak_high:.4f}")
     print(f"t_valley = {found.t_valley:.4f}")
-    print(f"window_ratio = {0.0 if span is None else span[1] / span[0]:.4f}")
+    # Without five crossings the margin is printed as 0, so a positive min fails it. The crossings row
+    # fails such a point in any case.
+    print(f"margin_v = {0.0 if margin is None else margin:.4f}")
+    if not no_window:
+        span = window(results, [corner_name], scales)
+        print(f"window_ratio = {0.0 if span is None else span[1] / span[0]:.4f}")
     return 0

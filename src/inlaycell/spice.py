@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -34,31 +36,132 @@ class Run:
     outputs: list = field(default_factory=list)   # files that the deck writes with wrdata
 
 
-def corners(names, limits=LIMITS):
-    """Corners by name, from the locked limits file. A name that the file does not hold stops."""
-    path = Path(limits)
+@dataclass
+class Configuration:
+    corners: dict                  # name: Corner, an included file's ahead of the file's own
+    specs: list                    # the [[spec]] tables of every file
+
+
+def configuration(path, root=".", including=()):
+    """Corners and [[spec]] rows of a signoff configuration or limits file and of every file it includes.
+
+    Included paths are taken from root, as signoff takes them from the project's. A corner named twice
+    stops, because signoff lets no file override another.
+    """
+    path = Path(path)
     try:
         table = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
-        raise Stop(f"{path}: no such limits file") from None
+        raise Stop(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise Stop(f"{path}: not TOML: {error}") from None
-    known = {}
+
+    # included files first
+    included = table.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise Stop(f"{path}: include is neither a path nor a list of paths")
+    found = Configuration({}, [])
+    for name in included:
+        target = Path(root) / name
+        if target.resolve() in including or target.resolve() == path.resolve():
+            raise Stop(f"{path}: includes {name}, which includes it again")
+        if not target.is_file():
+            raise Stop(f"{path}: includes {name}, which does not exist")
+        inner = configuration(target, root, (*including, path.resolve()))
+        add_corners(found, inner.corners.values(), target)
+        found.specs += inner.specs
+
+    # own corners and rows
+    own = []
     for entry in table.get("corner", []):
         try:
-            known[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                          float(entry["temp"]), entry.get("res", "typ"))
+            name, process, vdd, temp = entry["name"], entry["process"], entry["vdd"], entry["temp"]
         except KeyError as error:
             raise Stop(f"{path}: a [[corner]] has no {error.args[0]}") from None
+        if not re.fullmatch(r"[A-Za-z0-9_.-]+", str(name)):
+            raise Stop(f"{path}: corner '{name}' is not a name that a run folder can carry")
+        if not (is_number(vdd) and is_number(temp)):
+            raise Stop(f"{path}: corner {name} gives vdd or temp as other than a number")
+        own.append(Corner(name, process, float(vdd), float(temp), entry.get("res", "typ")))
+    add_corners(found, own, path)
+    found.specs += [row for row in table.get("spec", []) if isinstance(row, dict)]
+    return found
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def add_corners(found, corners, path):
+    for corner in corners:
+        if corner.name in found.corners:
+            raise Stop(f"{path}: corner {corner.name} is given twice")
+        found.corners[corner.name] = corner
+
+
+def corners(names, limits=LIMITS, root="."):
+    """Corners by name, from the locked limits file or a configuration. A name that it does not hold stops."""
+    return choose(configuration(limits, root), names, limits)
+
+
+def choose(found, names, path):
     chosen = []
     for name in names:
-        if name not in known:
-            raise Stop(f"corner {name}: not in {path} (it holds {', '.join(known) or 'none'})")
-        corner = known[name]
+        if name not in found.corners:
+            raise Stop(f"corner {name}: not in {path} (it holds {', '.join(found.corners) or 'none'})")
+        corner = found.corners[name]
         if corner.process not in MOS_SECTIONS or corner.res not in RES_SECTIONS:
             raise Stop(f"corner {name}: process {corner.process} or res {corner.res} has no model section")
         chosen.append(corner)
     return chosen
+
+
+def grid_of(found, prefix):
+    """The temp and vdd lists of the at tables on the rows whose figure begins with prefix.
+
+    Returns {} where no such row has at. Rows with different at tables stop, and so does an at key other
+    than temp and vdd, because header() sets nothing else.
+    """
+    chosen, source = None, None
+    for row in found.specs:
+        if not str(row.get("figure", "")).startswith(prefix) or "at" not in row:
+            continue
+        at = row["at"]
+        if not isinstance(at, dict):
+            raise Stop(f"spec {row.get('name')}: at is not a table")
+        axes = {}
+        for key, values in at.items():
+            if key not in ("temp", "vdd"):
+                raise Stop(f"spec {row.get('name')}: at sets {key}, and {prefix} sets only temp and vdd")
+            values = values if isinstance(values, list) else [values]
+            if not values or not all(is_number(value) for value in values):
+                raise Stop(f"spec {row.get('name')}: at {key} is not a number or a list of numbers")
+            axes[key] = sorted({float(value) for value in values})
+        if chosen is None:
+            chosen, source = axes, row.get("name")
+        elif axes != chosen:
+            raise Stop(f"spec {row.get('name')}: at {axes} disagrees with {chosen} on spec {source}; "
+                       f"the {prefix} rows must share one grid")
+    return chosen or {}
+
+
+def points(corners, vdds=None, temps=None):
+    """Each corner at every combination of the supplies and temperatures given.
+
+    An axis not given stays at each corner's own value. With neither, the points are the corners themselves.
+    """
+    if not vdds and not temps:
+        return list(corners)
+    if vdds and min(vdds) <= 0:
+        raise Stop(f"vdd {min(vdds):g} V: a supply must be above 0")
+    found = []
+    for corner in corners:
+        for vdd in dict.fromkeys(vdds or [corner.vdd]):
+            for temp in dict.fromkeys(temps or [corner.temp]):
+                found.append(Corner(f"{corner.name}_{vdd:g}V_{temp:g}C", corner.process, vdd, temp, corner.res))
+    return found
 
 
 def spiceinit(pdk=None):
@@ -134,9 +237,11 @@ def run(job, folder, pdk=None):
 def run_all(jobs, folder, label, pdk=None, workers=None):
     """Runs jobs on a pool of workers, one folder each, with a progress line for each run."""
     folder = Path(folder)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     total = len(jobs)
-    print(f"{label}: {total} ngspice runs on {min(workers, total)} workers", file=sys.stderr)
+    used = min(workers, total)
+    print(f"{label}: {total} ngspice run{'s' if total != 1 else ''} on {used} worker{'s' if used != 1 else ''}",
+          file=sys.stderr)
 
     def one(indexed):
         index, job = indexed

@@ -1,0 +1,64 @@
+Shortest R pulse that writes OP1 into the ternary RS latch trsd_1 holding OP5
+* Gear integration, because trapezoidal integration rings on the long steps of a hold.
+.option method=gear
+.param edge=30p width=10n
+
+* S writes OP5 from 1 ns to 21 ns; R rises at 100 ns and stays high for width, 50 % to 50 %
+vsupply vdd 0 {vdd}
+vs s 0 pwl(0 0 1n 0 {1n+edge} {vdd} 21n {vdd} {21n+edge} 0)
+vr r 0 pwl(0 0 100n 0 {100n+edge} {vdd} {100n+width} {vdd} {100n+width+edge} 0)
+xdut r s q1 q0 vdd 0 trsd_1
+
+.control
+* Bisection over the width, by count. The longest width must write, else the figure is the longest.
+let shortest = 30p
+let longest = 20n
+let steps = 12
+let read_after = 200n
+
+* A write lands when, read_after past the fall of R, Q1 is below half supply and Q0 above it.
+let lower = shortest
+let upper = longest
+let step = -1
+while step lt steps
+  let width = upper
+  if step ge 0
+    let width = (lower + upper) / 2
+  end
+  let stop = 100n + width + read_after
+  alterparam width = $&width
+  reset
+  tran 10p $&stop 0 200p
+
+  * Measures go to /dev/null so that only the figure below prints as name = number.
+  let supply = v(vdd)[0]
+  meas tran level_q1 find v(q1) at=$&stop > /dev/null
+  meas tran level_q0 find v(q0) at=$&stop > /dev/null
+  set run = $curplot
+  setplot const
+  let landed = {$run}.level_q1 lt 0.5 * {$run}.supply and {$run}.level_q0 gt 0.5 * {$run}.supply
+  destroy $run
+  echo "width $&width landed $&landed"
+  if step lt 0
+    if not landed
+      let lower = longest
+      break
+    end
+  else
+    if landed
+      let upper = width
+    else
+      let lower = width
+    end
+  end
+  let step = step + 1
+end
+
+* The figure is the shortest width that was seen to land, so it rounds up by at most one step.
+let write_r_ps = upper * 1e12
+if lower ge longest
+  let write_r_ps = longest * 1e12
+end
+echo "write_r_ps = $&write_r_ps"
+.endc
+.end
