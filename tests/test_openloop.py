@@ -269,6 +269,13 @@ def test_the_loop_of_trsd_1_is_broken_at_one_side():
     text = openloop.open_subckt(cell, loop, 1.0)
     assert openloop.SWEPT in text
 
+    # each moved gate leaves a replica on the fed-back net, drain on source
+    moved = [m for m in loop.side if m.nodes[1] == loop.fed_back]
+    replicas = [line.split() for line in text.splitlines() if line.split()[0].endswith("_gate")]
+    assert sorted(r[0] for r in replicas) == sorted(f"{m.name}_gate" for m in moved)
+    for name, drain, gate, source, body, *_ in replicas:
+        assert (drain, gate) == (source, loop.fed_back)
+
 
 def test_a_garbled_netlist_stops(tmp_path):
     path = tmp_path / "garbled.cir"

@@ -219,24 +219,33 @@ def scaled(value, factor):
 
 
 def open_subckt(cell, loop, scale):
-    """The cell's text with the swept side's fed-back gates on a new port, and its loads scaled."""
+    """The cell's text with the swept side's fed-back gates on a new port, and its loads scaled.
+
+    Each moved gate leaves a replica on the fed-back net, its drain tied to its source, because the
+    gate current of a long device shifts a node held in subthreshold by several mV.
+    """
     side = {m.name for m in loop.side}
     loads = set(loop.loads)
     changed = {m.name: m for m in cell.mos if m.name in side or m.name in loads}
     lines = [f".subckt {cell.name}_open {' '.join(cell.ports)} {SWEPT}"]
+    replicas = []
     for tokens in cell.cards:
         mos = changed.get(tokens[0])
         if mos:
             nodes = list(mos.nodes)
+            params = dict(mos.params)
             if mos.name in side and nodes[1] == loop.fed_back:
                 nodes[1] = SWEPT
-            params = dict(mos.params)
+                drain, gate, source, body = mos.nodes
+                replicas.append(" ".join([f"{mos.name}_gate", source, gate, source, body, mos.model]
+                                         + [f"{k}={v}" for k, v in params.items()]))
             if mos.name in loads:
                 for key in ("w", "ad", "as"):
                     if key in params:
                         params[key] = scaled(params[key], scale)
             tokens = [mos.name, *nodes, mos.model] + [f"{k}={v}" for k, v in params.items()]
         lines.append(" ".join(tokens))
+    lines += replicas
     lines.append(f".ends {cell.name}_open")
     return "\n".join(lines)
 
