@@ -10,7 +10,7 @@ vr r 0 pwl(0 0 100n 0 {100n+edge} {vdd} {100n+width} {vdd} {100n+width+edge} 0)
 xdut r s q1 q0 vdd 0 trsd_1
 
 .control
-* Bisection over the width, by count. The longest width must write, else the figure is the longest.
+* Bisection over the width, by count. Where even the longest width does not write, no figure is printed.
 let shortest = 30p
 let longest = 20n
 let steps = 12
@@ -25,15 +25,16 @@ while step lt steps
   if step ge 0
     let width = (lower + upper) / 2
   end
-  let stop = 100n + width + read_after
+  let read = 100n + width + read_after
+  let stop = read + 1n
   alterparam width = $&width
   reset
   tran 10p $&stop 0 200p
 
   * Measures go to /dev/null so that only the figure below prints as name = number.
   let supply = v(vdd)[0]
-  meas tran level_q1 find v(q1) at=$&stop > /dev/null
-  meas tran level_q0 find v(q0) at=$&stop > /dev/null
+  meas tran level_q1 find v(q1) at=$&read > /dev/null
+  meas tran level_q0 find v(q0) at=$&read > /dev/null
   set run = $curplot
   setplot const
   let landed = {$run}.level_q1 lt 0.5 * {$run}.supply and {$run}.level_q0 gt 0.5 * {$run}.supply
@@ -55,10 +56,11 @@ while step lt steps
 end
 
 * The figure is the shortest width that was seen to land, so it rounds up by at most one step.
-let write_r_ps = upper * 1e12
-if lower ge longest
-  let write_r_ps = longest * 1e12
+if lower lt longest
+  let write_r_ps = upper * 1e12
+  echo "write_r_ps = $&write_r_ps"
+else
+  echo "the longest R pulse did not write OP1"
 end
-echo "write_r_ps = $&write_r_ps"
 .endc
 .end

@@ -230,6 +230,42 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        until trsd_1 is drawn
      - ``signoff run --only drc,faults`` with and without trsd_1 in [library] (see below)
      - open: ``inlaycell:faults:rule_lowered``
+   * - DR27
+     - trsd_1's read-out inverters use a 0.15 / 2.0 um NMOS; straight Activ needs Cnt.a + 2 Cnt.c
+       (0.30 um) to contact a source or drain, so synth stops on it or LVS reads a wider device
+     - high
+     - no schematic device narrower than 0.30 um; the read-out NMOS is 0.30 / 4.0 um, which keeps the
+       switching point (0.727 V at tt, 0.654 V at ss, against 0.728 and 0.657 V); synth's own stop on
+       such a device is not written yet
+     - tests/test_netlist.py ``test_every_schematic_device_can_be_contacted`` (every cells/*.cir against
+       rules.json); the inverter sweep in doc/trsd_1-sizing.md
+     - answered for the schematic; open for synth: ``brief:case:narrow-device-stop``
+   * - DR28
+     - the old sizing at ss, 1.08 V, -40 C has three crossings, not five, while every locked row passes
+     - high
+     - widened by DR29 to the whole grid, in its own configuration (DR30)
+     - as DR29
+     - answered on the schematic
+   * - DR29
+     - the old sizing keeps five crossings at 28 of the 45 points of tt, ss, ff, sf and fs at 1.08, 1.2
+       and 1.32 V and -40, 25 and 125 C: one crossing at 125 C on tt, ff and sf (and fs above 1.08 V), three
+       when cold and at low supply
+     - high
+     - resized with a long cross-coupled PMOS (0.87 / 0.84 um), strong PMOS loads (1.26 / 0.13 um) and long
+       NMOS loads (0.30 / 4.0 um); project [[spec]] rows on the open loop and the hold figures with ``at``
+       over temperature and supply
+     - ``inlaycell openloop cells/trsd_1.cir --config signoff/trsd_1-pvt.toml``: 45 of 45 points hold,
+       least middle margin 59 mV at ss, 1.08 V, -40 C; ``signoff run signoff/trsd_1-pvt.toml`` (the pvt_*
+       rows on the schematic); tests/test_openloop.py for the margin, the grid and the window
+     - answered on the schematic; extracted with the layout (``trsd_1-pvt:spec:*``)
+   * - DR30
+     - a [[corner]] at ss, 1.08 V, -40 C added to signoff/inlaycell.toml makes every locked row the worst
+       over it, so a later loss at tt hides under the same pending item
+     - medium
+     - signoff/inlaycell.toml keeps the locked tt and ss; the grid lives in signoff/trsd_1-pvt.toml, whose
+       pending rows carry its own name
+     - .ci/run runs both configurations; signoff/pending keeps their rows apart
+     - answered
 
 Runs behind the answered rows
 -----------------------------
