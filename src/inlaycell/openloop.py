@@ -356,8 +356,8 @@ def numbers(text, option):
 def plan(corner_names=None, config=None, vdd=None, temp=None, root="."):
     """The nominal corners, the points to sweep, and a line that says where the points came from.
 
-    Corners come from config, else from the locked limits file. Supplies and temperatures given by hand
-    take the place of those on the configuration's openloop rows.
+    Corners come from config, else from the locked limits file. Supplies and temperatures given on the
+    command line take the place of those on the configuration's openloop rows.
     """
     source = config or Path(root) / spice.LIMITS
     found = spice.configuration(source, root)
