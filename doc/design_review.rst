@@ -266,6 +266,16 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        pending rows carry its own name
      - .ci/run runs both configurations; signoff/pending keeps their rows apart
      - answered
+   * - DR34
+     - mismatch at ss, 1.08 V, -40 C, the point of least middle margin (59 mV): 10 of 30 samples of the
+       new sizing fail a hold row, 6 settling in OP1 or OP5 and 4 reading Q below 0.9 vdd
+     - high
+     - none yet; the sizing holds every nominal point; the cross-coupled NMOS (0.155 um2 of gate), the PMOS
+       loads (0.164 um2) and the read-out PMOS (0.156 um2) are the smallest gates, where more area would go
+     - ``signoff sim signoff/trsd_1-pvt.toml hold --schematic --corner ss --at temp=-40 --at vdd=1.08
+       --samples 30``; the same at tt, sf, fs and ff at 1.08 V, -40 C and at ss, 1.2 V, -40 C lost none of
+       30
+     - open: ``brief:case:trsd_1-mismatch-cold``
 
 Runs behind the answered rows
 -----------------------------

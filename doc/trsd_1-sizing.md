@@ -198,6 +198,17 @@ The shortest R pulse that writes OP1 from OP5 grows with temperature, as the mid
 --at temp=-40,25,125 --at vdd=1.08,1.2,1.32`. It is 371 ps at ss, 1.08 V, -40 C, 722 ps at tt and 1385 ps
 at ss, and 2785 ps at its worst, fs, 1.32 V, 125 C.
 
+## Mismatch
+
+The cold, slow, low-supply point with the least margin is also where mismatch bites. Run: `signoff sim
+signoff/trsd_1-pvt.toml hold --schematic --corner ss --at temp=-40 --at vdd=1.08 --samples 30`. Of 30
+samples, 6 settle in OP1 or OP5 after R=S=1 is released, and 4 more hold the middle state but read Q below
+0.9 of vdd. The same run at tt, sf, fs and ff at 1.08 V and -40 C, and at ss at 1.2 V and -40 C, loses none
+of 30, and so does tt at its locked point. The cross-coupled NMOS (0.155 um2 of gate) and the PMOS loads
+(0.164 um2) are the loop's smallest gates, and the read-out PMOS (0.156 um2) is the read-out's, so they
+are where more area would go. This stays
+open on signoff/pending, beside the mismatch row that the layout brings.
+
 ## What the sizing gives up
 
 - Write time. The shortest writing R pulse is 722 ps at tt and 1385 ps at ss, against 766 and 903 ps, and
