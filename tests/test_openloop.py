@@ -262,7 +262,8 @@ def test_the_loop_of_trsd_1_is_broken_at_one_side():
     side = {m.name for m in loop.side}
     other = {m.name for m in loop.other}
     assert not side & other
-    assert len(loop.loads) == 4
+    # two diode PMOS in parallel and one diode NMOS on each side
+    assert sorted(loop.loads) == ["XL0N", "XL0PA", "XL0PB", "XL1N", "XL1PA", "XL1PB"]
     assert loop.fed_back in {"g0", "g1"}
     # every swept gate is the fed-back net, and the other side's gates are this side's node
     assert any(m.nodes[1] == loop.fed_back for m in loop.side)
