@@ -234,9 +234,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - trsd_1's read-out inverters use a 0.15 / 2.0 um NMOS; straight Activ needs Cnt.a + 2 Cnt.c
        (0.30 um) to contact a source or drain, so synth stops on it or LVS reads a wider device
      - high
-     - no schematic device narrower than 0.30 um; the read-out NMOS is 0.30 / 4.0 um, which keeps the
-       switching point (0.727 V at tt, 0.654 V at ss, against 0.728 and 0.657 V); synth's own stop on
-       such a device is not written yet
+     - no schematic device narrower than 0.30 um; the read-out NMOS is 0.30 / 4.0 um against two
+       1.2 / 0.26 um PMOS, the old W/L, switching at 0.746 V at tt and 0.688 V at ss (0.728 and 0.657 V
+       before); synth's own stop on such a device is not written yet
      - tests/test_netlist.py ``test_every_schematic_device_can_be_contacted`` (every cells/*.cir against
        rules.json); the inverter sweep in doc/trsd_1-sizing.md
      - answered for the schematic; open for synth: ``brief:case:narrow-device-stop``
@@ -251,12 +251,13 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        and 1.32 V and -40, 25 and 125 C: one crossing at 125 C on tt, ff and sf (and fs above 1.08 V), three
        when cold and at low supply
      - high
-     - resized with a long cross-coupled PMOS (0.87 / 0.84 um), strong PMOS loads (1.26 / 0.13 um) and long
-       NMOS loads (0.30 / 4.0 um); project [[spec]] rows on the open loop and the hold figures with ``at``
-       over temperature and supply
+     - resized with a long cross-coupled PMOS (0.49 / 1.25 um), two cross-coupled NMOS in parallel
+       (0.66 / 0.28 um), two strong PMOS loads in parallel (1.26 / 0.13 um) and long NMOS loads
+       (0.30 / 3.08 um); project [[spec]] rows on the open loop and the hold figures with ``at`` over
+       temperature and supply
      - ``inlaycell openloop cells/trsd_1.cir --config signoff/trsd_1-pvt.toml``: 45 of 45 points hold,
-       least middle margin 59 mV at ss, 1.08 V, -40 C; ``signoff run signoff/trsd_1-pvt.toml`` (the pvt_*
-       rows on the schematic); tests/test_openloop.py for the margin, the grid and the window
+       least middle margin 67 mV at ss, 1.08 V, -40 C; ``signoff run signoff/trsd_1-pvt.toml`` (the pvt_*
+       rows on the schematic); tests/test_openloop.py for the margins, the grid and the window
      - answered on the schematic; extracted with the layout (``trsd_1-pvt:spec:*``)
    * - DR30
      - a [[corner]] at ss, 1.08 V, -40 C added to signoff/inlaycell.toml makes every locked row the worst
@@ -267,15 +268,17 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - .ci/run runs both configurations; signoff/pending keeps their rows apart
      - answered
    * - DR34
-     - mismatch at ss, 1.08 V, -40 C, the point of least middle margin (59 mV): 10 of 30 samples of the
-       new sizing fail a hold row, 6 settling in OP1 or OP5 and 4 reading Q below 0.9 vdd
+     - a first resize, one device in each place, held all 45 nominal points, but 30 mismatch samples
+       failed a hold row in 10 at ss, 1.08 V, -40 C (the middle state lost, noise margin 12 mV) and in 10
+       at fs, 1.32 V, 125 C (OP1 or OP5 lost, noise margin 1.1 mV)
      - high
-     - none yet; the sizing holds every nominal point; the cross-coupled NMOS (0.155 um2 of gate), the PMOS
-       loads (0.164 um2) and the read-out PMOS (0.156 um2) are the smallest gates, where more area would go
-     - ``signoff sim signoff/trsd_1-pvt.toml hold --schematic --corner ss --at temp=-40 --at vdd=1.08
-       --samples 30``; the same at tt, sf, fs and ff at 1.08 V, -40 C and at ss, 1.2 V, -40 C lost none of
-       30
-     - open: ``brief:case:trsd_1-mismatch-cold``
+     - the noise margin (the depth of Vout - Vin beside each state) reported by openloop and maximised in a
+       second search, with two devices in parallel where the first resize hit the band; least noise margins
+       19.0 mV (middle) and 18.3 mV (outer)
+     - ``signoff sim signoff/trsd_1-pvt.toml hold --schematic --samples 30`` at eight points of the grid
+       (doc/trsd_1-sizing.md, Mismatch); tests/test_openloop.py for the noise margin on formula curves
+     - answered on the schematic at eight points; the mismatch row with the layout stays open:
+       ``brief:spec:trsd_1-mismatch``
 
 Runs behind the answered rows
 -----------------------------

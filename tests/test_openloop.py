@@ -60,6 +60,29 @@ def test_the_margin_is_the_nearer_unstable_crossing(zeros):
     assert found.margin() == pytest.approx(0.15, abs=1e-6)
 
 
+# Vout - Vin = g(v) cos(5 pi v / vdd): zeros at 0.1, 0.3, 0.5, 0.7 and 0.9 of vdd, and a lobe of depth
+# close to g at 0.2, 0.4, 0.6 and 0.8 of vdd (a rising g moves each peak a little)
+@pytest.mark.parametrize("rising, middle, outer", [(True, 0.018, 0.014), (False, 0.018, 0.014)])
+def test_noise_margins_are_the_shallower_lobes_beside_each_state(rising, middle, outer):
+    vdd = 1.2
+    vin = np.linspace(0, vdd, openloop.STEPS + 1)
+    share = vin / vdd if rising else 1 - vin / vdd
+    vout = vin + (0.01 + 0.02 * share) * np.cos(5 * np.pi * vin / vdd)
+    found = openloop.figures(vin, vout, vdd)
+    assert found.crossings == pytest.approx([0.12, 0.36, 0.6, 0.84, 1.08], abs=1e-3)
+    depths = [0.014, 0.018, 0.022, 0.026]
+    assert found.depths == pytest.approx(depths if rising else depths[::-1], abs=1e-4)
+    assert found.noise_margins() == pytest.approx((middle, outer), abs=1e-4)
+
+
+def test_three_crossings_give_no_noise_margins():
+    vdd = 1.2
+    vin = np.linspace(0, vdd, openloop.STEPS + 1)
+    vout = vin + 0.02 * np.cos(3 * np.pi * vin / vdd)
+    found = openloop.figures(vin, vout, vdd)
+    assert len(found.crossings) == 3 and found.noise_margins() is None
+
+
 def test_three_crossings_give_no_margin():
     found = openloop.figures(VIN, polynomial_loop([0.2, 0.5, 1.0]), VDD)
     assert found.margin() is None
@@ -368,7 +391,11 @@ def test_signoff_without_the_window_prints_one_point_on_one_worker(tmp_path, mon
 
     printed, progress = capsys.readouterr()
     found = dict(line.split(" = ") for line in printed.splitlines())
-    assert list(found) == ["crossings", "t_peak_low", "t_peak_high", "t_valley", "margin_v"]
-    margin = openloop.figures(vin, vout, corner.vdd).margin()
-    assert float(found["margin_v"]) == pytest.approx(margin, abs=1e-4) and margin > 0.1
+    assert list(found) == ["crossings", "t_peak_low", "t_peak_high", "t_valley", "margin_v", "noise_middle_v",
+                           "noise_outer_v"]
+    figures = openloop.figures(vin, vout, corner.vdd)
+    assert float(found["margin_v"]) == pytest.approx(figures.margin(), abs=1e-4) and figures.margin() > 0.1
+    middle, outer = figures.noise_margins()
+    assert float(found["noise_middle_v"]) == pytest.approx(middle, abs=1e-5) and middle > 0.01
+    assert float(found["noise_outer_v"]) == pytest.approx(outer, abs=1e-5) and outer > 0.01
     assert "1 ngspice run on 1 worker" in progress

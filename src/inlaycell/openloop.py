@@ -27,6 +27,7 @@ class Figures:
     t_peak_low: float
     t_peak_high: float
     t_valley: float
+    depths: list = field(default_factory=list)    # greatest |Vout - Vin| between neighbouring crossings
 
     def holds(self):
         return (len(self.crossings) == 5 and self.t_peak_low > 1.0 and self.t_peak_high > 1.0
@@ -38,6 +39,15 @@ class Figures:
             return None
         below, middle, above = self.crossings[1:4]
         return min(middle - below, above - middle)
+
+    def noise_margins(self):
+        """(middle, outer): the least depth of Vout - Vin beside the middle state and beside OP1 and OP5.
+
+        This is the DC error in the loop that would remove a state. None without five crossings.
+        """
+        if len(self.crossings) != 5 or len(self.depths) != 4:
+            return None
+        return min(self.depths[1], self.depths[2]), min(self.depths[0], self.depths[3])
 
 
 @dataclass
@@ -109,8 +119,13 @@ def figures(vin, vout, vdd, steps=STEPS):
         raise Stop(f"openloop: the middle crossing at {split:g} V leaves no sweep on one side")
     at_low = low[np.argmax(gain[low])]
     at_high = high[np.argmax(gain[high])]
+    difference = np.abs(vout - vin)
+    depths = []
+    for left, right in zip(found, found[1:]):
+        between = difference[(vin > left) & (vin < right)]
+        depths.append(float(between.max()) if len(between) else 0.0)
     return Figures(found, float(gain[at_low]), float(gain[at_high]),
-                   float(np.min(gain[at_low:at_high + 1])))
+                   float(np.min(gain[at_low:at_high + 1])), depths)
 
 
 # NETLIST
@@ -443,13 +458,15 @@ def summary(found):
 def table(points, found):
     """One line a point, in columns padded to their widest entry."""
     rows = [["point", "process", "vdd (V)", "temp (C)", "crossings (V)", "T low", "T high", "valley",
-             "margin (V)", "holds"]]
+             "margin (V)", "noise middle, outer (mV)", "holds"]]
     for point, figures in zip(points, found):
-        margin = figures.margin()
+        margin, noise = figures.margin(), figures.noise_margins()
         rows.append([point.name, point.process, f"{point.vdd:g}", f"{point.temp:g}",
                      f"{len(figures.crossings)}: " + " ".join(f"{x:.3f}" for x in figures.crossings),
                      f"{figures.t_peak_low:.3f}", f"{figures.t_peak_high:.3f}", f"{figures.t_valley:.3f}",
-                     "failed" if margin is None else f"{margin:.3f}", "yes" if figures.holds() else "no"])
+                     "failed" if margin is None else f"{margin:.3f}",
+                     "failed" if noise is None else f"{noise[0] * 1e3:.1f}, {noise[1] * 1e3:.1f}",
+                     "yes" if figures.holds() else "no"])
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     return ["  ".join(entry.ljust(width) for entry, width in zip(row, widths)).rstrip() for row in rows]
 
@@ -462,14 +479,17 @@ def write_points(path, points, found):
         writer = csv.writer(stream)
         writer.writerow(["point", "process", "vdd", "temp", "crossings",
                          *(f"crossing_{k}_v" for k in range(1, count + 1)),
-                         "t_peak_low", "t_peak_high", "t_valley", "margin_v", "holds"])
+                         "t_peak_low", "t_peak_high", "t_valley", "margin_v", "noise_middle_v", "noise_outer_v",
+                         "holds"])
         for point, figures in zip(points, found):
-            margin = figures.margin()
+            margin, noise = figures.margin(), figures.noise_margins() or ("", "")
             voltages = [f"{x:.6g}" for x in figures.crossings]
             writer.writerow([point.name, point.process, f"{point.vdd:g}", f"{point.temp:g}", len(figures.crossings),
                              *voltages, *[""] * (count - len(voltages)),
                              f"{figures.t_peak_low:.6g}", f"{figures.t_peak_high:.6g}", f"{figures.t_valley:.6g}",
-                             "" if margin is None else f"{margin:.6g}", "yes" if figures.holds() else "no"])
+                             "" if margin is None else f"{margin:.6g}", *(f"{value:.6g}" if value != "" else ""
+                                                                          for value in noise),
+                             "yes" if figures.holds() else "no"])
 
 
 def describe(span, scales):
@@ -547,6 +567,9 @@ def run(args):
     else:
         least = min(margins)
         print(f"openloop {cell.name}: least margin {least[0]:.3f} V at {least[1]}")
+        for index, side in enumerate(("middle", "outer")):
+            depth, name = min((f.noise_margins()[index], p.name) for p, f in zip(points, found))
+            print(f"openloop {cell.name}: least {side} noise margin {depth * 1e3:.1f} mV at {name}")
     held = sum(f.holds() for f in found)
     print(f"openloop {cell.name}: {held} of {len(points)} points hold at scale 1; table {listing}")
 
@@ -604,6 +627,9 @@ def run_signoff(no_window=False):
     # Without five crossings the margin is printed as 0, so a positive min fails it. The crossings row
     # fails such a point in any case.
     print(f"margin_v = {0.0 if margin is None else margin:.4f}")
+    noise = found.noise_margins() or (0.0, 0.0)
+    print(f"noise_middle_v = {noise[0]:.5f}")
+    print(f"noise_outer_v = {noise[1]:.5f}")
     if not no_window:
         span = window(results, [corner_name], scales)
         print(f"window_ratio = {0.0 if span is None else span[1] / span[0]:.4f}")
