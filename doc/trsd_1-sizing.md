@@ -53,8 +53,7 @@ held all 45 points with a middle margin of 59 mV (0.87 / 0.84 um PMOS, 0.86 / 0.
 and 0.30 / 4.0 um loads), but 30 mismatch samples showed it weak (see Mismatch below). The second search
 put two devices in parallel where the first had hit the band (the PMOS loads and the cross-coupled NMOS),
 doubled their lengths, and searched again by the same measure and then by the least noise margin (defined
-below). The table
-applies its result to the old sizing one change at a time. Run: `inlaycell openloop CELL.cir --config
+below). The table applies its result to the old sizing one change at a time. Run: `inlaycell openloop CELL.cir --config
 signoff/trsd_1-pvt.toml --no-window` on a copy of the old schematic after each change.
 
 | change | points that hold | failing points | least middle margin |
@@ -198,7 +197,9 @@ The shortest R pulse that writes OP1 from OP5 grows with temperature, as the mid
 
 Run: `signoff sim signoff/trsd_1-pvt.toml hold --schematic --corner C --at temp=T --at vdd=V --samples 30`
 at each point below, counting the samples in which any hold row fails. The first search's sizing was run
-the same way on its own schematic.
+with the same bench, corners and count of samples while it was cells/trsd_1.cir. Three of its points (fs at
+1.32 V and 125 C, sf at 1.08 V and 125 C, ff at 1.32 V and 125 C) went through a copy of the configuration
+under another name, and so with other seeds.
 
 | point | first search's sizing | new sizing |
 |---|---|---|
