@@ -482,13 +482,13 @@ def write_points(path, points, found):
                          "t_peak_low", "t_peak_high", "t_valley", "margin_v", "noise_middle_v", "noise_outer_v",
                          "holds"])
         for point, figures in zip(points, found):
-            margin, noise = figures.margin(), figures.noise_margins() or ("", "")
+            margin, noise = figures.margin(), figures.noise_margins()
             voltages = [f"{x:.6g}" for x in figures.crossings]
             writer.writerow([point.name, point.process, f"{point.vdd:g}", f"{point.temp:g}", len(figures.crossings),
                              *voltages, *[""] * (count - len(voltages)),
                              f"{figures.t_peak_low:.6g}", f"{figures.t_peak_high:.6g}", f"{figures.t_valley:.6g}",
-                             "" if margin is None else f"{margin:.6g}", *(f"{value:.6g}" if value != "" else ""
-                                                                          for value in noise),
+                             "" if margin is None else f"{margin:.6g}",
+                             *(["", ""] if noise is None else [f"{value:.6g}" for value in noise]),
                              "yes" if figures.holds() else "no"])
 
 
