@@ -1,3 +1,4 @@
+import bisect
 import heapq
 import math
 import re
@@ -15,14 +16,21 @@ EPS = 1e-6
 # it is an obstruction to the block's own Metal2, so it is taken only where Metal1 cannot pass.
 STEP_COST = {("Metal1", "h"): 1.0, ("Metal1", "v"): 1.5, ("Metal2", "v"): 2.0, ("Metal2", "h"): 3.0}
 VIA_COST = 1.0
-REPAIRS = 20          # paths searched again for one connection after a merged wire breaks a spacing
-NEAR = 0.5            # um, steps this close to a shape that broke a rule are barred from the next search
+LEAST_COST = {"h": 1.0, "v": 1.5}   # least of STEP_COST each way, for the search's guess
+PASSES = 30           # negotiation passes before synth stops
+PRESENT = 0.5         # a step into another net's footprint costs 1 + PRESENT times more in the first pass ...
+PRESENT_GROWTH = 1.4  # ... and PRESENT grows by this factor each pass
+HISTORY = 1.0         # a node's cost grows by this many times its base each pass that a step through it conflicts
+PROBE = "\0probe"    # a net name no netlist can hold, for checks that hold for every other net
+GUARD = "\0keepout"  # added to a pin's name for the claims of its access keepout
 
 
 class RouteFailed(Stop):
-    def __init__(self, cell, net, why):
-        super().__init__(f"{cell}: net {net} does not fit ({why})")
-        self.net = net
+    def __init__(self, cell, nets, why):
+        nets = [nets] if isinstance(nets, str) else sorted(nets)
+        label = "net" if len(nets) == 1 else "nets"
+        super().__init__(f"{cell}: {label} {', '.join(nets)} {'does' if len(nets) == 1 else 'do'} not fit ({why})")
+        self.nets = nets
 
 
 @dataclass
@@ -55,8 +63,9 @@ class Net:
 @dataclass
 class Result:
     shapes: list = field(default_factory=list)
-    attempts: int = 0
+    passes: int = 0
     order: list = field(default_factory=list)
+    conflicts: list = field(default_factory=list)   # nets in conflict after each pass
 
 
 # SPACING RULES
@@ -217,145 +226,334 @@ class Board:
         return [s for layer in self.shapes.values() for s in layer if not s.fixed]
 
 
+# FOOTPRINTS
+
+@dataclass
+class Step:
+    """One routed piece of a net: a wire between neighbouring nodes, a via, or a pin's access point."""
+    kind: str            # 'wire', 'via' or 'access'
+    used: tuple          # nodes on its centre line
+    shapes: list
+    footprint: frozenset # nodes where a least-width wire of another net would break a spacing to it
+    guard: frozenset = frozenset()   # a pin's Metal2 keepout, which its own net must keep out of too
+
+
+class Negotiation:
+    """Nets routed over a board of fixed shapes, each net's footprint a cost to the others.
+
+    Fixed shapes and the bounds are hard. A node that another net's footprint covers costs PRESENT, grown by
+    PRESENT_GROWTH each pass, and every node keeps a history cost that grows each pass it is in conflict.
+    """
+
+    def __init__(self, board, access):
+        self.board, self.rules = board, board.rules
+        self.access_tracks, self.access_rows = access
+        self.claims = {}           # node -> {net: count} of footprints that cover it
+        self.uses = {}             # node -> {net: count} of centre lines through it
+        self.history = {}
+        self.present = PRESENT
+        self.steps = {}            # net -> [Step]
+        self.vias_at = {}          # (i, j) -> {net: count} of routed Via1
+        self._wires, self._vias, self._spots, self._via_near = {}, {}, None, {}
+
+    # hard checks, the same in every pass
+
+    def _blockers(self, shape):
+        """Nets of fixed shapes that shape clashes with, whatever its own net; None blocks every net."""
+        if not self.board.inside(shape):
+            return frozenset([None])
+        probe = Shape(shape.layer, shape.x0, shape.y0, shape.x1, shape.y1, PROBE, fixed=False)
+        return frozenset(old.net for old in self.board.near(probe) if self.rules.clash(probe, old, strict=False))
+
+    def wire(self, a, b):
+        """The probe shape, blockers and footprint of a wire from state a to its neighbour b."""
+        key = (a, b) if a < b else (b, a)
+        if key not in self._wires:
+            xs, ys = self.board.xs, self.board.ys
+            layer = METAL[a[2]]
+            shape = self.board.wire(layer, (xs[a[0]], ys[a[1]]), (xs[b[0]], ys[b[1]]), PROBE)
+            self._wires[key] = (shape, self._blockers(shape), self.footprint([shape]))
+        return self._wires[key]
+
+    def wire_step(self, net, a, b):
+        shape, _, footprint = self.wire(a, b)
+        return Step("wire", (a, b), [_renamed(shape, net)], footprint)
+
+    def vias(self, i, j):
+        """The four ways to draw a Via1 at node (i, j): its probe shapes, blockers and footprint."""
+        if (i, j) not in self._vias:
+            x, y = self.board.xs[i], self.board.ys[j]
+            choices = []
+            for turns in ((False, True), (True, True), (False, False), (True, False)):
+                shapes = self.board.via_shapes(x, y, PROBE, turns)
+                blockers = frozenset().union(*(self._blockers(s) for s in shapes))
+                choices.append((shapes, blockers, self.footprint(shapes)))
+            self._vias[(i, j)] = choices
+        return self._vias[(i, j)]
+
+    def via(self, net, i, j):
+        """The first way to draw a Via1 at (i, j) that no fixed shape bars for net, as its probe shapes and footprint."""
+        for shapes, blockers, footprint in self.vias(i, j):
+            if blockers <= {net}:
+                return shapes, footprint
+        return None
+
+    def via_step(self, net, i, j):
+        shapes, footprint = self.via(net, i, j)
+        return Step("via", ((i, j, 0), (i, j, 1)), [_renamed(s, net) for s in shapes], footprint)
+
+    def spots(self):
+        """Access points that the fixed shapes leave: (i, j) -> (landing, keepout, blockers of the landing)."""
+        if self._spots is None:
+            self._spots = {}
+            for x in self.access_tracks:
+                for y in self.access_rows:
+                    landing, keepout = access_shapes(self.board, PROBE, x, y)
+                    if landing is None or not all(self.board.legal(k) for k in keepout):
+                        continue
+                    blockers = self._blockers(landing)
+                    if None not in blockers:
+                        self._spots[self.board.index(x, y)] = (landing, keepout, blockers)
+        return self._spots
+
+    def access(self, net, i, j):
+        landing, keepout, blockers = self.spots()[(i, j)]
+        if not blockers <= {net}:
+            return None
+        landing = _renamed(landing, net)
+        return Step("access", ((i, j, 0), (i, j, 1)), [landing] + keepout, self.footprint([landing]),
+                    self.footprint(keepout))
+
+    def footprint(self, shapes):
+        """Nodes where a least-width wire of another net would come closer to one of shapes than its space.
+
+        The wire around a node is a square of its width, and the space is the long-run space, which the
+        least width already needs past the rule's parallel run. A keepout already holds the space, so it
+        claims only the nodes whose square overlaps it.
+        """
+        xs, ys = self.board.xs, self.board.ys
+        found = set()
+        for shape in shapes:
+            if shape.layer not in METAL:
+                continue
+            k = METAL.index(shape.layer)
+            metal = self.rules.metal[shape.layer]
+            half = metal.width / 2
+            space = 0.0 if shape.net is None else metal.long_space
+            reach = half + space
+            for i in range(bisect.bisect_left(xs, shape.x0 - reach), bisect.bisect_right(xs, shape.x1 + reach)):
+                dx = max(shape.x0 - xs[i], xs[i] - shape.x1, 0.0) - half
+                for j in range(bisect.bisect_left(ys, shape.y0 - reach), bisect.bisect_right(ys, shape.y1 + reach)):
+                    dy = max(shape.y0 - ys[j], ys[j] - shape.y1, 0.0) - half
+                    if dx < -EPS and dy < -EPS or math.hypot(max(dx, 0.0), max(dy, 0.0)) < space - EPS:
+                        found.add((i, j, k))
+        return frozenset(found)
+
+    def via_neighbours(self, i, j):
+        """Nodes where another Via1 of any turn would bring its landings closer than their space to one here."""
+        if (i, j) not in self._via_near:
+            xs, ys = self.board.xs, self.board.ys
+            side = 2 * max(max(self.rules.landing[layer]) for layer in METAL)
+            space = max(self.rules.metal[layer].long_space for layer in METAL)
+            near = []
+            for m in range(bisect.bisect_left(xs, xs[i] - side - space), bisect.bisect_right(xs, xs[i] + side + space)):
+                dx = max(abs(xs[m] - xs[i]) - side, 0.0)
+                for n in range(bisect.bisect_left(ys, ys[j] - side - space), bisect.bisect_right(ys, ys[j] + side + space)):
+                    dy = max(abs(ys[n] - ys[j]) - side, 0.0)
+                    if math.hypot(dx, dy) < space - EPS and (m, n) != (i, j):
+                        near.append((m, n))
+            self._via_near[(i, j)] = near
+        return self._via_near[(i, j)]
+
+    # costs
+
+    def conflicts(self, net, step):
+        """Other nets whose footprint covers this step's centre line, or whose centre line its footprint covers.
+
+        A wire's own footprint is left out of the second half: for wires of one width the two halves agree.
+        """
+        if step.kind == "wire":
+            return self.near(net, step.used, None)
+        return self.near(net, step.used, step.footprint, step.used[0][:2]) - {net + GUARD}
+
+    def near(self, net, used, footprint, via=None):
+        found = set()
+        for node in used:
+            found.update(self.claims.get(node, ()))
+        for node in footprint or ():
+            found.update(self.uses.get(node, ()))
+        if via is not None:
+            for node in self.via_neighbours(*via):
+                found.update(self.vias_at.get(node, ()))
+        found.discard(net)
+        return found
+
+    def charge(self, net, base, entered, used, footprint=None, via=None):
+        """A step's cost: its base cost grown by the history of the node it enters and by the present use."""
+        history = sum(self.history.get(node, 0.0) for node in entered)
+        return base * (1 + history) * (1 + self.present * len(self.near(net, used, footprint, via)))
+
+    # routes
+
+    def add(self, net, steps):
+        self.steps[net] = steps
+        for step in steps:
+            for node in step.used:
+                _count(self.uses, node, net, 1)
+            for node in step.footprint:
+                _count(self.claims, node, net, 1)
+            for node in step.guard:
+                _count(self.claims, node, net + GUARD, 1)
+            if step.kind != "wire":
+                _count(self.vias_at, step.used[0][:2], net, 1)
+
+    def rip_up(self, net):
+        for step in self.steps.pop(net, []):
+            for node in step.used:
+                _count(self.uses, node, net, -1)
+            for node in step.footprint:
+                _count(self.claims, node, net, -1)
+            for node in step.guard:
+                _count(self.claims, node, net + GUARD, -1)
+            if step.kind != "wire":
+                _count(self.vias_at, step.used[0][:2], net, -1)
+
+    def in_conflict(self):
+        """Nets in conflict, and the nodes whose history grows: each conflicting step's centre line."""
+        nets, nodes = set(), set()
+        for net, steps in self.steps.items():
+            for step in steps:
+                others = self.conflicts(net, step)
+                if others:
+                    nets.add(net)
+                    nets.update(other.removesuffix(GUARD) for other in others)
+                    nodes.update(step.used)
+        return nets, nodes
+
+    def blame(self, nodes):
+        for node in nodes:
+            self.history[node] = self.history.get(node, 0.0) + HISTORY
+
+
+def _renamed(shape, net):
+    return Shape(shape.layer, shape.x0, shape.y0, shape.x1, shape.y1, net if shape.net is not None else None,
+                 fixed=False)
+
+
+def _count(table, node, net, change):
+    nets = table.setdefault(node, {})
+    nets[net] = nets.get(net, 0) + change
+    if not nets[net]:
+        del nets[net]
+        if not nets:
+            del table[node]
+
+
 # SEARCH
 
-def search(board, net, sources, goal, blocked=frozenset()):
-    """Least-cost path from any source state to a state that goal() accepts.
+def search(negotiation, net, sources, finish, targets=None):
+    """Least-cost route from any source state to a state that finish() accepts.
 
-    A state is (i, j, layer index). Returns the list of states, or None.
+    finish(state) gives the cost of ending there and a closing Step, or None. Where targets (x0, y0, x1,
+    y1) bound every end, the distance to them at the least cost a um guides the search. Returns the states
+    and the closing Step.
     """
-    best, came, queue = {}, {}, []
+    board = negotiation.board
+    xs, ys = board.xs, board.ys
+
+    def guess(state):
+        if targets is None:
+            return 0.0
+        x, y = xs[state[0]], ys[state[1]]
+        dx = max(targets[0] - x, x - targets[2], 0.0)
+        dy = max(targets[1] - y, y - targets[3], 0.0)
+        return dx * LEAST_COST["h"] + dy * LEAST_COST["v"]
+
+    best, came, queue, ends, count = {}, {}, [], {}, 0
     for state in sorted(sources):
         best[state], came[state] = 0.0, None
-        heapq.heappush(queue, (0.0, state))
+        heapq.heappush(queue, (guess(state), count, 0.0, state))
+        count += 1
     while queue:
-        cost, state = heapq.heappop(queue)
-        if cost > best[state] + EPS:
+        _, _, cost, state = heapq.heappop(queue)
+        if state[0] == "end":
+            path, node = [], state[1]
+            while node is not None:
+                path.append(node)
+                node = came[node]
+            return path[::-1], ends[state[1]]
+        if cost > best.get(state, math.inf) + EPS:
             continue
-        if goal(state):
-            path = [state]
-            while came[path[-1]] is not None:
-                path.append(came[path[-1]])
-            return path[::-1]
-        for following, total in _steps(board, net, state, cost, blocked):
+        ending = finish(state)
+        if ending is not None:
+            extra, step = ending
+            end = ("end", state)
+            if cost + extra + EPS < best.get(end, math.inf):
+                best[end], ends[state] = cost + extra, step
+                heapq.heappush(queue, (cost + extra, count, cost + extra, end))
+                count += 1
+        for following, total in _steps(negotiation, net, state, cost):
             if total + EPS < best.get(following, math.inf):
                 best[following], came[following] = total, state
-                heapq.heappush(queue, (total, following))
+                heapq.heappush(queue, (total + guess(following), count, total, following))
+                count += 1
     return None
 
 
-def _steps(board, net, state, cost, blocked):
+def _steps(negotiation, net, state, cost):
+    board = negotiation.board
     xs, ys = board.xs, board.ys
     i, j, k = state
     layer = METAL[k]
     for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
         ni, nj = i + di, j + dj
-        if not (0 <= ni < len(xs) and 0 <= nj < len(ys)) or (state, (ni, nj, k)) in blocked:
+        if not (0 <= ni < len(xs) and 0 <= nj < len(ys)):
+            continue
+        following = (ni, nj, k)
+        _, blockers, _ = negotiation.wire(state, following)
+        if not blockers <= {net}:
             continue
         length = abs(xs[ni] - xs[i]) + abs(ys[nj] - ys[j])
-        if board.legal(board.wire(layer, (xs[i], ys[j]), (xs[ni], ys[nj]), net), strict=False):
-            yield (ni, nj, k), cost + length * STEP_COST[(layer, "h" if di else "v")]
-    other = (i, j, 1 - k)
-    if (state, other) not in blocked and board.via_choice(xs[i], ys[j], net, strict=False):
-        yield other, cost + VIA_COST
+        base = length * STEP_COST[(layer, "h" if di else "v")]
+        yield following, cost + negotiation.charge(net, base, (following,), (following,))
+    found = negotiation.via(net, i, j)
+    if found is not None:
+        following = (i, j, 1 - k)
+        yield following, cost + negotiation.charge(net, VIA_COST, (following,), ((i, j, 0), (i, j, 1)), found[1], (i, j))
 
 
-def path_shapes(board, net, path):
-    """Wires of a path, each straight run on one layer merged into one shape, and a via at each change."""
-    xs, ys = board.xs, board.ys
-    shapes = []
-    run = [path[0]]
-    for state in path[1:]:
-        if state[2] != run[-1][2]:
-            shapes += _run(board, net, run)
-            choice = board.via_choice(xs[state[0]], ys[state[1]], net, strict=False)
-            if choice is None:
-                return None
-            shapes += choice
-            run = [state]
-            continue
-        if len(run) >= 2 and _direction(run[-2], run[-1]) != _direction(run[-1], state):
-            shapes += _run(board, net, run)
-            run = [run[-1]]
-        run.append(state)
-    shapes += _run(board, net, run)
-    return shapes
-
-
-def _direction(a, b):
-    return "h" if a[0] != b[0] else "v"
-
-
-def _run(board, net, run):
-    if len(run) < 2:
-        return []
-    a, b = run[0], run[-1]
-    layer = METAL[a[2]]
-    return [board.wire(layer, (board.xs[a[0]], board.ys[a[1]]), (board.xs[b[0]], board.ys[b[1]]), net)]
-
-
-def connect(board, net, sources, goal):
-    """One connection, searched again with the offending steps barred while a merged run breaks a spacing."""
-    blocked = set()
-    for _ in range(REPAIRS):
-        path = search(board, net, sources, goal, frozenset(blocked))
-        if path is None:
-            return None
-        shapes = path_shapes(board, net, path)
-        bad = _first_bad(board, shapes)
-        if shapes is not None and bad is None:
-            board.add(shapes)
-            return path
-        blocked.update(_steps_near(board, path, bad))
-    return None
-
-
-def _first_bad(board, shapes):
-    """The first shape of a path that breaks a rule against the board, or against another via of the path."""
-    if shapes is None:
-        return ()
-    vias = [shape for shape in shapes if shape.layer == "Via1"]
-    for shape in shapes:
-        if not board.legal(shape, strict=False):
-            return shape
-        if shape.layer == "Via1" and any(board.rules.clash(shape, other) for other in vias if other is not shape):
-            return shape
-    return None
-
-
-def _steps_near(board, path, bad):
-    """Steps of a path that lie on or beside a shape that broke a rule; all of them where it is unknown."""
-    steps = list(zip(path, path[1:]))
-    if not bad:
-        return steps
-    near = []
-    for a, b in steps:
-        xa, ya, xb, yb = board.xs[a[0]], board.ys[a[1]], board.xs[b[0]], board.ys[b[1]]
-        probe = Shape(bad.layer, min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb), None)
-        if gap(probe, bad) < NEAR:
-            near.append((a, b))
-    return near or steps
+def _path_steps(negotiation, net, path):
+    """The wire and via Steps along a path of states."""
+    steps = []
+    for a, b in zip(path, path[1:]):
+        steps.append(negotiation.wire_step(net, a, b) if a[2] == b[2] else negotiation.via_step(net, a[0], a[1]))
+    return steps
 
 
 # NETS
 
-def route_net(board, net, access, early=True):
-    """Joins a net's terminals nearest first, and then, where early, its pin access point."""
+def route_net(negotiation, net):
+    """Joins a net's terminals nearest first, then reaches its pin's access point; returns its Steps."""
+    board = negotiation.board
     terminals = [[board.index(x, y) for x, y in t.nodes] for t in net.terminals]
     tree = {(i, j, 0) for i, j in terminals[0]}
-    left = list(range(1, len(terminals)))
+    steps, left = [], list(range(1, len(terminals)))
     while left:
-        left.sort(key=lambda k: min(_manhattan(board, node, tree) for node in terminals[k]))
+        left.sort(key=lambda k: (min(_manhattan(board, node, tree) for node in terminals[k]), k))
         targets = {(i, j, 0) for i, j in terminals[left[0]]}
-        path = connect(board, net.name, tree, lambda state: state in targets)
-        if path is None:
+        box = (min(board.xs[i] for i, _, _ in targets), min(board.ys[j] for _, j, _ in targets),
+               max(board.xs[i] for i, _, _ in targets), max(board.ys[j] for _, j, _ in targets))
+        found = search(negotiation, net.name, tree, lambda state: (0.0, None) if state in targets else None, box)
+        if found is None:
             raise RouteFailed(board.cell, net.name, f"{net.terminals[left[0]].what} unreachable")
+        path, _ = found
+        steps += _path_steps(negotiation, net.name, path)
         tree.update(path)
         tree.update(targets)
         left.pop(0)
-    if net.pin and early:
-        reach_access(board, net, tree, access)
-    return tree
+    if net.pin:
+        steps += reach_access(negotiation, net, tree)
+    return steps
 
 
 def _manhattan(board, node, tree):
@@ -363,22 +561,129 @@ def _manhattan(board, node, tree):
     return min(abs(board.xs[i] - x) + abs(board.ys[j] - y) for i, j, _ in tree)
 
 
-def reach_access(board, net, tree, access):
+def reach_access(negotiation, net, tree):
     """A Metal1 landing for the block's Via1 on a Metal2 track, with room kept for its Metal2."""
-    xs, ys = access
-    spots = {}
-    for x in xs:
-        for y in ys:
-            landing, keepout = access_shapes(board, net.name, x, y)
-            if landing is not None and board.legal(landing, strict=False) and all(board.legal(k) for k in keepout):
-                spots[board.index(x, y) + (0,)] = (landing, keepout)
-    path = connect(board, net.name, tree, lambda state: state in spots) if spots else None
-    if path is None:
-        raise RouteFailed(board.cell, net.name, "no Metal1 access on a Metal2 track")
-    landing, keepout = spots[path[-1]]
-    board.add([landing])
-    board.add(keepout)
-    board.access[net.name] = (board.xs[path[-1][0]], board.ys[path[-1][1]])
+    spots = negotiation.spots()
+    own = {state for state in tree if state[2] == 1}
+
+    def finish(state):
+        if state[2] != 0 or (state[0], state[1]) not in spots:
+            return None
+        step = negotiation.access(net.name, state[0], state[1])
+        if step is None or step.guard & own:
+            return None
+        history = sum(negotiation.history.get(node, 0.0) for node in step.used)
+        return VIA_COST * history + negotiation.present * len(negotiation.conflicts(net.name, step)), step
+
+    found = search(negotiation, net.name, tree, finish)
+    if found is None:
+        raise RouteFailed(negotiation.board.cell, net.name, "no Metal1 access on a Metal2 track")
+    path, access = found
+    return _path_steps(negotiation, net.name, path) + [access]
+
+
+# WHOLE CELL
+
+def route(cell, r, xs, ys, bounds, fixed, nets, access, passes=PASSES):
+    """Routes every net, negotiating congestion over at most passes passes, then fills notches and areas.
+
+    Nets go in left-edge order, so the result does not depend on the order they are listed in, and every
+    net is routed again each pass. Once no footprints conflict, every spacing rule
+    is checked on the whole result, and a clash counts as a conflict for another pass.
+    """
+    rules = Rules(r)
+    board = Board(cell, rules, xs, ys, bounds, fixed)
+    negotiation = Negotiation(board, access)
+    order = left_edge_order(nets)
+    trace = []
+    for done in range(1, passes + 1):
+        for net in order:
+            negotiation.rip_up(net.name)
+            negotiation.add(net.name, route_net(negotiation, net))
+        conflicting, nodes = negotiation.in_conflict()
+        if not conflicting:
+            final = Board(cell, rules, xs, ys, bounds, fixed)
+            final.add(merged(negotiation.steps))
+            conflicting, nodes = clashes(final, negotiation)
+            if not conflicting:
+                fill_notches(final)
+                fix_areas(final)
+                final.access = access_points(negotiation)
+                check_access_room(final)
+                return Result(final.routed(), done, [n.name for n in order], trace)
+        trace.append(sorted(conflicting))
+        negotiation.blame(nodes)
+        negotiation.present *= PRESENT_GROWTH
+    raise RouteFailed(cell, trace[-1], f"still in conflict after {passes} passes")
+
+
+def merged(steps_of):
+    """Every net's shapes, each straight run of wire steps on one layer merged into one shape."""
+    shapes = []
+    for net, steps in sorted(steps_of.items()):
+        runs = {}
+        for step in steps:
+            if step.kind != "wire":
+                shapes += step.shapes
+                continue
+            (shape,) = step.shapes
+            a, b = step.used
+            if a[1] == b[1]:
+                key = (METAL[a[2]], "h", shape.y0, shape.y1)
+                runs.setdefault(key, []).append((shape.x0, shape.x1))
+            else:
+                key = (METAL[a[2]], "v", shape.x0, shape.x1)
+                runs.setdefault(key, []).append((shape.y0, shape.y1))
+        for (layer, direction, low, high), spans in sorted(runs.items()):
+            for start, end in _joined(spans):
+                if direction == "h":
+                    shapes.append(Shape(layer, start, low, end, high, net, fixed=False))
+                else:
+                    shapes.append(Shape(layer, low, start, high, end, net, fixed=False))
+    return shapes
+
+
+def _joined(spans):
+    out = []
+    for start, end in sorted(spans):
+        if out and start <= out[-1][1] + EPS:
+            out[-1][1] = max(out[-1][1], end)
+        else:
+            out.append([start, end])
+    return out
+
+
+def clashes(board, negotiation):
+    """Nets whose routed shapes break a spacing on the whole result, and the nodes under those shapes."""
+    nets, nodes = set(), set()
+    for shape in board.routed():
+        if shape.net is None:
+            continue
+        bad = [old for old in board.near(shape) if old is not shape and board.rules.clash(shape, old, strict=False)]
+        if bad or not board.inside(shape):
+            nets.add(shape.net)
+            nets.update(old.net for old in bad if old.net is not None)
+            nodes.update(_nodes_under(board, negotiation, shape))
+            for old in bad:
+                nodes.update(_nodes_under(board, negotiation, old))
+    return nets, nodes
+
+
+def _nodes_under(board, negotiation, shape):
+    """Centre-line nodes of the routed steps that the shape covers."""
+    found = set()
+    for step in negotiation.steps.get(shape.net, ()):
+        for node in step.used:
+            x, y = board.xs[node[0]], board.ys[node[1]]
+            if shape.x0 - EPS <= x <= shape.x1 + EPS and shape.y0 - EPS <= y <= shape.y1 + EPS:
+                found.add(node)
+    return found
+
+
+def access_points(negotiation):
+    board = negotiation.board
+    return {net: (board.xs[step.used[0][0]], board.ys[step.used[0][1]])
+            for net, steps in negotiation.steps.items() for step in steps if step.kind == "access"}
 
 
 def access_shapes(board, net, x, y):
@@ -428,39 +733,6 @@ def left_edge_order(nets):
         return (min(xs), max(xs), net.name)
     return sorted(nets, key=span)
 
-
-def route(cell, r, xs, ys, bounds, fixed, nets, access, attempts=None):
-    """Routes every net in left-edge order, and then gives each pin its access point.
-
-    A net that fails is moved to the front, its access point is then reached as soon as the net is joined,
-    and all nets are routed again, until an order and its early access points come round a second time.
-    Returns the routed shapes; raises RouteFailed naming the last net that did not fit.
-    """
-    rules = Rules(r)
-    order, early = left_edge_order(nets), set()
-    attempts = attempts or len(order) + 1
-    failure, seen = None, set()
-    for attempt in range(1, attempts + 1):
-        state = (tuple(n.name for n in order), frozenset(early))
-        if state in seen:
-            break
-        seen.add(state)
-        board = Board(cell, rules, xs, ys, bounds, fixed)
-        try:
-            trees = {net.name: route_net(board, net, access, net.name in early) for net in order}
-            for net in order:
-                if net.pin and net.name not in early:
-                    reach_access(board, net, trees[net.name], access)
-            fill_notches(board)
-            fix_areas(board)
-            check_access_room(board)
-        except RouteFailed as failed:
-            failure = failed
-            early.add(failed.net)
-            order = [n for n in order if n.name == failed.net] + [n for n in order if n.name != failed.net]
-            continue
-        return Result(board.routed(), attempt, [n.name for n in order])
-    raise failure
 
 
 # NOTCHES AND MINIMUM AREA

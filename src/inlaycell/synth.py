@@ -169,7 +169,7 @@ def draw_rows_and_route(cell, cls, t, r, width, origin, rows, shifts, ports):
                 t["pmos"]["activ_top"] + r["pSD.i"])
 
     nets = routed_nets(bars, pads, ports)
-    xs, ys, access = routingnearest(t, r, width, bars, pads)
+    xs, ys, access = routing_grid(t, r, width, bars, pads)
     fixed = [route.Shape(s.layer, s.x0, s.y0, s.x1, s.y1, s.net) for s in canvas.of("Metal1")]
     bounds = {"Metal1": (r["M1.b"] / 2, -t["height"], width - r["M1.b"] / 2, 2 * t["height"]),
               "Metal2": (r["M2.b"] / 2, r["M2.b"] / 2, width - r["M2.b"] / 2, t["height"] - r["M2.b"] / 2),
@@ -183,7 +183,8 @@ def draw_rows_and_route(cell, cls, t, r, width, origin, rows, shifts, ports):
     pins = {name: (directions.get(cell.directions.get(name), "INOUT"), "SIGNAL", canvas.of("Metal1", name))
             for name in cell.ports if name in ports}
     drawn = finish(canvas, t, width, cls, pins)
-    drawn["route"] = {"attempts": result.attempts, "order": result.order}
+    drawn["route"] = {"passes": result.passes, "pass_cap": route.PASSES, "order": result.order,
+                      "conflicts": result.conflicts}
     return drawn
 
 
@@ -201,14 +202,15 @@ def routed_nets(bars, pads, ports):
             if len(found) > 1 or net in ports]
 
 
-def routingnearest(t, r, width, bars, pads):
+def routing_grid(t, r, width, bars, pads):
     """Node columns and rows of the router, and the Metal2 tracks and rows where a pin may be reached."""
     site, x0 = t["site_width"], t["pin_track_x0"]
     tracks = [x0 + k * site for k in range(round(width / site))]
     xs = {b.x for kind in bars for b in bars[kind]} | {p.x for kind in pads for p in pads[kind]} | set(tracks)
     xs = _filled(sorted(xs), r["M1.a"] / 2 + r["M1.b"] / 2, r.grid)
     low, high = pads["nmos"][0].y if pads["nmos"] else None, pads["pmos"][0].y if pads["pmos"] else None
-    step = nearest((r["M1.a"] + r["M1.b"]) / 2, r.grid)
+    # long-run space, which least-width Metal1 needs past its parallel run
+    step = nearest((r["M1.a"] + r["M1.e"]) / 2, r.grid)
     channel = [low + k * step for k in range(1, int((high - low) / step)) if high - (low + k * step) >= step - 1e-9]
     ys = {y for kind in bars for b in bars[kind] for y in b.conts} | {low, high} | set(channel)
     ys = sorted(nearest(y, r.grid) for y in ys)
