@@ -237,6 +237,22 @@ def test_two_fingers_stop(tmp_path, kit_rules):
         place.place(cell, kit_rules)
 
 
+# DR27: Cnt.a 0.16 + 2 x Cnt.c 0.07 = 0.30 um is the least width with a Cont at each end
+@pytest.mark.parametrize("narrow", ["XN0", "XP0"])
+def test_device_one_step_under_the_least_width_stops(tmp_path, kit_rules, narrow):
+    widths = {"XN0": 0.74, "XP0": 1.12, narrow: 0.295}
+    cell = read(tmp_path, "thin", "A Y VDD VSS",
+                [nmos("XN0", "Y", "A", "VSS", w=widths["XN0"]), pmos("XP0", "Y", "A", "VDD", w=widths["XP0"])])
+    with pytest.raises(Stop, match=rf"thin: {narrow} is 0.295 um wide, narrower than Cnt.a \+ 2 x Cnt.c = 0.30 um"):
+        place.place(cell, kit_rules)
+
+
+def test_device_at_the_least_width_places(tmp_path, kit_rules):
+    cell = read(tmp_path, "thin", "A Y VDD VSS",
+                [nmos("XN0", "Y", "A", "VSS", w=0.3), pmos("XP0", "Y", "A", "VDD", w=0.3)])
+    assert_complete(cell, place.place(cell, kit_rules))
+
+
 def test_nmos_without_pmos_stops(tmp_path, kit_rules):
     cell = read(tmp_path, "pulldown", "A Y VSS", [nmos("MN0", "Y", "A", "VSS")])
     with pytest.raises(Stop, match=r"pulldown: NMOS but no PMOS"):

@@ -128,6 +128,26 @@ def test_a_cell_that_does_not_route_leaves_nothing(tmp_path, monkeypatch):
     assert not list(out.glob("*/invgr_1.*"))
 
 
+def test_narrow_device_stops_and_leaves_nothing(tmp_path):
+    """A 0.15 um NMOS cannot hold a Cont at its source and drain, so synth stops before placement (DR27)."""
+    out = tmp_path / "out"
+    for folder, suffix in (("gds", "gds"), ("lef", "lef"), ("synth", "json")):
+        (out / folder).mkdir(parents=True)
+        (out / folder / f"narrow_device.{suffix}").write_text("from an earlier run")
+    with pytest.raises(Stop, match=r"^narrow_device: XN0 is 0.15 um wide, narrower than Cnt.a \+ 2 x Cnt.c = 0.30 um"):
+        synth.run(SimpleNamespace(netlists=[str(ROOT / "tests/cases/netlists/narrow_device.cir")],
+                                  rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(out)))
+    assert not list(out.glob("*/narrow_device.*"))
+
+
+def test_device_at_the_least_width_draws(tmp_path):
+    cir = tmp_path / "thin.cir"
+    cir.write_text(".subckt thin A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+                   "XN0 Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1\nXP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n.ends\n")
+    synth.run(SimpleNamespace(netlists=[str(cir)], rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(tmp_path)))
+    assert (tmp_path / "gds" / "thin.gds").is_file()
+
+
 def test_narrow_stack_node_holds_its_area(tmp_path):
     """A 0.5 um NMOS leaves the stack node n1 one Cont, a 0.16 x 0.26 bar: it is run on to M1.d 0.09 um2."""
     synth.run(SimpleNamespace(netlists=[str(ROOT / "tests/cases/netlists/nand2_narrow.cir")],

@@ -59,7 +59,7 @@ class Placement:
 def place(cell, r, cap=PLACEMENT_CAP):
     if cap < 1:
         raise Stop(f"{cell.name}: a placement cap of {cap} scores nothing")
-    rows = split_rows(cell)
+    rows = split_rows(cell, r)
     if not rows["nmos"]:
         return Placement({kind: [] for kind in KINDS}, 0.0, 0, cap, False, "exhaustive", 0, 0.0)
 
@@ -71,13 +71,19 @@ def place(cell, r, cap=PLACEMENT_CAP):
     return search.finish(search.greedy(best), greedy=True)
 
 
-def split_rows(cell):
+def split_rows(cell, r):
     rows = {kind: sorted((device for device in cell.devices if device.kind == kind), key=lambda device: device.name)
             for kind in KINDS}
+    least = r["Cnt.a"] + 2 * r["Cnt.c"]
     for device in rows["nmos"] + rows["pmos"]:
         if device.ng != 1 or device.m != 1:
             raise Stop(f"{cell.name}: {device.name} has ng={device.ng} m={device.m}; "
                        "more than one finger or multiplier is not drawn yet")
+
+        # straight Activ must hold a Cont at each end (DR27)
+        if device.w_um < least - 1e-9:
+            raise Stop(f"{cell.name}: {device.name} is {device.w_um} um wide, narrower than Cnt.a + 2 x Cnt.c = "
+                       f"{least:.2f} um, the least width whose source and drain take a Cont")
 
     if not cell.devices:
         return rows
