@@ -1,4 +1,6 @@
+import itertools
 import json
+import math
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -6,6 +8,8 @@ import gdstk
 import pytest
 
 from inlaycell import route, synth
+from inlaycell.draw import ring
+from inlaycell.draw.canvas import Canvas, Rect
 from inlaycell.errors import Stop
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -248,22 +252,118 @@ def test_deviceless_cell_needs_a_class(tmp_path):
         synth.run(SimpleNamespace(netlists=[str(cir)], rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(tmp_path)))
 
 
-def test_longest_tie_run(ring12):
+# INNER STRIP CONT (DR8)
+
+@pytest.mark.parametrize("sites, run", [(4, 3.68), (11, 5.36), (12, 5.60)])
+def test_longest_tie_run(ring12, sites, run):
     """invgr_1 at 4 sites runs 0.24 to the side, 5.04 - 2.56 across the ntap band and 0.96 to mid-cell.
 
-    That is 3.68 um in all (DR8).
+    That is 3.68 um in all. With the rail strips' Cont alone, 11 sites run 5.36 um and 12 sites 5.60 um,
+    past strips.tie_run 5.5.
     """
-    from inlaycell.draw import ring
-    assert ring.longest_tie_run(ring12, 1.92) == pytest.approx(3.68)
+    assert ring.longest_tie_run(ring12, sites * 0.48) == pytest.approx(run)
+
+
+@pytest.mark.parametrize("sites", range(1, 12))
+def test_under_twelve_sites_no_inner_contacts(ring12, kit_rules, sites):
+    assert ring.inner_contacts(ring12, kit_rules, sites * 0.48) == []
+
+
+def test_built_cells_have_no_inner_contacts(built):
+    for name in ("invgr_1", "a21oigr_1", "tapgr", "fillgr_1"):
+        conts = shapes(built / "gds" / f"{name}.gds", (6, 0))
+        assert not [p for p in conts if p.bounding_box()[0][1] == pytest.approx(1.85)
+                    or p.bounding_box()[0][1] == pytest.approx(2.63)]
+
+
+def pair_layouts(sites, count):
+    """Cont x of every layout of count pairs centred on site centres, 0.34 um apart, two sites or more apart."""
+    for centres in itertools.combinations(range(1, sites - 1), count):
+        if all(b - a >= 2 for a, b in zip(centres, centres[1:])):
+            yield [x for k in centres for x in (0.24 + 0.48 * k - 0.17, 0.24 + 0.48 * k + 0.17)]
+
+
+@pytest.mark.parametrize("sites", range(12, 61))
+def test_inner_contacts_keep_the_tie_run(ring12, kit_rules, sites):
+    """Pairs of Cnt.a 0.16 with Cnt.b 0.18 between them, centred on site centres, and one pair fewer does not do."""
+    width = sites * 0.48
+    xs = ring.inner_contacts(ring12, kit_rules, width)
+    assert xs and ring.longest_tie_run(ring12, width, xs) <= 5.5 + 1e-9
+    assert all(abs(x / 0.005 - round(x / 0.005)) < 1e-6 for x in xs)
+    for left, right in zip(xs[::2], xs[1::2]):
+        assert right - left == pytest.approx(0.34)
+        assert ((left + right) / 2 - 0.24) / 0.48 == pytest.approx(round(((left + right) / 2 - 0.24) / 0.48))
+    fewer = len(xs) // 2 - 1
+    assert all(ring.longest_tie_run(ring12, width, other) > 5.5 + 1e-9 for other in pair_layouts(sites, fewer))
+
+
+@pytest.mark.parametrize("sites, xs, run", [
+    (12, [2.95, 3.29], 2.91),                       # (2.95 + 2.72 + 0.15) / 2, from the left side
+    (20, [4.87, 5.21], 3.87),                       # (4.87 + 2.72 + 0.15) / 2
+    (46, [6.31, 6.65, 15.43, 15.77], 4.59),         # (6.31 + 2.72 + 0.15) / 2
+])
+def test_inner_contacts_at_12_20_and_46_sites(ring12, kit_rules, sites, xs, run):
+    assert ring.inner_contacts(ring12, kit_rules, sites * 0.48) == pytest.approx(xs)
+    assert ring.longest_tie_run(ring12, sites * 0.48, xs) == pytest.approx(run)
+
+
+def test_one_grid_step_past_the_tie_run_is_over(ring12):
+    """At 46 sites, inner Cont 10.70 um apart run 10.70 / 2 + 0.15 = 5.50 um; 10.705 um apart is over."""
+    width = 46 * 0.48
+    assert ring.longest_tie_run(ring12, width, [6.31, 6.65, 17.35, 17.69]) == pytest.approx(5.5)
+    assert ring.longest_tie_run(ring12, width, [6.31, 6.65, 17.355, 17.695]) > 5.5 + 1e-9
+
+
+def test_tie_run_one_step_below_the_layout_moves_it(ring12, kit_rules):
+    """The 46-site layout needs 4.59 um. With strips.tie_run at 4.585 it is over, and another is chosen."""
+    ring12["strips"]["tie_run"] = 4.585
+    width = 46 * 0.48
+    assert ring.longest_tie_run(ring12, width, [6.31, 6.65, 15.43, 15.77]) > 4.585 + 1e-9
+    xs = ring.inner_contacts(ring12, kit_rules, width)
+    assert ring.longest_tie_run(ring12, width, xs) <= 4.585 + 1e-9
+
+
+def test_inner_contacts_keep_clear_of_metal1(ring12, kit_rules):
+    """A gate pad's Metal1 (1.43 to 1.69) under the 20-site pair moves it; the island keeps M1.b 0.18 from it."""
+    width = 20 * 0.48
+    pad = Rect("Metal1", 4.80, 1.43, 4.96, 1.69, "A")
+    xs = ring.inner_contacts(ring12, kit_rules, width, [pad])
+    assert xs != [4.87, 5.21] and ring.longest_tie_run(ring12, width, xs) <= 5.5 + 1e-9
+    for left, right in zip(xs[::2], xs[1::2]):
+        x0, x1 = ring.island(kit_rules, left, right)
+        dx = max(pad.x0 - x1, x0 - pad.x1, 0)
+        assert math.hypot(dx, 1.85 - pad.y1) >= 0.18 - 1e-9
+
+
+def test_inner_contacts_with_no_room_stop(ring12, kit_rules):
+    # gate pad Metal1 every 0.50 um across the cell
+    pads = [Rect("Metal1", x / 100, 1.43, x / 100 + 0.16, 1.69, "A") for x in range(0, 940, 50)]
+    with pytest.raises(Stop, match=r"strips.tie_run 5.5 \(LU.d, LU.d1\) with their Metal1 M1.b"):
+        ring.inner_contacts(ring12, kit_rules, 20 * 0.48, pads)
 
 
 def test_tie_run_past_the_template_stops(ring12, kit_rules):
-    """At 12 sites the run is 0.24 + 2.48 + 2.88 = 5.60, past strips.tie_run 5.5.
+    """12 sites, past 5.5 um with the rail strips' Cont alone, now draw. A template whose ntap side column
+    alone, 0.24 + 5.04 - 2.56 = 2.72 um, runs one step past strips.tie_run stops."""
+    for sites in (11, 12, 46):
+        ring.draw_rings(Canvas("rings", kit_rules.grid), ring12, kit_rules, sites * 0.48)
+    ring12["strips"]["tie_run"] = 2.72
+    ring.draw_rings(Canvas("wide", kit_rules.grid), ring12, kit_rules, 46 * 0.48)
+    ring12["strips"]["tie_run"] = 2.715
+    with pytest.raises(Stop, match=r"^wide: a side column runs 2.72 um .* past strips.tie_run 2.715 \(LU.d, LU.d1\)"):
+        ring.draw_rings(Canvas("wide", kit_rules.grid), ring12, kit_rules, 46 * 0.48)
 
-    At 11 sites it is 5.36 and still draws.
-    """
-    from inlaycell.draw import ring
-    from inlaycell.draw.canvas import Canvas
-    ring.draw_rings(Canvas("eleven", kit_rules.grid), ring12, kit_rules, 11 * 0.48)
-    with pytest.raises(Stop, match="past strips.tie_run"):
-        ring.draw_rings(Canvas("twelve", kit_rules.grid), ring12, kit_rules, 12 * 0.48)
+
+def test_wide_cell_draws_inner_contacts(tmp_path):
+    """parallel_long is 12 sites wide. Its islands, 0.60 x 0.16 um or 0.096 um2 against M1.d 0.09, go under
+    OBS and not into the supply pins."""
+    synth.run(SimpleNamespace(netlists=[str(ROOT / "tests/cases/netlists/parallel_long.cir")],
+                              rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(tmp_path)))
+    conts = [p.bounding_box() for p in shapes(tmp_path / "gds" / "parallel_long.gds", (6, 0))]
+    inner = [box for box in conts if box[0][1] == pytest.approx(1.85) or box[0][1] == pytest.approx(2.63)]
+    assert len(inner) == 4
+    lef = (tmp_path / "lef" / "parallel_long.lef").read_text()
+    islands = [rect for rect in lef_rects(lef, "OBS")["Metal1"] if rect[1] in (1.85, 2.63)]
+    assert len(islands) == 2 and all((x1 - x0) * (y1 - y0) >= 0.09 - 1e-9 for x0, y0, x1, y1 in islands)
+    for pin in ("VDD", "VSS"):
+        assert all(rect[1] not in (1.85, 2.63) for rect in lef_rects(lef, pin)["Metal1"])

@@ -167,6 +167,7 @@ def draw_rows_and_route(cell, cls, t, r, width, origin, rows, shifts, ports):
     inner_top = t["pmos"]["ring_bottom"] + t["strips"]["inner"]
     canvas.rect("pSD", side + r["pSD.d1"], inner_top + r["pSD.d1"], width - side - r["pSD.d1"],
                 t["pmos"]["activ_top"] + r["pSD.i"])
+    islands = {id(shape) for shape in ring.draw_inner_contacts(canvas, t, r, width)}
 
     nets = routed_nets(bars, pads, ports)
     xs, ys, access = routingnearest(t, r, width, bars, pads)
@@ -182,6 +183,10 @@ def draw_rows_and_route(cell, cls, t, r, width, origin, rows, shifts, ports):
     directions = {"I": "INPUT", "O": "OUTPUT"}
     pins = {name: (directions.get(cell.directions.get(name), "INOUT"), "SIGNAL", canvas.of("Metal1", name))
             for name in cell.ports if name in ports}
+
+    # the inner strips' Metal1 joins its rail only through the tie Activ, so it goes under OBS
+    for name, use in (("VDD", "POWER"), ("VSS", "GROUND")):
+        pins[name] = ("INOUT", use, [shape for shape in canvas.of("Metal1", name) if id(shape) not in islands])
     drawn = finish(canvas, t, width, cls, pins)
     drawn["route"] = {"attempts": result.attempts, "order": result.order}
     return drawn

@@ -1,4 +1,8 @@
+import itertools
+import math
+
 from inlaycell.draw import contact
+from inlaycell.draw.canvas import above
 from inlaycell.errors import Stop
 
 
@@ -49,11 +53,153 @@ def draw_ntap_straps(canvas, t, r, width):
         contact.square(canvas, r, x, t["height"], "VDD")
 
 
-def longest_tie_run(t, width):
-    """The longest path along either ring from a rail-strip Cont, to the side, across the band and to mid-cell."""
+def longest_tie_run(t, width, inner=()):
+    """The longest path along either ring's tie Activ to its nearest Cont, in um.
+
+    From a rail-strip Cont the path runs to the cell side, along the side column to the inner strip's far
+    edge and along that strip to mid-cell. From an inner-strip Cont at x in inner it runs across half the
+    strip and along it. Paths start at Cont centres and end at Activ edges, so they are longer than the
+    kit's LU.d and LU.d1 paths.
+    """
+    half = t["strips"]["inner"] / 2
+    longest = 0.0
+    for wall in _walls(t):
+        starts = [(-wall, 0.0), (width + wall, 0.0)] + [(x, half) for x in inner]
+        meets = {(a + b + run_b - run_a) / 2 for (a, run_a), (b, run_b) in itertools.combinations(sorted(starts), 2)}
+        points = [x for x in meets | {0.0, width} if -1e-9 <= x <= width + 1e-9]
+        longest = max(longest, max(min(abs(x - a) + run for a, run in starts) for x in points))
+    return round(longest, 6)
+
+
+def _walls(t):
+    """Run from a rail-strip Cont to the far edge of the inner strip at the cell side, ptap then ntap."""
     s, h = t["strips"], t["height"]
-    across = max(t["nmos"]["ring_bottom"] + s["inner"], h - t["pmos"]["ring_bottom"])
-    return s["cont_x0"] + across + width / 2
+    return [s["cont_x0"] + t["nmos"]["ring_bottom"] + s["inner"], s["cont_x0"] + h - t["pmos"]["ring_bottom"]]
+
+
+def inner_contacts(t, r, width, keep=()):
+    """x centres of the inner strips' Cont, the same in both rings, in pairs centred on site centres.
+
+    A cell that the rail-strip Cont keep within strips.tie_run gets none. Otherwise it gets the fewest pairs
+    that keep it, spread so that the longest run is least. Each pair's Metal1 keeps M1.b from the Metal1
+    rectangles in keep.
+    """
+    s, site, limit = t["strips"], t["site_width"], t["strips"]["tie_run"]
+    _check_walls(t)
+    if longest_tie_run(t, width) <= limit + 1e-9:
+        return []
+
+    # pair k is centred on site k, its Metal1 half M1.b inside the cell sides as the router's is
+    b = bands(t, r)
+    strips_y = [(y0 + y1) / 2 for y0, y1 in (b["ptap_inner"], b["ntap_inner"])]
+    pitch, half = r["Cnt.a"] + r["Cnt.b"], r["Cnt.a"] / 2
+    left, right = island(r, -pitch / 2, pitch / 2)
+    apart = math.ceil(round((right - left + r["M1.b"]) / site, 6))
+    known = {}
+
+    # The gate pads' Metal1, with its M1.c1 endcaps in y, ends 0.16 um from an island in ring12, short of
+    # M1.b, so a pair goes only where its island clears every Metal1 drawn.
+    def free(k):
+        if k not in known:
+            x = s["cont_x0"] + k * site
+            inside = x + left >= r["M1.b"] / 2 - 1e-9 and x + right <= width - r["M1.b"] / 2 + 1e-9
+            known[k] = inside and all(_gap((x + left, y - half, x + right, y + half), shape) >= r["M1.b"] - 1e-9
+                                      for y in strips_y for shape in keep)
+        return known[k]
+
+    def packed(most):
+        return _packed(t, width, most, pitch, apart, free)
+
+    fewest = packed(limit)
+    if fewest is None:
+        raise Stop(f"no inner strip Cont pairs keep the tie run within strips.tie_run {limit} (LU.d, LU.d1) "
+                   "with their Metal1 M1.b from the Metal1 already drawn")
+
+    # least limit that count meets, to half a grid step
+    step = r.grid / 2
+    low, high = 0, round(limit / step)
+    while low < high:
+        middle = (low + high) // 2
+        found = packed(middle * step)
+        if found is not None and len(found) <= len(fewest):
+            high = middle
+        else:
+            low = middle + 1
+    pairs = packed(high * step)
+
+    # the packing leaves its spare room at the right wall, so the pairs move left by half of it
+    edge = s["cont_x0"] + pairs[-1] * site + pitch / 2
+    room = 2 * high * step - (width + max(_walls(t)) - edge + s["inner"] / 2)
+    for shift in range(min(math.floor(room / 2 / site + 1e-9), pairs[0]), 0, -1):
+        if all(free(k - shift) for k in pairs):
+            pairs = [k - shift for k in pairs]
+            break
+    return [round(s["cont_x0"] + k * site + side * pitch / 2, 6) for k in pairs for side in (-1, 1)]
+
+
+def _check_walls(t):
+    wall, limit = max(_walls(t)), t["strips"]["tie_run"]
+    if wall > limit + 1e-9:
+        raise Stop(f"a side column runs {wall:.2f} um from the rail strip's Cont, past strips.tie_run {limit} "
+                   "(LU.d, LU.d1)")
+
+
+def _packed(t, width, limit, pitch, apart, free):
+    """Sites of Cont pairs placed from the left, each as far right as limit lets it go, or None."""
+    s, site = t["strips"], t["site_width"]
+    half, wall, last = s["inner"] / 2, max(_walls(t)), round(width / site) - 1
+    edge, run, pairs = -wall, 0.0, []
+    while width + wall - edge + run > 2 * limit + 1e-9:
+        k = min(math.floor(round((edge + 2 * limit - run - half + pitch / 2 - s["cont_x0"]) / site, 6)), last)
+        while k >= 0 and not free(k):
+            k -= 1
+        if k < (pairs[-1] + apart if pairs else 0):
+            return None
+        pairs.append(k)
+        edge, run = s["cont_x0"] + k * site + pitch / 2, half
+    return pairs
+
+
+def _gap(box, shape):
+    dx = max(shape.x0 - box[2], box[0] - shape.x1, 0.0)
+    dy = max(shape.y0 - box[3], box[1] - shape.y1, 0.0)
+    return math.hypot(dx, dy)
+
+
+def island(r, x0, x1):
+    """x extent of the Metal1 over Cont at x0 and x1 of an inner strip, run on along x to M1.d if short.
+
+    The Metal1 keeps the Cont's height, since the gate pads' Metal1 below the ptap strip and above the ntap
+    strip leaves no room for endcaps in y.
+    """
+    reach = r["Cnt.a"] / 2 + r["M1.c1"]
+    left, right = x0 - reach, x1 + reach
+    short = above(r["M1.d"] / r["Cnt.a"], r.grid) - (right - left)
+    if short > 1e-9:
+        grow = above(short / 2, r.grid)
+        left, right = left - grow, right + grow
+    return round(left, 6), round(right, 6)
+
+
+def draw_inner_contacts(canvas, t, r, width):
+    """Cont pairs along both inner strips where the cell is too wide for the rail strips' Cont alone (DR8).
+
+    Each pair gets a Metal1 island of the ring's net, clear of every Metal1 already drawn, so the rows go
+    in first. Returns the islands.
+    """
+    try:
+        contacts = inner_contacts(t, r, width, canvas.of("Metal1"))
+    except Stop as stop:
+        raise Stop(f"{canvas.name}: {stop}") from None
+    b, islands, half = bands(t, r), [], r["Cnt.a"] / 2
+    for (y0, y1), net in ((b["ptap_inner"], "VSS"), (b["ntap_inner"], "VDD")):
+        y = (y0 + y1) / 2
+        for x0, x1 in zip(contacts[::2], contacts[1::2]):
+            contact.square(canvas, r, x0, y, net)
+            contact.square(canvas, r, x1, y, net)
+            left, right = island(r, x0, x1)
+            islands.append(canvas.rect("Metal1", left, y - half, right, y + half, net))
+    return islands
 
 
 def draw_rings(canvas, t, r, width):
@@ -61,11 +207,12 @@ def draw_rings(canvas, t, r, width):
 
     The ptap ring runs around the NMOS band and the ntap ring around the PMOS band. Each ring is the rail
     strip shared with the flipped row, a side column inside each cell edge and the contacted inner strip.
+    The inner strips' Cont come from draw_inner_contacts.
     """
-    run = longest_tie_run(t, width)
-    if run > t["strips"]["tie_run"] + 1e-9:
-        raise Stop(f"{canvas.name}: its ring's tie Activ runs {run:.2f} um from a Cont, past strips.tie_run "
-                   f"{t['strips']['tie_run']}; inner strip Cont are not drawn yet")
+    try:
+        _check_walls(t)
+    except Stop as stop:
+        raise Stop(f"{canvas.name}: {stop}") from None
 
     # tie Activ
     b, s, side = bands(t, r), t["strips"], t["strips"]["side"]
