@@ -4,7 +4,7 @@ PYTHON ?= python3
 TOOL := PYTHONPATH=src $(PYTHON) -m inlaycell
 RULES := tests/cases/rules.json
 TEMPLATE := ring12
-LIBRARY := invgr_1 a21oigr_1 tapgr fillgr_1
+LIBRARY := invgr_1 a21oigr_1 tapgr fillgr_1 trsd_1
 CELLS ?= $(LIBRARY)
 CONFIG := signoff/inlaycell.toml
 PVT_CONFIG := signoff/trsd_1-pvt.toml

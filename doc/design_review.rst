@@ -52,8 +52,8 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - every patch changes a source that synth reads; every [[fault]] builds with ``make gds CELLS=...``
      - the sign-off run's faults check; tests/test_faults.py (each patch applies to a clean copy and is
        a [[fault]] entry)
-     - answered for strap_cut, strap_cut_ptap and rule_lowered; open: ``brief:fault:rs_swapped``,
-       ``brief:fault:diode_open``
+     - answered for strap_cut, strap_cut_ptap, rule_lowered and diode_open (trsd_1's diode load XL1N drawn
+       without its gate Cont, caught by lvs); open: ``brief:fault:rs_swapped``
    * - DR5
      - synth writing lef/ in place makes committed and built one file; ff Liberty that CI never builds
        fails "3 committed, 2 built"
@@ -83,11 +83,14 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - with Cont only at the rail strips, LU.d fires from 8.16 um of cell width; trsd_1 is estimated at
        5.8 to 8.6 um
      - medium
-     - Cont along both inner strips; LU.* read as max rules; synth stops past ``strips.tie_run``
-     - tests/test_synth.py ``test_longest_tie_run``, ``test_tie_run_past_the_template_stops``;
-       tests/test_template.py one step past LU.d and LU.d1; the sign-off run's drc on a21oigr_1, the widest
-       cell drawn (2.88 um)
-     - open for wider cells: ``brief:tool:inner-strip-cont``
+     - LU.* read as max rules; from 12 sites on, pairs of Cont under a 0.60 x 0.16 um Metal1 bar along both
+       inner strips, the fewest pairs that keep every point of tie Activ within ``strips.tie_run`` of a
+       Cont, moved clear of the gate pads' Metal1; the 11-site stop is gone
+     - tests/test_synth.py ``test_inner_contacts_keep_the_tie_run`` (12 to 60 sites),
+       ``test_one_grid_step_past_the_tie_run_is_over``, ``test_under_twelve_sites_no_inner_contacts``;
+       tests/test_template.py one step past LU.d and LU.d1; the sign-off run of the latch layout issue:
+       drc and abutment clean on trsd_1 (47 sites, 22.56 um, two pairs a strip)
+     - answered
    * - DR9
      - exhaustive placement of trsd_1's 8-device NMOS row: 10.3 million orders, 2.5 min scored
      - medium
@@ -95,8 +98,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        build/synth/NAME.json
      - tests/test_place.py ``test_eight_device_row_ends_within_the_count`` (a row graph of the plan's
        latch: 5 and 4 chains, 1.47 million pairs, greedy past the cap), ``test_past_the_cap_goes_greedy``;
-       synth of a21oigr_1 (8 placements, all of them)
-     - answered for the placer; synth of trsd_1 itself comes with its layout (``brief:cell:trsd_1``)``
+       synth of a21oigr_1 (8 placements, all of them); synth of trsd_1: the search stops at the cap of
+       100 000 and the greedy pass tries 9 547 more (build/synth/trsd_1.json), about 6 s
+     - answered
    * - DR10
      - a ptap ring cut from VSS may leave the NMOS bodies on the extractor's ground, so LVS passes
      - high
@@ -163,10 +167,14 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - a row graph of the plan's latch does not route at 8.16 to 10.08 um: the net that fails moves to the
        front and hands the blockage on (gb, yb, ga, ya and round again), 55 attempts
      - medium
-     - retries stop when an order comes round again; a router that can take room from the nets that block
-       one (negotiated congestion) is not built
-     - tests/test_route.py ``test_retries_stop_when_an_order_comes_round_again``
-     - open for trsd_1: ``brief:cell:trsd_1``
+     - route.py negotiates congestion in the manner of PathFinder over spacing footprints (DR32): every net
+       is routed again each pass, another net's footprint costs, and the cost grows with present use and
+       history; a cell that does not settle is tried up to four sites wider, with the width spread between
+       its chains
+     - tests/test_route.py ``test_two_nets_share_a_gap_whichever_is_listed_first``,
+       ``test_a_conflict_no_pass_settles_stops_at_the_cap``; synth of trsd_1: 47 sites, settled in pass 16
+       of 30; synth of a21oigr_1: settled in pass 3
+     - answered for trsd_1; open for latch_rows: ``brief:case:latch-rows-route``
    * - DR19
      - a stack node of a 0.5 um NMOS holds one Cont, a 0.042 um2 bar under M1.d, and is never routed, so
        every attempt stops on it
@@ -226,20 +234,23 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        names the clean invgr_1 item and the faulted invgr_1/Gat.c item differently, and reports that
        rule_lowered caught nothing
      - medium
-     - none in the project, since the fault is sound and the check is signoff's; a 'tool:' row stands
-       until trsd_1 is drawn
-     - ``signoff run --only drc,faults`` with and without trsd_1 in [library] (see below)
-     - open: ``inlaycell:faults:rule_lowered``
+     - none in the project, since the fault is sound and the check is signoff's; the 'tool:' row stood
+       until trsd_1 was drawn
+     - ``signoff run --only drc,faults`` with and without trsd_1 in [library] (see below); with trsd_1
+       drawn, ``signoff run signoff/inlaycell.toml --only drc,lvs,faults`` caught all four faults
+     - answered
    * - DR27
      - trsd_1's read-out inverters use a 0.15 / 2.0 um NMOS; straight Activ needs Cnt.a + 2 Cnt.c
        (0.30 um) to contact a source or drain, so synth stops on it or LVS reads a wider device
      - high
      - no schematic device narrower than 0.30 um; the read-out NMOS is 0.30 / 4.0 um against two
        1.2 / 0.26 um PMOS, the old W/L, switching at 0.746 V at tt and 0.688 V at ss (0.728 and 0.657 V
-       before); synth's own stop on such a device is not written yet
+       before); synth stops on a device narrower than Cnt.a + 2 Cnt.c, naming the device and the rules
      - tests/test_netlist.py ``test_every_schematic_device_can_be_contacted`` (every cells/*.cir against
-       rules.json); the inverter sweep in doc/trsd_1-sizing.md
-     - answered for the schematic; open for synth: ``brief:case:narrow-device-stop``
+       rules.json); the inverter sweep in doc/trsd_1-sizing.md; tests/test_synth.py
+       ``test_narrow_device_stops_and_leaves_nothing`` (0.15 um) and tests/test_place.py one step under
+       0.30 um and at it
+     - answered
    * - DR28
      - the old sizing at ss, 1.08 V, -40 C has three crossings, not five, while every locked row passes
      - high
@@ -266,6 +277,21 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - signoff/inlaycell.toml keeps the locked tt and ss; the grid lives in signoff/trsd_1-pvt.toml, whose
        pending rows carry its own name
      - .ci/run runs both configurations; signoff/pending keeps their rows apart
+     - answered
+   * - DR32
+     - latch_rows at 17 sites: node columns lie at most 0.17 um apart, so wires of two nets on neighbouring
+       nodes break M1.b without sharing a node, and negotiation over nodes alone sees no conflict
+     - medium
+     - each wire, via and pin keepout claims the nodes where a least-width wire of another net would break
+       the layer's long-run space (M1.e and M2.e apply to least-width wires past a 1 um run); another net's
+       footprint is a cost, fixed shapes and the bounds stay hard; once no footprints conflict, the whole
+       result is checked against every spacing rule and a clash counts as a conflict for another pass;
+       passes are capped at 30 and counted in build/synth/NAME.json
+     - tests/test_route.py ``test_footprint_holds_the_long_run_space``,
+       ``test_another_nets_footprint_costs_and_does_not_bar``,
+       ``test_two_nets_share_a_gap_whichever_is_listed_first``,
+       ``test_a_conflict_no_pass_settles_stops_at_the_cap``,
+       ``test_a_nets_own_vias_too_close_count_as_a_clash``
      - answered
    * - DR34
      - a first resize, one device in each place, held all 45 nominal points, but 30 mismatch samples

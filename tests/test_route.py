@@ -72,16 +72,24 @@ def test_garbled_rule_text_stops(kit_rules, monkeypatch):
 
 # SEARCH
 
+def negotiation(kit_rules, xs, ys, shapes=(), width=4.0, height=4.0, access=([], [])):
+    return route.Negotiation(board(kit_rules, xs, ys, shapes, width, height), access)
+
+
+def reach(goal):
+    return lambda state: (0.0, None) if state == goal else None
+
+
 @pytest.mark.parametrize("crossed", [False, True])
 def test_metal2_only_where_metal1_is_crossed(kit_rules, crossed):
     # a vertical Metal1 step costs 1.5 a um against 2.0 for Metal2 and 1.0 a via, so the path stays in
     # Metal1 unless a wire of net B runs across the whole grid
     xs = ys = [0.5, 1.0, 1.5]
     shapes = [route.Shape("Metal1", 0.0, 0.92, 2.0, 1.08, "B")] if crossed else []
-    found = board(kit_rules, xs, ys, shapes)
-    path = route.search(found, "A", {(1, 0, 0)}, lambda state: state == (1, 2, 0))
+    found = negotiation(kit_rules, xs, ys, shapes)
+    path, _ = route.search(found, "A", {(1, 0, 0)}, reach((1, 2, 0)))
     assert {route.METAL[state[2]] for state in path} == ({"Metal1", "Metal2"} if crossed else {"Metal1"})
-    assert {found.xs[i] for i, _, _ in path} == {1.0}
+    assert {found.board.xs[i] for i, _, _ in path} == {1.0}
 
 
 @pytest.mark.parametrize("walled, free", [(0.5, 1.5), (1.5, 0.5)])
@@ -91,10 +99,37 @@ def test_search_goes_round_on_the_open_side(kit_rules, walled, free):
     xs = ys = [0.5, 1.0, 1.5]
     blocks = [route.Shape("Metal1", 0.92, 0.92, 1.08, 1.08, "B"),
               route.Shape("Metal1", walled - 0.08, 0.92, walled + 0.08, 1.08, "B")]
-    found = board(kit_rules, xs, ys, blocks)
-    found.bounds["Metal2"] = (0, 0, 0, 0)
-    path = route.search(found, "A", {(1, 0, 0)}, lambda state: state == (1, 2, 0))
-    assert {found.xs[i] for i, _, _ in path} == {1.0, free}
+    found = negotiation(kit_rules, xs, ys, blocks)
+    found.board.bounds["Metal2"] = (0, 0, 0, 0)
+    path, _ = route.search(found, "A", {(1, 0, 0)}, reach((1, 2, 0)))
+    assert {found.board.xs[i] for i, _, _ in path} == {1.0, free}
+
+
+def test_another_nets_footprint_costs_and_does_not_bar(kit_rules):
+    # net B's route straight up x = 1.0 claims the nodes beside it; A, going the same way one column
+    # over at 0.17 um (less than the long-run pitch), pays for each claimed node it enters, so at a high
+    # present cost it turns out to the column 0.38 um from B, and at none it goes straight
+    xs = [0.62, 0.83, 1.0, 1.17, 1.38]
+    ys = [0.5, 1.0, 1.5]
+    found = negotiation(kit_rules, xs, ys)
+    found.board.bounds["Metal2"] = (0, 0, 0, 0)
+    found.add("B", route._path_steps(found, "B", [(2, 0, 0), (2, 1, 0), (2, 2, 0)]))
+    assert (3, 1, 0) in found.claims and "B" in found.claims[(3, 1, 0)]
+    assert (4, 1, 0) not in found.claims
+    found.present = 10.0
+    path, _ = route.search(found, "A", {(3, 0, 0)}, reach((3, 2, 0)))
+    assert {i for i, _, _ in path} == {3, 4}
+    found.present = 0.0
+    path, _ = route.search(found, "A", {(3, 0, 0)}, reach((3, 2, 0)))
+    assert {i for i, _, _ in path} == {3}
+
+
+def test_footprint_holds_the_long_run_space(kit_rules):
+    # M1.e: least-width Metal1 (0.16, wider than 0.15) needs 0.22 um past a 1 um run, so a wire's
+    # footprint reaches 0.22 + 0.08 from its edge, and a node 0.38 um from its centre line is free
+    found = negotiation(kit_rules, [1.0, 1.37, 1.38], [0.5, 1.0, 2.0])
+    claimed = found.footprint([wire(0.92, 0.42, 1.08, 2.08)])
+    assert (1, 1, 0) in claimed and (2, 1, 0) not in claimed
 
 
 def crossing(kit_rules):
@@ -106,12 +141,38 @@ def crossing(kit_rules):
     return xs, ys, bounds, nets
 
 
-def test_a_net_that_does_not_fit_stops_with_its_name(kit_rules):
-    # left-edge order takes P (x from 0.5) before Q (x from 1.0), so Q fails; Q first then fails P; the
-    # third and last attempt is P first again, and Q is named
+@pytest.mark.parametrize("passes", [1, 5])
+def test_a_conflict_no_pass_settles_stops_at_the_cap(kit_rules, passes):
     xs, ys, bounds, nets = crossing(kit_rules)
-    with pytest.raises(route.RouteFailed, match=r"^cell: net Q does not fit \(Q high unreachable\)$"):
-        route.route("cell", kit_rules, xs, ys, bounds, [], nets, ([], []))
+    with pytest.raises(route.RouteFailed,
+                       match=rf"^cell: nets P, Q do not fit \(still in conflict after {passes} passes\)$") as failed:
+        route.route("cell", kit_rules, xs, ys, bounds, [], nets, ([], []), passes=passes)
+    assert failed.value.nets == ["P", "Q"]
+
+
+def gap_case(kit_rules):
+    # a Metal1 wall at x = 1.4 to 1.6 with a gap from y = 0.55 to 1.45, room for two least-width wires
+    # at the long-run pitch (0.81 and 1.19); A runs straight through the middle at y = 1.0 unless it is
+    # moved, and B, whose ends lie above the wall's gap, then has no way through
+    xs = [round(0.5 + 0.1 * k, 3) for k in range(21)]
+    ys = [0.62, 0.81, 1.0, 1.19, 1.38, 1.7]
+    bounds = {"Metal1": (0, 0, 3, 2.2), "Metal2": (0, 0, 0, 0), "Via1": (0, 0, 3, 2.2)}
+    walls = [route.Shape("Metal1", 1.4, -1.0, 1.6, 0.55, "W"), route.Shape("Metal1", 1.4, 1.45, 1.6, 3.0, "W")]
+    nets = [route.Net("A", [route.Terminal([(0.5, 1.0)], "A left"), route.Terminal([(2.5, 1.0)], "A right")]),
+            route.Net("B", [route.Terminal([(0.5, 1.7)], "B left"), route.Terminal([(2.5, 1.7)], "B right")])]
+    return xs, ys, bounds, walls, nets
+
+
+def test_two_nets_share_a_gap_whichever_is_listed_first(kit_rules):
+    xs, ys, bounds, walls, nets = gap_case(kit_rules)
+    results = [route.route("cell", kit_rules, xs, ys, bounds, walls, listed, ([], [])) for listed in (nets, nets[::-1])]
+    shapes = [sorted((s.layer, s.net, s.x0, s.y0, s.x1, s.y1) for s in result.shapes) for result in results]
+    assert shapes[0] == shapes[1]
+    assert results[0].passes == results[1].passes >= 2
+    assert results[0].conflicts[0] == ["A", "B"]
+    through = {s[1]: s for s in shapes[0] if s[2] < 1.4 and s[4] > 1.6}
+    assert (through["A"][3] + through["A"][5]) / 2 == pytest.approx(0.81)
+    assert (through["B"][3] + through["B"][5]) / 2 == pytest.approx(1.19)
 
 
 def test_left_edge_order():
@@ -155,14 +216,16 @@ def test_island_with_no_room_stops(kit_rules):
 def test_pin_reaches_a_metal2_track(kit_rules):
     # a pin whose only terminal is at x = 1.0 reaches the track at x = 1.2 in Metal1; Metal2 is then kept
     # clear by M2.b around the block's Via1 landing there, 0.20 x 0.29
-    found = board(kit_rules, [1.0, 1.2], [1.0])
+    found = negotiation(kit_rules, [1.0, 1.2], [1.0], access=([1.2], [1.0]))
     net = route.Net("A", [route.Terminal([(1.0, 1.0)], "pad")], pin=True)
-    route.route_net(found, net, ([1.2], [1.0]))
-    landing = [s for s in found.shapes["Metal1"] if s.x0 < 1.2 < s.x1 and s.x1 - s.x0 == pytest.approx(0.21)]
-    (keepout,) = [s for s in found.shapes["Metal2"] if s.net is None]
+    steps = route.route_net(found, net)
+    shapes = [shape for step in steps for shape in step.shapes]
+    landing = [s for s in shapes if s.layer == "Metal1" and s.x0 < 1.2 < s.x1 and s.x1 - s.x0 == pytest.approx(0.21)]
+    (keepout,) = [s for s in shapes if s.net is None]
     assert landing
     assert (keepout.x1 - keepout.x0, keepout.y1 - keepout.y0) == pytest.approx((0.2 + 0.42, 0.29 + 0.42))
-    assert not found.legal(wire(1.2, 0.5, 1.4, 1.5, "B", "Metal2"))
+    final = board(kit_rules, [1.0, 1.2], [1.0], shapes)
+    assert not final.legal(wire(1.2, 0.5, 1.4, 1.5, "B", "Metal2"))
 
 
 @pytest.mark.parametrize("room, fits", [(0.715, False), (0.72, True)])
@@ -184,18 +247,6 @@ def test_access_leaves_the_block_its_least_metal2(kit_rules, room, fits):
             route.check_access_room(found)
 
 
-def test_retries_stop_when_an_order_comes_round_again(kit_rules, monkeypatch):
-    # orders P Q, Q P, then both with early access: P Q, Q P. The fifth attempt would repeat the third, so
-    # routing stops after 4 attempts of 2 nets, however many attempts are allowed, and names P, which failed last
-    xs, ys, bounds, nets = crossing(kit_rules)
-    calls = []
-    joined = route.route_net
-    monkeypatch.setattr(route, "route_net", lambda *args: calls.append(args[1].name) or joined(*args))
-    with pytest.raises(route.RouteFailed, match="net P does not fit"):
-        route.route("cell", kit_rules, xs, ys, bounds, [], nets, ([], []), attempts=10)
-    assert calls == ["P", "Q", "Q", "P", "P", "Q", "Q", "P"]
-
-
 def test_vias_of_one_net_keep_their_space(rules):
     # V1.a is exact, so two Via1 of one net that overlap would merge into one shape of the wrong size
     first = route.Shape("Via1", 0, 0, 0.19, 0.19, "A")
@@ -203,10 +254,11 @@ def test_vias_of_one_net_keep_their_space(rules):
     assert rules.clash(route.Shape("Via1", 0.17, 0, 0.36, 0.19, "A"), first)
 
 
-def test_a_path_keeps_its_own_vias_apart(kit_rules):
-    # two vias of one path 0.17 apart (V1.b 0.22): the second is the bad shape
-    found = board(kit_rules, [1.0, 1.17, 1.5], [1.0])
+def test_a_nets_own_vias_too_close_count_as_a_clash(kit_rules):
+    # two vias of one net 0.17 apart (V1.b 0.22): the whole-result check names the net
+    found = negotiation(kit_rules, [1.0, 1.17, 1.5], [1.0])
     path = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 0, 0)]
-    shapes = route.path_shapes(found, "A", path)
-    bad = route._first_bad(found, shapes)
-    assert bad is not None and bad.layer == "Via1"
+    found.add("A", route._path_steps(found, "A", path))
+    final = board(kit_rules, [1.0, 1.17, 1.5], [1.0], route.merged(found.steps))
+    nets, nodes = route.clashes(final, found)
+    assert nets == {"A"} and (0, 0, 1) in nodes

@@ -116,17 +116,19 @@ def test_a21oi_report(built):
     assert report["placement"]["search"] == "exhaustive" and report["placement"]["misaligned"] == 0
     assert report["placement"]["tried"] <= report["placement"]["cap"]
     assert report["route"]["extra_sites"] == 0
+    assert 1 <= report["route"]["passes"] <= report["route"]["pass_cap"] == route.PASSES
+    assert len(report["route"]["conflicts"]) == report["route"]["passes"] - 1
 
 
 def test_a_cell_that_does_not_route_leaves_nothing(tmp_path, monkeypatch):
     def refuse(cell, *args):
-        raise route.RouteFailed(cell, "Y", "no room")
+        raise route.RouteFailed(cell, ["Y", "A"], "still in conflict after 30 passes")
     out = tmp_path / "out"
     for folder, suffix in (("gds", "gds"), ("lef", "lef"), ("synth", "json")):
         (out / folder).mkdir(parents=True)
         (out / folder / f"invgr_1.{suffix}").write_text("from an earlier run")
     monkeypatch.setattr(route, "route", refuse)
-    with pytest.raises(Stop, match="^invgr_1: net Y does not fit"):
+    with pytest.raises(Stop, match=r"^invgr_1: nets A, Y do not fit \(still in conflict after 30 passes\)$"):
         synth.run(SimpleNamespace(netlists=[str(ROOT / "cells/invgr_1.cir")], rules=str(ROOT / "tests/cases/rules.json"),
                                   template="ring12", out=str(out)))
     assert not list(out.glob("*/invgr_1.*"))
@@ -367,3 +369,22 @@ def test_wide_cell_draws_inner_contacts(tmp_path):
     assert len(islands) == 2 and all((x1 - x0) * (y1 - y0) >= 0.09 - 1e-9 for x0, y0, x1, y1 in islands)
     for pin in ("VDD", "VSS"):
         assert all(rect[1] not in (1.85, 2.63) for rect in lef_rects(lef, pin)["Metal1"])
+
+
+@pytest.mark.xfail(reason="listed miss (brief:case:latch-rows-route): latch_rows, the plan's latch graph at 0.74 um, "
+                          "does not settle in 30 passes at 17 to 21 sites", strict=False)
+def test_latch_rows_routes(tmp_path):
+    synth.run(SimpleNamespace(netlists=[str(ROOT / "tests/cases/netlists/latch_rows.cir")],
+                              rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(tmp_path)))
+    report = json.loads((tmp_path / "synth" / "latch_rows.json").read_text())
+    assert report["route"]["passes"] <= route.PASSES
+
+
+def test_trsd_1_draws_within_the_caps(tmp_path):
+    """DR9 and DR32: the placer goes greedy past its cap and the router settles within its passes."""
+    synth.run(SimpleNamespace(netlists=[str(ROOT / "cells/trsd_1.cir")], rules=str(ROOT / "tests/cases/rules.json"),
+                              template="ring12", out=str(tmp_path)))
+    report = json.loads((tmp_path / "synth" / "trsd_1.json").read_text())
+    assert report["placement"]["cap_reached"] and report["placement"]["search"] == "greedy"
+    assert report["route"]["passes"] <= report["route"]["pass_cap"]
+    assert report["sites"] >= 12

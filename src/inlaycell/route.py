@@ -17,6 +17,7 @@ EPS = 1e-6
 STEP_COST = {("Metal1", "h"): 1.0, ("Metal1", "v"): 1.5, ("Metal2", "v"): 2.0, ("Metal2", "h"): 3.0}
 VIA_COST = 1.0
 LEAST_COST = {"h": 1.0, "v": 1.5}   # least of STEP_COST each way, for the search's guess
+BEND_COST = 0.5       # a turn on one layer, so that a path does not stair-step across the cell
 PASSES = 30           # negotiation passes before synth stops
 PRESENT = 0.5         # a step into another net's footprint costs 1 + PRESENT times more in the first pass ...
 PRESENT_GROWTH = 1.4  # ... and PRESENT grows by this factor each pass
@@ -255,6 +256,7 @@ class Negotiation:
         self.steps = {}            # net -> [Step]
         self.vias_at = {}          # (i, j) -> {net: count} of routed Via1
         self._wires, self._vias, self._spots, self._via_near = {}, {}, None, {}
+        self._near, self.version = {}, 0   # conflicts found since the last route went in or out
 
     # hard checks, the same in every pass
 
@@ -377,16 +379,19 @@ class Negotiation:
         return self.near(net, step.used, step.footprint, step.used[0][:2]) - {net + GUARD}
 
     def near(self, net, used, footprint, via=None):
-        found = set()
-        for node in used:
-            found.update(self.claims.get(node, ()))
-        for node in footprint or ():
-            found.update(self.uses.get(node, ()))
-        if via is not None:
-            for node in self.via_neighbours(*via):
-                found.update(self.vias_at.get(node, ()))
-        found.discard(net)
-        return found
+        key = (used, footprint, via)
+        cached = self._near.get(key)
+        if cached is None or cached[0] != self.version:
+            found = set()
+            for node in used:
+                found.update(self.claims.get(node, ()))
+            for node in footprint or ():
+                found.update(self.uses.get(node, ()))
+            if via is not None:
+                for node in self.via_neighbours(*via):
+                    found.update(self.vias_at.get(node, ()))
+            cached = self._near[key] = (self.version, found)
+        return cached[1] - {net}
 
     def charge(self, net, base, entered, used, footprint=None, via=None):
         """A step's cost: its base cost grown by the history of the node it enters and by the present use."""
@@ -396,6 +401,7 @@ class Negotiation:
     # routes
 
     def add(self, net, steps):
+        self.version += 1
         self.steps[net] = steps
         for step in steps:
             for node in step.used:
@@ -408,6 +414,7 @@ class Negotiation:
                 _count(self.vias_at, step.used[0][:2], net, 1)
 
     def rip_up(self, net):
+        self.version += 1
         for step in self.steps.pop(net, []):
             for node in step.used:
                 _count(self.uses, node, net, -1)
@@ -456,7 +463,8 @@ def search(negotiation, net, sources, finish, targets=None):
 
     finish(state) gives the cost of ending there and a closing Step, or None. Where targets (x0, y0, x1,
     y1) bound every end, the distance to them at the least cost a um guides the search. Returns the states
-    and the closing Step.
+    and the closing Step. Internally a state also holds the direction it was entered in, so that a bend can
+    cost.
     """
     board = negotiation.board
     xs, ys = board.xs, board.ys
@@ -471,6 +479,7 @@ def search(negotiation, net, sources, finish, targets=None):
 
     best, came, queue, ends, count = {}, {}, [], {}, 0
     for state in sorted(sources):
+        state = state + ("",)
         best[state], came[state] = 0.0, None
         heapq.heappush(queue, (guess(state), count, 0.0, state))
         count += 1
@@ -479,12 +488,12 @@ def search(negotiation, net, sources, finish, targets=None):
         if state[0] == "end":
             path, node = [], state[1]
             while node is not None:
-                path.append(node)
+                path.append(node[:3])
                 node = came[node]
             return path[::-1], ends[state[1]]
         if cost > best.get(state, math.inf) + EPS:
             continue
-        ending = finish(state)
+        ending = finish(state[:3])
         if ending is not None:
             extra, step = ending
             end = ("end", state)
@@ -503,23 +512,29 @@ def search(negotiation, net, sources, finish, targets=None):
 def _steps(negotiation, net, state, cost):
     board = negotiation.board
     xs, ys = board.xs, board.ys
-    i, j, k = state
+    claims, history, present = negotiation.claims, negotiation.history, negotiation.present
+    i, j, k, entered = state
     layer = METAL[k]
     for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
         ni, nj = i + di, j + dj
         if not (0 <= ni < len(xs) and 0 <= nj < len(ys)):
             continue
         following = (ni, nj, k)
-        _, blockers, _ = negotiation.wire(state, following)
+        _, blockers, _ = negotiation.wire(state[:3], following)
         if not blockers <= {net}:
             continue
+        direction = "h" if di else "v"
         length = abs(xs[ni] - xs[i]) + abs(ys[nj] - ys[j])
-        base = length * STEP_COST[(layer, "h" if di else "v")]
-        yield following, cost + negotiation.charge(net, base, (following,), (following,))
+        base = length * STEP_COST[(layer, direction)] + (BEND_COST if entered and entered != direction else 0.0)
+        # charge() for a wire, inlined: this is the search's inner loop
+        others = claims.get(following)
+        others = len(others) - (net in others) if others else 0
+        yield following + (direction,), cost + base * (1 + history.get(following, 0.0)) * (1 + present * others)
     found = negotiation.via(net, i, j)
     if found is not None:
         following = (i, j, 1 - k)
-        yield following, cost + negotiation.charge(net, VIA_COST, (following,), ((i, j, 0), (i, j, 1)), found[1], (i, j))
+        charge = negotiation.charge(net, VIA_COST, (following,), ((i, j, 0), (i, j, 1)), found[1], (i, j))
+        yield following + ("",), cost + charge
 
 
 def _path_steps(negotiation, net, path):

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import re
@@ -11,7 +12,7 @@ from inlaycell.errors import Stop
 from inlaycell.write import gds, lef
 
 TIE_CLASSES = {"CORE WELLTAP": "tap", "CORE SPACER": "fill"}
-EXTRA_SITES = 4       # sites added, one at a time, to a cell that does not route at its least width
+EXTRA_SITES = 4       # sites added, one at a time and spread between the chains, to a cell that does not route
 
 
 def run(args):
@@ -72,19 +73,25 @@ def draw_tie(cell, kind, cls, t, r):
 
 
 def draw_cell(cell, cls, t, r):
-    """Rows placed with shared diffusion, then routed; a cell that does not route is tried one site wider."""
+    """Rows placed with shared diffusion, then routed.
+
+    A cell that does not route is tried one site wider, with the added width spread between its chains.
+    """
     found = place.place(cell, r)
     ports = {p for p in cell.ports if p not in netlist.SUPPLIES}
-    rows, shifts = found.rows, {}
-    for kind, other in (("nmos", "pmos"), ("pmos", "nmos")):
-        leaving = row.exits(rows[kind], rows[other], ports, kind)
-        shifts[kind] = row.pad_shifts(rows[kind], leaving, r)
-    check_supplies(cell, rows)
-    origin_least, right_least = clearances(rows, shifts, t, r)
+    check_supplies(cell, found.rows)
     site = t["site_width"]
-    first = math.ceil(round((origin_least + right_least) / site, 6))
+    first = None
     failure = None
-    for sites in range(first, first + EXTRA_SITES + 1):
+    for extra in range(EXTRA_SITES + 1):
+        rows = spread(found.rows, extra * site, r.grid)
+        shifts = {}
+        for kind, other in (("nmos", "pmos"), ("pmos", "nmos")):
+            leaving = row.exits(rows[kind], rows[other], ports, kind)
+            shifts[kind] = row.pad_shifts(rows[kind], leaving, r)
+        origin_least, right_least = clearances(rows, shifts, t, r)
+        sites = math.ceil(round((origin_least + right_least) / site, 6))
+        first = first or sites
         width = sites * site
         origin = nearest(origin_least + (width - origin_least - right_least) / 2, r.grid)
         try:
@@ -97,6 +104,25 @@ def draw_cell(cell, cls, t, r):
         drawn["antenna"] = antenna_areas(rows, ports, r)
         return drawn
     raise failure
+
+
+def spread(rows, extra, grid):
+    """The rows with extra um shared out between their chains, each chain moved in proportion to its x.
+
+    Both rows take the same move at the same x, so gates that lined up still do.
+    """
+    if extra <= 0:
+        return rows
+    xs = [column.x for columns in rows.values() for column in columns]
+    low, span = min(xs), max(xs) - min(xs)
+    moved = {}
+    for kind, columns in rows.items():
+        starts = {}
+        for column in columns:
+            starts.setdefault(column.chain, column.x)
+        moved[kind] = [dataclasses.replace(column, x=nearest(column.x + nearest(extra * (starts[column.chain] - low) / span, grid), grid))
+                       for column in columns]
+    return moved
 
 
 def antenna_areas(rows, ports, r):

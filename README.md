@@ -6,20 +6,33 @@ guard-ringed. Every cell has a ptap ring around its NMOS and an ntap ring around
 template of twelve 0.42 um Metal1 tracks and 0.48 um sites (ring12). At its centre will be the tristable RS
 latch of Design of CMOS Ternary Latches (Shou, Kalantari, Green).
 
-Four cells are drawn so far: `invgr_1` (an inverter sized as the kit's sg13g2_inv_1), `a21oigr_1`
-(Y = !(A1 & A2 | B1), sized as sg13g2_a21oi_1), `tapgr` (a tie cell strapped to both rails) and `fillgr_1`
-(a one-site fill). The latch `trsd_1` has its schematic, benches and sizing study (doc/trsd_1-sizing.md)
-but no layout yet. Every other cell, view and figure of the library stands on `signoff/pending`.
+Five cells are drawn so far: `invgr_1` (an inverter sized as the kit's sg13g2_inv_1), `a21oigr_1`
+(Y = !(A1 & A2 | B1), sized as sg13g2_a21oi_1), `tapgr` (a tie cell strapped to both rails), `fillgr_1`
+(a one-site fill) and the latch `trsd_1` (47 sites, 22.56 x 5.04 um), whose sizing study is
+doc/trsd_1-sizing.md. The latch's proof after extraction, every cell's Liberty, Verilog and CDL, and every
+other cell and figure of the library stand on `signoff/pending`.
 
 A cell with devices is placed and routed. The placer splits the devices into an NMOS and a PMOS row and
 each row into diffusion-sharing chains (Euler trails of its source/drain graph). It then tries chain orders,
 flips, other Euler trails of each chain and row offsets so that an input's NMOS and PMOS gates line up, up
-to 10^5 placements, and improves greedily from there on a larger cell. The router joins each net over a
-grid of Metal1 and Metal2 nodes, in left-edge order, with Metal1 preferred horizontal and Metal2 vertical,
-and checks every step against the kit's Metal1, Metal2 and Via1 spacing rules. Every signal pin gets a
-Metal1 landing for a Via1 on a Metal2 track (x = 0.24 + 0.48k), with room kept clear for the block's least
-Metal2 there, and its antenna areas in the LEF. build/synth/NAME.json records the placement count, whether
-the cap was reached, and the routing attempts.
+to 10^5 placements, and improves greedily from there on a larger cell. synth refuses a device narrower than
+Cnt.a + 2 Cnt.c (0.30 um), because straight Activ cannot contact its source and drain.
+
+The router joins each net over a grid of Metal1 and Metal2 nodes, Metal1 preferred horizontal and Metal2
+vertical, and negotiates congestion in the manner of PathFinder (McMurchie and Ebeling, 1995). Each routed
+wire, via and pin keepout claims the nodes where a least-width wire of another net would break the layer's
+long-run space. In each pass every net is routed again, in left-edge order, and another net's claim costs
+more with each pass and with each earlier pass in which that node was in conflict. Drawn shapes and the
+cell's bounds are never crossed. Once no claims conflict, every Metal1, Metal2 and Via1 spacing rule is
+checked on the whole result, and a clash sends the router round again. Passes are capped at 30, and a cell
+that does not settle is tried up to four sites wider, with the added width spread between its chains. If
+none settles, synth stops, names the nets still in conflict and removes the cell's old outputs.
+
+Every signal pin gets a Metal1 landing for a Via1 on a Metal2 track (x = 0.24 + 0.48k), with room kept
+clear for the block's least Metal2 there, and its antenna areas in the LEF. Cells of 12 sites or more get
+pairs of tie Cont along both rings' inner strips, so that no tie Activ lies more than 5.5 um from a Cont
+(LU.d and LU.d1 allow 6.0). build/synth/NAME.json records the placement count, whether the cap was reached,
+the routing passes and the nets in conflict after each pass.
 
 ## Set up and run
 
