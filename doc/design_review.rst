@@ -172,9 +172,10 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        history; a cell that does not settle is tried up to four sites wider, with the width spread between
        its chains
      - tests/test_route.py ``test_two_nets_share_a_gap_whichever_is_listed_first``,
-       ``test_a_conflict_no_pass_settles_stops_at_the_cap``; synth of trsd_1: 47 sites, settled in pass 16
-       of 30; synth of a21oigr_1: settled in pass 3
-     - answered for trsd_1; open for latch_rows: ``brief:case:latch-rows-route``
+       ``test_a_conflict_no_pass_settles_stops_at_the_cap``; tests/test_synth.py ``test_latch_rows_routes``
+       (17 sites do not settle in 30 passes, 18 sites settle in pass 19) and
+       ``test_trsd_1_draws_within_the_caps`` (47 sites, pass 9 of 30); a21oigr_1 settles in pass 3
+     - answered
    * - DR19
      - a stack node of a 0.5 um NMOS holds one Cont, a 0.042 um2 bar under M1.d, and is never routed, so
        every attempt stops on it
@@ -286,7 +287,8 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        the layer's long-run space (M1.e and M2.e apply to least-width wires past a 1 um run); another net's
        footprint is a cost, fixed shapes and the bounds stay hard; once no footprints conflict, the whole
        result is checked against every spacing rule and a clash counts as a conflict for another pass;
-       passes are capped at 30 and counted in build/synth/NAME.json
+       passes are capped at 30 and counted in build/synth/NAME.json; Metal2 rows at its long-run pitch over
+       the whole height and a cost on each bend give the nets room to pass over the device rows
      - tests/test_route.py ``test_footprint_holds_the_long_run_space``,
        ``test_another_nets_footprint_costs_and_does_not_bar``,
        ``test_two_nets_share_a_gap_whichever_is_listed_first``,
@@ -305,6 +307,18 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        (doc/trsd_1-sizing.md, Mismatch); tests/test_openloop.py for the noise margin on formula curves
      - answered on the schematic at eight points; the mismatch row with the layout stays open:
        ``brief:spec:trsd_1-mismatch``
+   * - DR35
+     - found while drawing the inner-strip Cont: a gate pad's Metal1 reaches M1.c1 (0.05 um) past its Cont in
+       y, so an inner-strip Metal1 bar straight above or below a pad lies 0.16 um from it against M1.b
+       0.18; the template's check measures from the Cont and passes
+     - medium
+     - synth places each inner-strip Cont pair only where its Metal1 keeps M1.b from every pad's Metal1,
+       and stops naming LU.d, LU.d1 and M1.b where no place is left; the template check is not changed,
+       because a correct one would stop every cell of the current template
+     - tests/test_synth.py ``test_inner_contacts_keep_clear_of_metal1``,
+       ``test_inner_contacts_with_no_room_stop``; tests/test_template.py
+       ``test_gate_pad_metal_clears_the_inner_strip_metal`` (a listed miss)
+     - answered for synth; the template check stays a listed miss
 
 Runs behind the answered rows
 -----------------------------
@@ -328,6 +342,12 @@ of drc went from pass to fail", while the faulted copy's own log shows invgr_1/G
 markers. ``signoff run --only drc,faults`` on the tree before trsd_1 joined [library] passed drc and caught
 all three faults.
 Naming the item (``fails = "drc:invgr_1"``) was not caught either.
+
+With trsd_1 drawn, ``signoff run signoff/inlaycell.toml`` on the tree of the latch layout issue
+(2026-12-20) passed drc, abutment, lvs, pex, lef, original and rebuilt for all five cells, and its faults
+check caught strap_cut, strap_cut_ptap, rule_lowered and diode_open, which closed DR26. Its spec check met
+all 20 locked rows on the extracted trsd_1 at tt and ss, and ``signoff run signoff/trsd_1-pvt.toml`` met all
+32 of its rows on the extracted latch, the pvt_* rows at every point of the 45.
 
 DR6 deviation. The kit's maximal deck has two blocks whose one number disagrees with their output text:
 Rsil.c (block 1.0, text 0.00) and LBE.b2 (block 250000, text 30000). Stopping on them, as the fix asks,

@@ -371,13 +371,13 @@ def test_wide_cell_draws_inner_contacts(tmp_path):
         assert all(rect[1] not in (1.85, 2.63) for rect in lef_rects(lef, pin)["Metal1"])
 
 
-@pytest.mark.xfail(reason="listed miss (brief:case:latch-rows-route): latch_rows, the plan's latch graph at 0.74 um, "
-                          "does not settle in 30 passes at 17 to 21 sites", strict=False)
 def test_latch_rows_routes(tmp_path):
+    """DR18: the plan's latch graph, whose nets block each other in turn, settles within the passes."""
     synth.run(SimpleNamespace(netlists=[str(ROOT / "tests/cases/netlists/latch_rows.cir")],
                               rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(tmp_path)))
     report = json.loads((tmp_path / "synth" / "latch_rows.json").read_text())
     assert report["route"]["passes"] <= route.PASSES
+    assert (tmp_path / "gds" / "latch_rows.gds").is_file()
 
 
 def test_trsd_1_draws_within_the_caps(tmp_path):

@@ -106,3 +106,15 @@ def test_missing_number_stops(kit_rules):
 def test_missing_template_stops(kit_rules, tmp_path):
     with pytest.raises(Stop, match="no such template"):
         template.load(tmp_path / "nokit.toml", kit_rules)
+
+
+@pytest.mark.xfail(reason="listed miss: template.py measures the inner strip's Metal1 from the gate Cont, not from "
+                          "the pad's Metal1 with its M1.c1 endcaps; synth keeps inner-strip Cont clear of the pads "
+                          "instead (DR35)", strict=False)
+def test_gate_pad_metal_clears_the_inner_strip_metal(ring12, kit_rules):
+    r, n, p = kit_rules, ring12["nmos"], ring12["pmos"]
+    inner_cont = (ring12["strips"]["inner"] - r["Cnt.a"]) / 2
+    pad_metal_top = n["gate_cont_bottom"] + r["Cnt.a"] + r["M1.c1"]
+    assert n["ring_bottom"] + inner_cont - pad_metal_top >= r["M1.b"] - 1e-9
+    pad_metal_bottom = p["gate_cont_bottom"] - r["M1.c1"]
+    assert pad_metal_bottom - (p["ring_bottom"] + inner_cont + r["Cnt.a"]) >= r["M1.b"] - 1e-9

@@ -243,7 +243,11 @@ def routing_grid(t, r, width, bars, pads):
     # long-run space, which least-width Metal1 needs past its parallel run
     step = nearest((r["M1.a"] + r["M1.e"]) / 2, r.grid)
     channel = [low + k * step for k in range(1, int((high - low) / step)) if high - (low + k * step) >= step - 1e-9]
-    ys = {y for kind in bars for b in bars[kind] for y in b.conts} | {low, high} | set(channel)
+    # Metal2 rows at its long-run pitch over the whole height, for horizontal runs over the rows
+    m2 = r["M2.a"] + r["M2.e"]
+    first = r["M2.b"] / 2 + r["M2.a"] / 2
+    rows = [first + k * m2 for k in range(int((t["height"] - 2 * first) / m2) + 1)]
+    ys = {y for kind in bars for b in bars[kind] for y in b.conts} | {low, high} | set(channel) | set(rows)
     ys = sorted(nearest(y, r.grid) for y in ys)
     return xs, ys, (tracks, ys)
 
