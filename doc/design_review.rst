@@ -318,7 +318,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - tests/test_synth.py ``test_inner_contacts_keep_clear_of_metal1``,
        ``test_inner_contacts_with_no_room_stop``; tests/test_template.py
        ``test_gate_pad_metal_clears_the_inner_strip_metal`` (a listed miss)
-     - answered for synth; the template check stays a listed miss
+     - answered for synth; listed misses: the template check, and a cell of twelve parallel inverters
+       (tests/cases/netlists/dense_wide.cir, ``test_dense_wide_cell_draws``), where no pair finds room and
+       synth stops
 
 Runs behind the answered rows
 -----------------------------

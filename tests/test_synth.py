@@ -388,3 +388,11 @@ def test_trsd_1_draws_within_the_caps(tmp_path):
     assert report["placement"]["cap_reached"] and report["placement"]["search"] == "greedy"
     assert report["route"]["passes"] <= report["route"]["pass_cap"]
     assert report["sites"] >= 12
+
+
+@pytest.mark.xfail(reason="listed miss (DR35): gate pads every 0.5 um across both rows leave no place for an "
+                          "inner-strip Cont pair whose Metal1 keeps M1.b from them, so synth stops", strict=False)
+def test_dense_wide_cell_draws(tmp_path):
+    synth.run(SimpleNamespace(netlists=[str(ROOT / "tests/cases/netlists/dense_wide.cir")],
+                              rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(tmp_path)))
+    assert (tmp_path / "gds" / "dense_wide.gds").is_file()

@@ -123,7 +123,7 @@ class Rules:
     def clash(self, new, old, strict=True):
         """True where two shapes on one layer break a spacing, or short two nets.
 
-        Without strict, a shape of the same net never clashes: a path being searched will touch it.
+        Without strict, a shape of the same net never clashes, because a net's own notches are filled later.
         """
         if new.layer == "Via1":
             same = new.net == old.net and (new.x0, new.y0, new.x1, new.y1) == (old.x0, old.y0, old.x1, old.y1)
@@ -205,13 +205,6 @@ class Board:
     def legal(self, shape, strict=True):
         return self.inside(shape) and not any(self.rules.clash(shape, old, strict) for old in self.near(shape))
 
-    def via_choice(self, x, y, net, strict=True):
-        for turns in ((False, True), (True, True), (False, False), (True, False)):
-            shapes = self.via_shapes(x, y, net, turns)
-            if all(self.legal(s, strict) for s in shapes):
-                return shapes
-        return None
-
     def add(self, shapes):
         for shape in shapes:
             self.shapes[shape.layer].append(shape)
@@ -242,8 +235,9 @@ class Step:
 class Negotiation:
     """Nets routed over a board of fixed shapes, each net's footprint a cost to the others.
 
-    Fixed shapes and the bounds are hard. A node that another net's footprint covers costs PRESENT, grown by
-    PRESENT_GROWTH each pass, and every node keeps a history cost that grows each pass it is in conflict.
+    Fixed shapes and the bounds are hard. A step into a node that other nets' footprints cover costs its base
+    times 1 + PRESENT for each such net, PRESENT grows by PRESENT_GROWTH each pass, and every node keeps a
+    history that raises its cost each pass it is in conflict.
     """
 
     def __init__(self, board, access):
@@ -256,7 +250,7 @@ class Negotiation:
         self.steps = {}            # net -> [Step]
         self.vias_at = {}          # (i, j) -> {net: count} of routed Via1
         self._wires, self._vias, self._spots, self._via_near = {}, {}, None, {}
-        self._near, self.version = {}, 0   # conflicts found since the last route went in or out
+        self._near, self.version = {}, 0   # conflicts of a step, kept until a route goes in or out
 
     # hard checks, the same in every pass
 
@@ -401,29 +395,23 @@ class Negotiation:
     # routes
 
     def add(self, net, steps):
-        self.version += 1
         self.steps[net] = steps
-        for step in steps:
-            for node in step.used:
-                _count(self.uses, node, net, 1)
-            for node in step.footprint:
-                _count(self.claims, node, net, 1)
-            for node in step.guard:
-                _count(self.claims, node, net + GUARD, 1)
-            if step.kind != "wire":
-                _count(self.vias_at, step.used[0][:2], net, 1)
+        self._tally(net, steps, 1)
 
     def rip_up(self, net):
+        self._tally(net, self.steps.pop(net, []), -1)
+
+    def _tally(self, net, steps, change):
         self.version += 1
-        for step in self.steps.pop(net, []):
+        for step in steps:
             for node in step.used:
-                _count(self.uses, node, net, -1)
+                _count(self.uses, node, net, change)
             for node in step.footprint:
-                _count(self.claims, node, net, -1)
+                _count(self.claims, node, net, change)
             for node in step.guard:
-                _count(self.claims, node, net + GUARD, -1)
+                _count(self.claims, node, net + GUARD, change)
             if step.kind != "wire":
-                _count(self.vias_at, step.used[0][:2], net, -1)
+                _count(self.vias_at, step.used[0][:2], net, change)
 
     def in_conflict(self):
         """Nets in conflict, and the nodes whose history grows: each conflicting step's centre line."""
@@ -603,8 +591,9 @@ def route(cell, r, xs, ys, bounds, fixed, nets, access, passes=PASSES):
     """Routes every net, negotiating congestion over at most passes passes, then fills notches and areas.
 
     Nets go in left-edge order, so the result does not depend on the order they are listed in, and every
-    net is routed again each pass. Once no footprints conflict, every spacing rule
-    is checked on the whole result, and a clash counts as a conflict for another pass.
+    net is routed again each pass. Once no footprints conflict, every spacing rule is checked on the whole
+    result, and a clash counts as a conflict for another pass. A notch, an area or an access point that
+    cannot be mended afterwards stops the route.
     """
     rules = Rules(r)
     board = Board(cell, rules, xs, ys, bounds, fixed)
@@ -747,7 +736,6 @@ def left_edge_order(nets):
         xs = [x for t in net.terminals for x, _ in t.nodes]
         return (min(xs), max(xs), net.name)
     return sorted(nets, key=span)
-
 
 
 # NOTCHES AND MINIMUM AREA

@@ -9,8 +9,9 @@ latch of Design of CMOS Ternary Latches (Shou, Kalantari, Green).
 Five cells are drawn so far: `invgr_1` (an inverter sized as the kit's sg13g2_inv_1), `a21oigr_1`
 (Y = !(A1 & A2 | B1), sized as sg13g2_a21oi_1), `tapgr` (a tie cell strapped to both rails), `fillgr_1`
 (a one-site fill) and the latch `trsd_1` (47 sites, 22.56 x 5.04 um), whose sizing study is
-doc/trsd_1-sizing.md. The latch's proof after extraction, every cell's Liberty, Verilog and CDL, and every
-other cell and figure of the library stand on `signoff/pending`.
+doc/trsd_1-sizing.md. The latch meets every [[spec]] row of both signoff configurations on its extracted
+netlist. Its mismatch row, every cell's Liberty, Verilog and CDL, and every other cell and figure of the
+library stand on `signoff/pending`.
 
 A cell with devices is placed and routed. The placer splits the devices into an NMOS and a PMOS row and
 each row into diffusion-sharing chains (Euler trails of its source/drain graph). It then tries chain orders,
