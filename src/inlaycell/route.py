@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from inlaycell.draw.canvas import above, nearest
+from inlaycell.draw.canvas import above, gap, nearest
 from inlaycell.errors import Stop
 
 METAL = ("Metal1", "Metal2")
@@ -88,13 +88,6 @@ def spacing(r, width_rule, space_rule, long_rule):
     if not wide or not run:
         raise Stop(f"{long_rule}: its text gives no width or parallel run: {text!r}")
     return Spacing(r[width_rule], r[space_rule], r[long_rule], float(wide.group(1)), float(run.group(1)))
-
-
-def gap(a, b):
-    """Euclidean distance between two rectangles; 0 where they touch or overlap."""
-    dx = max(b.x0 - a.x1, a.x0 - b.x1, 0.0)
-    dy = max(b.y0 - a.y1, a.y0 - b.y1, 0.0)
-    return math.hypot(dx, dy)
 
 
 def parallel_run(a, b):

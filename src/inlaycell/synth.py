@@ -117,11 +117,10 @@ def spread(rows, extra, grid):
     low, span = min(xs), max(xs) - min(xs)
     moved = {}
     for kind, columns in rows.items():
-        starts = {}
+        shift = {}
         for column in columns:
-            starts.setdefault(column.chain, column.x)
-        moved[kind] = [dataclasses.replace(column, x=nearest(column.x + nearest(extra * (starts[column.chain] - low) / span, grid), grid))
-                       for column in columns]
+            shift.setdefault(column.chain, nearest(extra * (column.x - low) / span, grid))
+        moved[kind] = [dataclasses.replace(column, x=nearest(column.x + shift[column.chain], grid)) for column in columns]
     return moved
 
 

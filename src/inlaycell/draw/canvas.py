@@ -16,6 +16,13 @@ def above(value, grid):
     return round(math.ceil(round(value / grid, 6)) * grid, 6)
 
 
+def gap(a, b):
+    """Euclidean distance between two rectangles; 0 where they touch or overlap."""
+    dx = max(b.x0 - a.x1, a.x0 - b.x1, 0.0)
+    dy = max(b.y0 - a.y1, a.y0 - b.y1, 0.0)
+    return math.hypot(dx, dy)
+
+
 @dataclass
 class Rect:
     layer: str

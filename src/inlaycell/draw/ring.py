@@ -2,7 +2,7 @@ import itertools
 import math
 
 from inlaycell.draw import contact
-from inlaycell.draw.canvas import above
+from inlaycell.draw.canvas import Rect, above, gap
 from inlaycell.errors import Stop
 
 
@@ -103,7 +103,7 @@ def inner_contacts(t, r, width, keep=()):
         if k not in known:
             x = s["cont_x0"] + k * site
             inside = x + left >= r["M1.b"] / 2 - 1e-9 and x + right <= width - r["M1.b"] / 2 + 1e-9
-            known[k] = inside and all(_gap((x + left, y - half, x + right, y + half), shape) >= r["M1.b"] - 1e-9
+            known[k] = inside and all(gap(Rect("Metal1", x + left, y - half, x + right, y + half), shape) >= r["M1.b"] - 1e-9
                                       for y in strips_y for shape in keep)
         return known[k]
 
@@ -158,12 +158,6 @@ def _packed(t, width, limit, pitch, apart, free):
         pairs.append(k)
         edge, run = s["cont_x0"] + k * site + pitch / 2, half
     return pairs
-
-
-def _gap(box, shape):
-    dx = max(shape.x0 - box[2], box[0] - shape.x1, 0.0)
-    dy = max(shape.y0 - box[3], box[1] - shape.y1, 0.0)
-    return math.hypot(dx, dy)
 
 
 def island(r, x0, x1):
