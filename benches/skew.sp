@@ -8,19 +8,31 @@ vs s 0 pwl(0 {vdd} {2n+delay_s} {vdd} {2n+delay_s+edge} 0)
 xdut r s q1 q0 vdd 0 trsd_1
 
 .control
-* Skew steps, and the read about 200 ns after the release at 2 ns
+* Skew in steps of one delay unit, read 200 ns after the release at 2 ns. Near the window's edge the
+* latch lingers where both g nodes sit at their unstable crossings, with Q0 or Q1 near its inverter's
+* switching point, for up to 200 ns. A release lands only where both g nodes have met at the middle by
+* the read; one still lingering there counts as a miss.
 let step = 5p
-let count = 200
+let count = 400
 let read = 202n
 let stop = read + 1n
+let near = 0.1
 
-* A window stays one step below zero when even a simultaneous release misses the middle.
+* The search visits every stride-th step up to the first miss, then halves the stride it missed in, so it
+* takes the window's edge as the one step where landing stops (see doc/trsd_1-sizing.md, Skew bench).
+let stride = 10
+
+* A window stays one step below zero when even a simultaneous release misses the middle. A run whose
+* levels cannot be read stops the search and prints no figure.
 let window = vector(2)
+let broken = 0
 let order = 0
-while order lt 2
-  let window[order] = -step
+while order lt 2 and broken eq 0
+  let landed_at = -1
+  let missed_at = count + 1
   let k = 0
-  while k le count
+  let going = 1
+  while going
     let skew = k * step
     if order eq 0
       alterparam delay_r = 0
@@ -41,17 +53,48 @@ while order lt 2
     let fraction_g1 = {$run}.level_g1 / {$run}.supply
     let fraction_g0 = {$run}.level_g0 / {$run}.supply
     destroy $run
-    echo "order $&order skew $&skew g1 $&fraction_g1 g0 $&fraction_g0"
-    if fraction_g1 lt 0.2 or fraction_g1 gt 0.8 or fraction_g0 lt 0.2 or fraction_g0 gt 0.8
+    let landed = -1
+    let apart = abs(fraction_g1 - fraction_g0)
+    let landed = fraction_g1 ge 0.2 and fraction_g1 le 0.8 and fraction_g0 ge 0.2 and fraction_g0 le 0.8 and apart lt near
+    if landed lt 0
+      let broken = 1
       break
     end
-    let window[order] = skew
-    let k = k + 1
+    echo "order $&order skew $&skew g1 $&fraction_g1 g0 $&fraction_g0 landed $&landed"
+    if landed
+      let landed_at = k
+    else
+      let missed_at = k
+    end
+
+    * The next step: a stride on while nothing has missed, else halfway between the last landing and the
+    * first miss, until they are one step apart.
+    if missed_at gt count
+      if landed_at ge count
+        let going = 0
+      else
+        let k = landed_at + stride
+        if k gt count
+          let k = count
+        end
+      end
+    else
+      if missed_at - landed_at le 1
+        let going = 0
+      else
+        let k = floor((landed_at + missed_at) / 2)
+      end
+    end
   end
+  let window[order] = landed_at * step
   let order = order + 1
 end
 
 * Order 0 releases S last, order 1 R last
+if broken
+  echo "no figure: the g node levels of a run could not be read"
+  quit 1
+end
 let window_s_last_ps = window[0] * 1e12
 let window_r_last_ps = window[1] * 1e12
 let window_ps = window_s_last_ps

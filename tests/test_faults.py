@@ -31,3 +31,21 @@ def test_every_patch_is_a_fault_entry():
         entries = tomllib.load(handle)["fault"]
     assert sorted(e["patch"] for e in entries) == sorted(f"tests/faults/{p.name}" for p in PATCHES)
     assert all(e["build"].startswith("make gds CELLS=") for e in entries)
+
+
+def test_rs_swapped_swaps_the_pull_downs_only(tmp_path):
+    from inlaycell import netlist
+
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "cells/trsd_1.cir", tmp_path / "cells/trsd_1.cir")
+    subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(ROOT / "tests/faults/rs_swapped.patch")], cwd=tmp_path, check=True, capture_output=True)
+    clean = netlist.read(ROOT / "cells/trsd_1.cir")
+    swapped = netlist.read(tmp_path / "cells/trsd_1.cir")
+    assert swapped.ports == clean.ports
+    gates = {d.name: (d.terminals["d"], d.terminals["g"]) for d in swapped.devices}
+    assert gates["XS"] == ("g1", "R")
+    assert gates["XR"] == ("g0", "S")
+    # every other device as it was
+    before = {d.name: d.terminals for d in clean.devices if d.name not in ("XS", "XR")}
+    after = {d.name: d.terminals for d in swapped.devices if d.name not in ("XS", "XR")}
+    assert before == after
