@@ -10,7 +10,8 @@ vr r 0 pwl(0 0 100n 0 {100n+edge} {vdd} {100n+width} {vdd} {100n+width+edge} 0)
 xdut r s q1 q0 vdd 0 trsd_1
 
 .control
-* Bisection over the width, by count. Where even the longest width does not write, no figure is printed.
+* Bisection over the width, by count. Where even the longest width does not write, no figure is printed,
+* nor where the levels of a run cannot be read.
 let shortest = 30p
 let longest = 20n
 let steps = 12
@@ -20,6 +21,7 @@ let read_after = 200n
 let lower = shortest
 let upper = longest
 let step = -1
+let broken = 0
 while step lt steps
   let width = upper
   if step ge 0
@@ -37,8 +39,13 @@ while step lt steps
   meas tran level_q0 find v(q0) at=$&read > /dev/null
   set run = $curplot
   setplot const
+  let landed = -1
   let landed = {$run}.level_q1 lt 0.5 * {$run}.supply and {$run}.level_q0 gt 0.5 * {$run}.supply
   destroy $run
+  if landed lt 0
+    let broken = 1
+    break
+  end
   echo "width $&width landed $&landed"
   if step lt 0
     if not landed
@@ -56,6 +63,10 @@ while step lt steps
 end
 
 * The figure is the shortest width that was seen to land, so it rounds up by at most one step.
+if broken
+  echo "no figure: the output levels of a run could not be read"
+  quit 1
+end
 if lower lt longest
   let write_r_ps = upper * 1e12
   echo "write_r_ps = $&write_r_ps"
