@@ -17,7 +17,9 @@ let longest = 20n
 let steps = 12
 let read_after = 200n
 
-* A write lands when, read_after past the fall of R, Q1 is below half supply and Q0 above it.
+* A write lands when, read_after past the fall of R, Q1 and Q0 read as OP1 does in the truth rows (at most
+* 0.1 and at least 0.9 of supply). A latch still lingering at its unstable crossings holds Q1 near a quarter
+* of supply, which half supply would read as a write.
 let lower = shortest
 let upper = longest
 let step = -1
@@ -40,7 +42,7 @@ while step lt steps
   set run = $curplot
   setplot const
   let landed = -1
-  let landed = {$run}.level_q1 lt 0.5 * {$run}.supply and {$run}.level_q0 gt 0.5 * {$run}.supply
+  let landed = {$run}.level_q1 le 0.1 * {$run}.supply and {$run}.level_q0 ge 0.9 * {$run}.supply
   destroy $run
   if landed lt 0
     let broken = 1

@@ -50,16 +50,19 @@ while order lt 2 and broken eq 0
     let supply = v(vdd)[0]
     set run = $curplot
     setplot const
+
+    * ngspice keeps a name's last value when its measure fails, so each level starts below zero.
+    let fraction_g1 = -1
+    let fraction_g0 = -1
     let fraction_g1 = {$run}.level_g1 / {$run}.supply
     let fraction_g0 = {$run}.level_g0 / {$run}.supply
     destroy $run
-    let landed = -1
-    let apart = abs(fraction_g1 - fraction_g0)
-    let landed = fraction_g1 ge 0.2 and fraction_g1 le 0.8 and fraction_g0 ge 0.2 and fraction_g0 le 0.8 and apart lt near
-    if landed lt 0
+    if fraction_g1 lt 0 or fraction_g0 lt 0
       let broken = 1
       break
     end
+    let apart = abs(fraction_g1 - fraction_g0)
+    let landed = fraction_g1 ge 0.2 and fraction_g1 le 0.8 and fraction_g0 ge 0.2 and fraction_g0 le 0.8 and apart lt near
     echo "order $&order skew $&skew g1 $&fraction_g1 g0 $&fraction_g0 landed $&landed"
     if landed
       let landed_at = k

@@ -51,9 +51,10 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - medium
      - every patch changes a source that synth reads; every [[fault]] builds with ``make gds CELLS=...``
      - the sign-off run's faults check; tests/test_faults.py (each patch applies to a clean copy and is
-       a [[fault]] entry)
-     - answered for strap_cut, strap_cut_ptap, rule_lowered and diode_open (trsd_1's diode load XL1N drawn
-       without its gate Cont, caught by lvs); open: ``brief:fault:rs_swapped``
+       a [[fault]] entry; rs_swapped changes the gates of XS and XR and nothing else)
+     - answered: the faults check of the extraction issue caught all five, diode_open (trsd_1's diode load
+       XL1N drawn without its gate Cont) by lvs and rs_swapped (R and S swapped in cells/trsd_1.cir, so
+       the drawn latch matches its schematic) by spec:truth_r1s0_q1, with Q1 at 1 x vdd at tt
    * - DR5
      - synth writing lef/ in place makes committed and built one file; ff Liberty that CI never builds
        fails "3 committed, 2 built"
@@ -112,7 +113,8 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        caught
      - medium
      - the Makefile runs ``PYTHONPATH=src python3 -m inlaycell``
-     - the sign-off run's faults check: strap_cut and strap_cut_ptap patch src/ and are caught
+     - the sign-off run's faults check: strap_cut and strap_cut_ptap patch src/ and are caught; in the
+       extraction issue's run diode_open, which patches src/inlaycell/draw/row.py, is caught by lvs too
      - answered
    * - DR12
      - rail-strip Cont at x = 0.10 + 0.34k meet the flipped row's off-grid and read as contact bars
@@ -267,10 +269,12 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        (0.66 / 0.28 um), two strong PMOS loads in parallel (1.26 / 0.13 um) and long NMOS loads
        (0.30 / 3.08 um); project [[spec]] rows on the open loop and the hold figures with ``at`` over
        temperature and supply
-     - ``inlaycell openloop cells/trsd_1.cir --config signoff/trsd_1-pvt.toml``: 45 of 45 points hold,
-       least middle margin 67 mV at ss, 1.08 V, -40 C; ``signoff run signoff/trsd_1-pvt.toml`` (the pvt_*
-       rows on the schematic); tests/test_openloop.py for the margins, the grid and the window
-     - answered on the schematic; extracted with the layout (``trsd_1-pvt:spec:*``)
+     - ``inlaycell openloop cells/trsd_1.cir --config signoff/trsd_1-pvt.toml``: 45 of 45 points hold on
+       the extracted latch and on the schematic (``--schematic``), least middle margin 66.9 mV at ss,
+       1.08 V, -40 C on both; ``signoff run signoff/trsd_1-pvt.toml`` in the extraction issue: all 32 rows
+       met on the extracted latch, the pvt_* rows at all 45 points; tests/test_openloop.py for the margins,
+       the grid and the window
+     - answered
    * - DR30
      - a [[corner]] at ss, 1.08 V, -40 C added to signoff/inlaycell.toml makes every locked row the worst
        over it, so a later loss at tt hides under the same pending item
@@ -279,6 +283,17 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        pending rows carry its own name
      - .ci/run runs both configurations; signoff/pending keeps their rows apart
      - answered
+   * - DR31
+     - the plan allowed 110 minutes of CI on 2 cores; the skew bench alone took about 3 minutes of one
+       thread a corner, one transient a 5 ps step up to the first miss in each order
+     - medium
+     - 60 minutes on 2 cores, timed with the whole run held to two cores; the skew bench visits every tenth
+       step up to the first miss and halves the last stride, with the same read 200 ns after the release
+       (21 to 31 runs an order against up to 200)
+     - .ci/run under ``taskset -c 0,1`` on a clean clone, in the closing note of each issue; the full
+       sweep against the search at tt and ss (doc/trsd_1-sizing.md, Skew bench); tests/test_benches.py
+       for the search on stand-ins
+     - answered for the spec check (CI_TIMES); open for characterisation: ``brief:tool:char``
    * - DR32
      - latch_rows at 17 sites: node columns lie at most 0.17 um apart, so wires of two nets on neighbouring
        nodes break M1.b without sharing a node, and negotiation over nodes alone sees no conflict
@@ -305,8 +320,10 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        19.0 mV (middle) and 18.3 mV (outer)
      - ``signoff sim signoff/trsd_1-pvt.toml hold --schematic --samples 30`` at eight points of the grid
        (doc/trsd_1-sizing.md, Mismatch); tests/test_openloop.py for the noise margin on formula curves
-     - answered on the schematic at eight points; the mismatch row with the layout stays open:
-       ``brief:spec:trsd_1-mismatch``
+     - answered: rows mismatch_hold_op3_* in signoff/inlaycell.toml, 30 samples at tt on the extracted
+       latch, all 30 held in the extraction issue's run (Q1 and Q0 at least 0.9927 x vdd, g nodes 0.429
+       to 0.477 x vdd); the same bench with 30 samples on the extracted latch at all eight points failed
+       no sample (doc/trsd_1-sizing.md, Mismatch)
    * - DR35
      - found while drawing the inner-strip Cont: a gate pad's Metal1 reaches M1.c1 (0.05 um) past its Cont in
        y, so an inner-strip Metal1 bar straight above or below a pad lies 0.16 um from it against M1.b
@@ -321,6 +338,28 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - answered for synth; listed misses: the template check, and a cell of twelve parallel inverters
        (tests/cases/netlists/dense_wide.cir, ``test_dense_wide_cell_draws``), where no pair finds room and
        synth stops
+   * - DR36
+     - found by a probe of the extracted latch at tt: a release 805 ps apart leaves g1 and g0 at the two
+       unstable crossings for about 100 ns, and at the read 200 ns later g1 is 0.202 of vdd on its way to
+       OP1; the skew bench, which read the 0.2 to 0.8 band alone, counted it as the middle and gave 805 ps,
+       and the pulse bench would read such a latch (Q1 near a quarter of vdd) as written
+     - high
+     - the skew and toggle benches count the middle only where g1 and g0 also lie within 0.1 of vdd of each
+       other; the pulse bench reads OP1 at the truth rows' levels (0.1 and 0.9 of vdd); the read stays
+       200 ns after the release and the maximum step at 100 ps, since 200 ps and 1 ns move the edge
+     - tests/test_benches.py ``test_a_release_still_between_the_unstable_crossings_is_a_miss``, the
+       closeness and band cases just past each edge for skew and toggle, and
+       ``test_pulse_outputs_against_the_truth_levels``; doc/trsd_1-sizing.md (Skew bench)
+     - answered; the window is 800 ps at tt and 1255 ps at ss on the extracted latch
+   * - DR37
+     - found by the stand-in tests: ngspice keeps a name's last value when a measure fails and goes on, so
+       a bench whose run ended early or lacked a node printed a figure (toggle 2500 MHz, hold OP1's levels
+       for OP5 and OP3, static -0 uA at OP3, pulse 34.9 ps, skew a window from the last run it could read)
+     - high
+     - every bench sets each level below zero before it is read, checks it after, and ends with
+       ``no figure`` and a non-zero exit; static sets a current only where its window ends inside the run
+     - tests/test_benches.py: a missing node, a run cut short and a run that never starts, for every bench
+     - answered
 
 Runs behind the answered rows
 -----------------------------
@@ -350,6 +389,12 @@ With trsd_1 drawn, ``signoff run signoff/inlaycell.toml`` on the tree of the lat
 check caught strap_cut, strap_cut_ptap, rule_lowered and diode_open, which closed DR26. Its spec check met
 all 20 locked rows on the extracted trsd_1 at tt and ss, and ``signoff run signoff/trsd_1-pvt.toml`` met all
 32 of its rows on the extracted latch, the pvt_* rows at every point of the 45.
+
+The extraction issue (2026-12-20) ran both configurations on 8 cores. ``signoff run
+signoff/inlaycell.toml`` passed drc, abutment, lvs, pex, lef, original, rebuilt, spec (24 of 24 rows, the
+four mismatch rows among them) and faults, which caught all five faults, rs_swapped by
+spec:truth_r1s0_q1 with Q1 at 1 x vdd. ``signoff run signoff/trsd_1-pvt.toml`` met all 32 of its rows.
+Both ended SIGNOFF OPEN, with routed, logic, liberty and arcs open.
 
 DR6 deviation. The kit's maximal deck has two blocks whose one number disagrees with their output text:
 Rsil.c (block 1.0, text 0.00) and LBE.b2 (block 250000, text 30000). Stopping on them, as the fix asks,

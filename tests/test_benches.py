@@ -111,9 +111,6 @@ def test_a_narrow_band_of_misses_inside_the_window_is_seen(tmp_path):
     assert figures["window_ps"] == 115
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: skew.sp keeps fraction_g1 and fraction_g0 from the last run that "
-                   "could be read, so a later run whose levels cannot be read is judged on them and the search goes "
-                   "on to a figure")
 def test_a_run_that_fails_after_others_were_read_prints_no_figure(tmp_path):
     # Every run with S more than 95 ps last stops at 150 ns, before the read at 202 ns
     stop = "bstop stop VSS v = sqrt(delay_s - delay_r < 99p ? 1 : 150n - time)"
@@ -390,9 +387,11 @@ def test_pulse_longest_width_does_not_write(tmp_path):
     assert returncode == 0
 
 
-@pytest.mark.parametrize("change, landed", [({"op1_q1": 0.499}, True), ({"op1_q1": 0.501}, False),
-                                            ({"op1_q0": 0.501}, True), ({"op1_q0": 0.499}, False)])
-def test_pulse_outputs_against_half_supply(tmp_path, change, landed):
+@pytest.mark.parametrize("change, landed", [({"op1_q1": 0.099}, True), ({"op1_q1": 0.101}, False),
+                                            ({"op1_q0": 0.901}, True), ({"op1_q0": 0.899}, False),
+                                            ({"op1_q1": 0.25, "op1_q0": 1.0}, False)])
+def test_pulse_outputs_against_the_truth_levels(tmp_path, change, landed):
+    # The last case is a latch lingering at its unstable crossings, which half supply read as OP1
     figures, log, _ = pulse_bench(tmp_path, 1200, **change)
     if landed:
         assert figures["write_r_ps"] == pytest.approx(pulse_figure(1200), abs=0.01)

@@ -399,3 +399,11 @@ def test_signoff_without_the_window_prints_one_point_on_one_worker(tmp_path, mon
     assert float(found["noise_middle_v"]) == pytest.approx(middle, abs=1e-5) and middle > 0.01
     assert float(found["noise_outer_v"]) == pytest.approx(outer, abs=1e-5) and outer > 0.01
     assert "1 ngspice run on 1 worker" in progress
+
+
+def test_schematic_when_asked_though_drawn(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build/extracted").mkdir(parents=True)
+    (tmp_path / "build/extracted/trsd_1.spice").write_text("* extracted\n")
+    assert openloop.netlist_for("cells/trsd_1.cir") == (Path("build/extracted/trsd_1.spice"), "extracted")
+    assert openloop.netlist_for("cells/trsd_1.cir", schematic=True) == (Path("cells/trsd_1.cir"), "schematic")

@@ -32,6 +32,7 @@ def main(argv=None):
     openloop.add_argument("--signoff", action="store_true",
                           help="one point under signoff, on $SIGNOFF_NETLIST, printing its figures")
     openloop.add_argument("--no-window", action="store_true", help="scale 1 only, with no sweep of the loads' width")
+    openloop.add_argument("--schematic", action="store_true", help="the schematic even where the cell is drawn")
 
     # argparse reads a value such as -40,25 as an option, so it is joined to its option first
     argv = sys.argv[1:] if argv is None else list(argv)

@@ -401,10 +401,12 @@ def plan(corner_names=None, config=None, vdd=None, temp=None, root="."):
 
 # RUNS
 
-def netlist_for(cir):
+def netlist_for(cir, schematic=False):
     """The extracted netlist when the cell is drawn, else the schematic, and which it is."""
     cir = Path(cir)
     name = cir.stem
+    if schematic:
+        return cir, "schematic"
     extracted = Path("build/extracted") / f"{name}.spice"
     if extracted.is_file():
         return extracted, "extracted"
@@ -524,11 +526,13 @@ def plot(path, vin, vout, title):
 def run(args):
     if args.signoff:
         return run_signoff(args.no_window)
-    path, kind = netlist_for(args.netlist)
+    path, kind = netlist_for(args.netlist, args.schematic)
     cell = read_subckt(path)
     loop = find_loop(cell)
     corners, points, text = plan(args.corner, args.config, args.vdd, args.temp)
-    if kind == "schematic":
+    if args.schematic:
+        print(f"openloop {cell.name}: schematic {path}, as asked")
+    elif kind == "schematic":
         print(f"openloop {cell.name}: no layout yet, so this runs on the schematic {path}")
     else:
         print(f"openloop {cell.name}: extracted netlist {path}")

@@ -10,8 +10,8 @@ Five cells are drawn so far: `invgr_1` (an inverter sized as the kit's sg13g2_in
 (Y = !(A1 & A2 | B1), sized as sg13g2_a21oi_1), `tapgr` (a tie cell strapped to both rails), `fillgr_1`
 (a one-site fill) and the latch `trsd_1` (47 sites, 22.56 x 5.04 um), whose sizing study is
 doc/trsd_1-sizing.md. The latch meets every [[spec]] row of both signoff configurations on its extracted
-netlist. Its mismatch row, every cell's Liberty, Verilog and CDL, and every other cell and figure of the
-library stand on `signoff/pending`.
+netlist, the middle state's hold rows in 30 mismatch samples at tt too. Every cell's Liberty, Verilog and
+CDL, and every other cell and figure of the library, stand on `signoff/pending`.
 
 A cell with devices is placed and routed. The placer splits the devices into an NMOS and a PMOS row and
 each row into diffusion-sharing chains (Euler trails of its source/drain graph). It then tries chain orders,
@@ -71,10 +71,15 @@ nominal corner, at all of them together and over the whole grid. The scales are 
 each side stops at the first scale that fails, because the window is the run around 1. This gives the full
 grid's window with far fewer runs. Under signoff (`--signoff`) it sweeps the one point that signoff sets, on
 one worker, and `--no-window` leaves the scales out. It reads build/extracted/trsd_1.spice once the latch
-is drawn, and the schematic until then, and says which it used.
+is drawn, and the schematic until then or with `--schematic`, and says which it used.
 
 The benches under benches/ (truth, hold, skew, static, toggle, pulse) are plain ngspice decks that signoff
-runs.
+runs. The skew bench releases R=S=1 with one input late by a number of 5 ps steps, in either order, and
+reads the g nodes 200 ns later. A release lands only if both nodes have met at the middle by then. Near
+the edge of the window the latch lingers with its nodes at the two unstable crossings for up to 200 ns,
+which a band alone would read as the middle. The bench visits every tenth step up to the first miss and then
+halves the last stride, so it finds the edge to one step in about 25 runs an order instead of one run a
+step. tests/test_benches.py runs the decks on behavioural stand-ins for the latch.
 While designing, `signoff sim signoff/inlaycell.toml truth --schematic --corner ss` runs one of them.
 Every ngspice run of the tool itself goes through src/inlaycell/spice.py, which writes a .spiceinit with
 the kit's OSDI models into each run folder and runs ngspice with HOME unset, one thread a run.

@@ -19,9 +19,13 @@ therefore size it over a grid of 45 points: the five process corners tt, ss, ff,
 1.2 and 1.32 V and at -40, 25 and 125 C. signoff/trsd_1-pvt.toml holds that grid, and the locked tt
 (1.2 V, 25 C) and ss (1.08 V, 125 C, res_wcs) corners stay in signoff/inlaycell.toml.
 
-All figures below are on the schematic, cells/trsd_1.cir, since the latch has no layout yet. The runs were
-made on 2026-12-20 with signoff 1.6c and ngspice 45. "The old sizing" is the one of the previous revision
-of this note, which held its three states at only 28 of the 45 points.
+The sizing was found on the schematic, cells/trsd_1.cir. synth draws it in 47 sites (22.56 x 5.04 um), and
+both configurations judge the netlist that `signoff extract` writes from the layout. That netlist carries
+each device's drawn source and drain areas and the wiring's capacitance, but no wire resistance. The
+section "The drawn latch" sets its figures beside the schematic's. Every other figure is on the schematic
+unless it says otherwise. The runs were made on 2026-12-20 with signoff 1.6c and ngspice 45. "The old
+sizing" is the one of an earlier revision of this note, which held its three states at only 28 of the 45
+points.
 
 ## Sizes
 
@@ -140,11 +144,11 @@ little from Q1 and Q0, or buffer them.
 
 ## Benches at tt and ss
 
-Runs: `signoff run signoff/inlaycell.toml` for truth, hold and skew (the spec check's schematic items), and
-`signoff sim signoff/inlaycell.toml pulse static toggle --schematic --corner tt` and `--corner ss`. The old
-sizing's pulse, static and toggle figures come from the same benches on the old schematic, and its truth,
-hold and skew figures from the previous revision of this note (signoff run, 2026-12-19). Every input edge
-is a 30 ps ramp. Levels are fractions of vdd.
+Runs: `signoff sim signoff/inlaycell.toml truth hold skew static toggle pulse --schematic --corner tt` and
+`--corner ss`, with the benches of the extraction issue. The old sizing's figures come from an earlier
+revision of this note, with the benches of that time, whose skew and pulse benches read a latch still
+lingering between its unstable crossings as landed (see "Skew bench" below). Every input edge is a 30 ps
+ramp. Levels are fractions of vdd.
 
 | figure | new, tt | new, ss | old, tt | old, ss | locked row |
 |---|---|---|---|---|---|
@@ -153,29 +157,32 @@ is a 30 ps ramp. Levels are fractions of vdd.
 | hold, Q1 Q0 after OP1 and OP5, worst low | 0.0001 | 0.0006 | 0.0003 | 0.0003 | at most 0.1 |
 | hold, Q1 Q0 after OP3 | 0.9944 | 0.9949 | 0.9887 | 0.9886 | at least 0.9 |
 | hold, g nodes after OP3 | 0.454 | 0.460 | 0.490 | 0.497 | low at least 0.2, high at most 0.8 |
-| skew window (ps), either input last | 670 | at least 1000 | 685 | 765 | at least 25 |
-| shortest R pulse that writes OP1 from OP5 (ps) | 1195 | 1775 | 766 | 903 | none |
+| skew window (ps), either input last | 670 | 1010 | 685 | 765 | at least 25 |
+| shortest R pulse that writes OP1 from OP5 (ps) | 1195 | 1795 | 766 | 903 | none |
 | static current at OP1 and OP5 (uA) | 0.0020 | 0.0185 | 0.0091 | 0.0050 | none |
 | static current at OP3 (uA) | 6.31 | 3.11 | 10.0 | 4.75 | none |
 | toggle, highest write rate (MHz) | 156 | 100 | 500 | 250 | none |
 
-The skew bench steps the release skew by 5 ps up to 200 steps, so a window of 1000 ps at ss is the bench's
-limit, not the latch's. The pulse bench holds OP5, raises R for a width, and reads Q1 and Q0 200 ns after R
-falls. It bisects the width twelve times between 30 ps and 20 ns, so the figure is at most 5 ps above the
-shortest pulse that writes, and it prints no figure where even 20 ns does not write.
+The pulse bench holds OP5, raises R for a width, and reads Q1 and Q0 200 ns after R falls, against the
+truth rows' levels (Q1 at most 0.1 and Q0 at least 0.9 of vdd). It bisects the width twelve times between
+30 ps and 20 ns, so the figure is at most 5 ps above the shortest pulse that writes, and it prints no
+figure where even 20 ns does not write. A pulse a few ps too short does not leave the latch in OP5. It
+lingers between its unstable crossings for up to 100 ns and then settles in OP3, so Q1 and Q0 both read 1.
 
 ## Over the grid
 
 signoff/trsd_1-pvt.toml holds the open-loop figures (crossings, both peaks, valley, and the margins as
-stretch rows) and the hold figures at all 45 points. Run: `signoff run signoff/trsd_1-pvt.toml`.
+stretch rows) and the hold figures at all 45 points. Run: `signoff run signoff/trsd_1-pvt.toml` on the
+extracted latch, in the extraction issue. Every figure of the table is the same on the schematic (the run
+of the sizing issue) to the digits shown, except the T peak above the middle crossing, which is 2.061 there.
 
 | figure over the 45 points | worst | where |
 |---|---|---|
 | crossings | 5 at every point | |
 | T peak below the middle crossing | 2.077 | ss, 1.08 V, 125 C |
-| T peak above the middle crossing | 2.061 | ss, 1.08 V, 125 C |
+| T peak above the middle crossing | 2.060 | ss, 1.08 V, 125 C |
 | T valley | 0.589 | sf, 1.08 V, 25 C |
-| middle margin (stretch row) | 67 mV | ss, 1.08 V, -40 C |
+| middle margin (stretch row) | 66.9 mV | ss, 1.08 V, -40 C |
 | middle noise margin (stretch row) | 19.0 mV | ss, 1.08 V, -40 C |
 | outer noise margin (stretch row) | 18.3 mV | fs, 1.32 V, 125 C |
 | hold, Q1 or Q0 that should be low after OP1 or OP5 | 0.0026 | fs, 1.08 V, 125 C |
@@ -185,19 +192,84 @@ stretch rows) and the hold figures at all 45 points. Run: `signoff run signoff/t
 | hold, the higher g node after OP3 | 0.500 | sf, 1.32 V, 125 C |
 
 The same run judges the locked rows at each of the five corners at its own supply and temperature (ff at
-1.32 V and -40 C, sf and fs at 1.2 V and 25 C, tt and ss as locked). All pass on the schematic.
-The skew window is 670 ps at tt, 795 ps at ff, 550 ps at sf, 895 ps at fs and at least 1000 ps at ss, and
-the load-width window ratio is at least 4.92 at every corner.
+1.32 V and -40 C, sf and fs at 1.2 V and 25 C, tt and ss as locked). All pass on the extracted latch. The
+skew window is 800 ps at tt, 905 ps at ff, 665 ps at sf, 1045 ps at fs and 1255 ps at ss, and the
+load-width window ratio is at least 4.92 at every corner.
 
 The shortest R pulse that writes OP1 from OP5 grows with temperature, as the middle margin does. Run:
-`signoff sim signoff/trsd_1-pvt.toml pulse --schematic --at temp=-40,25,125 --at vdd=1.08,1.2,1.32`. It is
-600 ps at ss, 1.08 V, -40 C, 1195 ps at tt and 1775 ps at ss, and 2677 ps at its worst, fs, 1.32 V, 125 C.
+`signoff sim signoff/trsd_1-pvt.toml pulse --at temp=-40,25,125 --at vdd=1.08,1.2,1.32`, on the extracted
+latch. It is 805 ps at ss, 1.08 V, -40 C, 1483 ps at tt and 2292 ps at ss, and 3253 ps at its worst, fs,
+1.32 V, 125 C.
+
+## The drawn latch
+
+The extracted netlist adds the capacitance of the wiring and of each drawn source and drain. The DC
+figures therefore barely move, and the figures that depend on how fast a node charges grow by a fifth to a
+quarter. Runs: `inlaycell openloop cells/trsd_1.cir --corner tt,ss`, on the extracted netlist and with
+`--schematic`, and `--config signoff/trsd_1-pvt.toml` both ways for the grid; `signoff sim
+signoff/inlaycell.toml truth hold skew static toggle pulse --corner tt` and `--corner ss`, with and without
+`--schematic`; all on the tree of the extraction issue.
+
+| figure | tt, schematic | tt, extracted | ss, schematic | ss, extracted |
+|---|---|---|---|---|
+| crossings (V) | 0.048, 0.328, 0.545, 0.757, 1.069 | 0.046, 0.328, 0.545, 0.757, 1.069 | 0.054, 0.278, 0.496, 0.693, 0.943 | 0.053, 0.278, 0.496, 0.694, 0.940 |
+| T peaks | 2.534, 2.537 | 2.534, 2.537 | 2.077, 2.061 | 2.077, 2.060 |
+| T valley | 0.486 | 0.486 | 0.573 | 0.573 |
+| load-width window ratio | at least 8.0 | at least 8.0 | 4.92 | 4.92 |
+| skew window (ps), either input last | 670 | 800 | 1010 | 1255 |
+| static current at OP1 and OP5 (uA) | 0.0020 | 0.0021 | 0.0185 | 0.0185 |
+| static current at OP3 (uA) | 6.31 | 6.31 | 3.11 | 3.11 |
+| toggle, highest write rate (MHz) | 156 | 125 | 100 | 80 |
+| shortest R pulse that writes OP1 from OP5 (ps) | 1195 | 1483 | 1795 | 2292 |
+
+Over all 45 points of the grid, both netlists keep five crossings, and the least middle margin is 66.9 mV,
+at ss, 1.08 V, -40 C. The load-width window over the whole grid is 0.812 to 1.625 (ratio 2.00) on the
+schematic and 0.758 to 1.625 (ratio 2.14) extracted.
+
+The outer crossings move by up to 3 mV, through the junctions of the drawn sources and drains. The slower
+charging of g1 and g0 widens the skew window by 19 % at tt and 24 % at ss, because a given skew is a
+smaller part of the released node's rise. It lengthens the shortest writing pulse by 24 and 28 % and the
+toggle period by 25 %.
+signoff's spec check passes every row of both configurations on the extracted latch (run: `signoff run` of
+both, in the extraction issue), and the mismatch rows below too.
+
+## Skew bench
+
+The bench holds R=S=1, releases one input a number of 5 ps steps after the other, and reads g1 and g0
+200 ns later. Near the edge of the window the latch does not fall straight into a state. Its nodes first
+sit at the two unstable crossings and stay there for 100 ns or more before they leave for OP3, OP1 or
+OP5. Probe on the extracted latch at tt, S last, read 200 ns after the release:
+
+| skew (ps) | g1, g0 after 100 ns (V) | g1, g0 at the read (V) | after 1 us |
+|---|---|---|---|
+| 800 | 0.341, 0.741 | 0.543, 0.547 | OP3 |
+| 805 | 0.318, 0.772 | 0.243, 0.870 | OP1 |
+| 810 | 0.304, 0.792 | 0.225, 0.890 | OP1 |
+
+The bench of the latch layout issue took a release as landed wherever both nodes lay between 0.2 and 0.8
+of vdd, so it counted 805 ps (g1 at 0.202 of vdd) as the middle and gave 805 ps (run: `signoff sim
+signoff/inlaycell.toml skew --corner tt`, before the change). A node lingering at an unstable crossing also
+leaves its read-out near the switching point (g0 at 0.757 V against 0.746 V at tt). The bench now counts a
+release as landed only where the two nodes also lie within 0.1 of vdd of each other at the read.
+
+The read stays at 200 ns, and the step limit at 100 ps. A maximum step of 20 ps puts the edge between 800
+and 805 ps as 100 ps does, while 200 ps lets 805 ps land and 1 ns lets 820 ps land, since the longer steps
+damp the departure from the unstable point.
+
+The cost was one transient a step up to the first miss in each order, about 330 runs at tt and 400 at ss.
+The bench now visits every tenth step up to the first miss and then halves the last stride to one step,
+which took 21 runs an order at tt and 30 and 31 at ss. It also runs to 400 steps (2 ns), so ss gets a figure where the old
+bench stopped at its limit of 1000 ps. The search assumes that landing stops once and does not come back.
+A full sweep, with the stride set to one step, gave the same windows on the extracted latch in both
+orders, 800 ps at tt and 1255 and 1265 ps at ss, in 293 s and 488 s against 37 s and 48 s for the search (runs:
+`signoff sim signoff/inlaycell.toml skew --corner tt` and `--corner ss`, both benches, on a machine shared
+with other runs). tests/test_benches.py keeps a band of misses narrower than a stride inside the window as
+a listed miss.
 
 ## Mismatch
 
 Run: `signoff sim signoff/trsd_1-pvt.toml hold --schematic --corner C --at temp=T --at vdd=V --samples 30`
-at each point below, counting the samples in which any hold row fails. The first search's sizing was run
-with the same bench, corners and count of samples while it was cells/trsd_1.cir. Three of its points (fs at
+at each point below, counting the samples in which any hold row fails. The first search's sizing was run with the same bench, corners and count of samples while it was cells/trsd_1.cir. Three of its points (fs at
 1.32 V and 125 C, sf at 1.08 V and 125 C, ff at 1.32 V and 125 C) went through a copy of the configuration
 under another name, and so with other seeds.
 
@@ -215,18 +287,25 @@ under another name, and so with other seeds.
 The first search's sizing lost the middle state at the cold, slow, low-supply point, and OP1 or OP5 at
 fs, 1.32 V, 125 C, where its noise margins were 12 mV and 1.1 mV. Its smallest gates, the cross-coupled
 NMOS (0.155 um2) and the PMOS loads (0.164 um2), are the ones that the new sizing puts two of in parallel,
-the NMOS longer as well. These 30-sample runs are a probe on the schematic, not the mismatch row, which
-comes with the layout.
+the NMOS longer as well. These 30-sample runs are a probe on the schematic.
+
+signoff/inlaycell.toml holds the middle state's four hold rows again with `samples = 30`, at tt on the
+extracted latch. In the signoff run of the extraction issue all 30 samples held: Q1 and Q0 at least 0.9927
+of vdd after OP3, the lower g node at least 0.429 and the higher at most 0.477 of vdd. The same bench with
+30 samples on the extracted latch (the run above without `--schematic`) failed no sample at any of the
+eight points. Its worst figures there were a low Q of 0.0128 of vdd after OP5 at fs, 1.32 V, 125 C, a Q
+of 0.9893 after OP3 and a higher g node of 0.551 of vdd, both at sf, 1.08 V, 125 C, and a lower g node of
+0.402 at fs, 1.08 V, -40 C.
 
 ## What the sizing gives up
 
-- Write time. The shortest writing R pulse is 1195 ps at tt and 1775 ps at ss, against 766 and 903 ps, and
-  2.7 ns at the worst point of the grid. The highest toggle rate falls from 500 to 156 MHz at tt and from
+- Write time. The shortest writing R pulse is 1195 ps at tt and 1795 ps at ss on the schematic, against
+  766 and 903 ps, and 3.3 ns at the worst point of the grid on the extracted latch. The highest toggle rate falls from 500 to 156 MHz at tt and from
   250 to 100 MHz at ss.
 - Area. The cell has 20 devices against 14. The NMOS row carries 2 x (3.08 + 2 x 0.28 + 4.0 + 0.13) =
   15.5 um of gate length against 2 x (2.0 + 0.13 + 2.0 + 0.13) = 8.5 um, and the PMOS row
   2 x (1.25 + 2 x 0.13 + 2 x 0.26) = 4.1 um against 2 x (0.13 + 0.5 + 0.13) = 1.5 um.
-- Skew window. 670 ps at tt against 685 ps, far above the 25 ps row.
+- Skew window. 670 ps at tt on the schematic against 685 ps, far above the 25 ps row.
 
 Static current is not among the costs. It falls at OP3 (6.31 uA at tt against 10.0) and stays a few nA at
 OP1 and OP5, up to 19 nA at ss.
