@@ -215,11 +215,13 @@ def test_hold_reads_one_microsecond_after_the_release(tmp_path, shift, q1):
     assert figures["q1_op1"] == pytest.approx(q1, abs=1e-6)
 
 
-def test_hold_without_g1_prints_no_figure(tmp_path):
-    figures, log, returncode = run_deck(tmp_path, "hold.sp", latch(g1_node="gx"))
+@pytest.mark.parametrize("deck, message", [("hold.sp", "a level could not be read"),
+                                           ("toggle.sp", "the levels of a write could not be read")])
+def test_without_g1_prints_no_figure(tmp_path, deck, message):
+    figures, log, returncode = run_deck(tmp_path, deck, latch(g1_node="gx"))
     assert figures == {}
     assert "no such vector as v(xdut.g1)" in log
-    assert "no figure: a level could not be read" in log
+    assert f"no figure: {message}" in log
     assert returncode != 0
 
 
@@ -319,14 +321,6 @@ def test_toggle_last_state_is_read_again_200_ns_later(tmp_path, crossing, landed
     # after the last write ends at 130 ns; that state is read again at 340 ns
     drift = f"1p * 0.25 / {crossing}n"
     assert toggle_middle(tmp_path, hold=drift) == (50 if landed else 0)
-
-
-def test_toggle_without_g1_prints_no_figure(tmp_path):
-    figures, log, returncode = run_deck(tmp_path, "toggle.sp", latch(g1_node="gx"))
-    assert figures == {}
-    assert "no such vector as v(xdut.g1)" in log
-    assert "no figure: the levels of a write could not be read" in log
-    assert returncode != 0
 
 
 def test_toggle_run_cut_short_prints_no_figure(tmp_path):
