@@ -83,7 +83,9 @@ each moved gate stays on g1, its drain tied to its source, because the gate curr
 otherwise shift the low node. Without the replica, OP1's crossing at tt lay 8 mV below the closed latch's
 operating point on the first search's sizing (tests/test_openloop.py compares the three stable crossings
 with an .op of the closed latch to within 5 mV). The table of every point is
-build/openloop-pvt/trsd_1/points.csv.
+build/openloop-pvt/trsd_1/points.csv. `make openloop` reads the extracted netlist once the latch is drawn,
+and `--schematic` the schematic. The margins below are the same to the mV on both (runs of the extraction
+issue).
 
 Two margins are read at each point. The middle margin is the distance from the middle crossing to the
 nearer of its two unstable neighbours. The noise margin of a state is the depth of the shallower lobe of
