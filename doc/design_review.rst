@@ -271,8 +271,8 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        temperature and supply
      - ``inlaycell openloop cells/trsd_1.cir --config signoff/trsd_1-pvt.toml``: 45 of 45 points hold on
        the extracted latch and on the schematic (``--schematic``), least middle margin 66.9 mV at ss,
-       1.08 V, -40 C on both; ``signoff run signoff/trsd_1-pvt.toml`` in the extraction issue: all 32 rows
-       met on the extracted latch, the pvt_* rows at all 45 points; tests/test_openloop.py for the margins,
+       1.08 V, -40 C on both; ``signoff run signoff/trsd_1-pvt.toml`` in the extraction issue: all 33 rows
+       met on the extracted latch, the open-loop and hold rows at all 45 points; tests/test_openloop.py for the margins,
        the grid and the window
      - answered
    * - DR30
@@ -390,11 +390,11 @@ check caught strap_cut, strap_cut_ptap, rule_lowered and diode_open, which close
 all 20 locked rows on the extracted trsd_1 at tt and ss, and ``signoff run signoff/trsd_1-pvt.toml`` met all
 32 of its rows on the extracted latch, the pvt_* rows at every point of the 45.
 
-The extraction issue (2026-12-20) ran both configurations on 8 cores. ``signoff run
-signoff/inlaycell.toml`` passed drc, abutment, lvs, pex, lef, original, rebuilt, spec (24 of 24 rows, the
-four mismatch rows among them) and faults, which caught all five faults, rs_swapped by
-spec:truth_r1s0_q1 with Q1 at 1 x vdd. ``signoff run signoff/trsd_1-pvt.toml`` met all 32 of its rows.
-Both ended SIGNOFF OPEN, with routed, logic, liberty and arcs open.
+In the extraction issue's CI run (2026-12-20), ``signoff run signoff/inlaycell.toml`` passed drc,
+abutment, lvs, pex, lef, original, rebuilt, spec (24 of 24 rows, the four mismatch rows among them) and
+faults, which caught all five faults, rs_swapped by spec:truth_r1s0_q1 with Q1 at 1 x vdd.
+``signoff run signoff/trsd_1-pvt.toml`` met all 33 of its rows, among them pvt_skew_window_cold, whose
+least is 245 ps at ss, 1.08 V, -40 C. Both ended SIGNOFF OPEN, with routed, logic, liberty and arcs open.
 
 DR6 deviation. The kit's maximal deck has two blocks whose one number disagrees with their output text:
 Rsil.c (block 1.0, text 0.00) and LBE.b2 (block 250000, text 30000). Stopping on them, as the fix asks,

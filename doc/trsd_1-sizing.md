@@ -174,7 +174,8 @@ lingers between its unstable crossings for up to 100 ns and then settles in OP3,
 ## Over the grid
 
 signoff/trsd_1-pvt.toml holds the open-loop figures (crossings, both peaks, valley, and the margins as
-stretch rows) and the hold figures at all 45 points. Run: `signoff run signoff/trsd_1-pvt.toml` on the
+stretch rows) and the hold figures at all 45 points, and the skew window at 1.08 V and -40 C on each
+corner. Run: `signoff run signoff/trsd_1-pvt.toml` on the
 extracted latch, in the extraction issue. Every figure of the table is the same on the schematic (the run
 of the sizing issue) to the digits shown, except the T peak above the middle crossing, which is 2.061 there.
 
@@ -197,6 +198,21 @@ The same run judges the locked rows at each of the five corners at its own suppl
 1.32 V and -40 C, sf and fs at 1.2 V and 25 C, tt and ss as locked). All pass on the extracted latch. The
 skew window is 800 ps at tt, 905 ps at ff, 665 ps at sf, 1045 ps at fs and 1255 ps at ss, and the
 load-width window ratio is at least 4.92 at every corner.
+
+The skew window follows the middle margin. It is least cold and at low supply, and it reaches the bench's
+limit of 2000 ps at 125 C on ff and fs. Run: `signoff sim signoff/trsd_1-pvt.toml skew --at
+temp=-40,25,125 --at vdd=1.08,1.2,1.32` on the extracted latch, the lesser order at each point, in ps:
+
+| process | 1.08 V -40 C | 1.08 V 25 C | 1.08 V 125 C | 1.2 V -40 C | 1.2 V 25 C | 1.2 V 125 C | 1.32 V -40 C | 1.32 V 25 C | 1.32 V 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 365 | 640 | 1525 | 495 | 800 | 1690 | 635 | 960 | 1835 |
+| ss | 245 | 475 | 1255 | 370 | 620 | 1450 | 500 | 780 | 1630 |
+| ff | 590 | 950 | 1985 | 755 | 1125 | 2000 | 905 | 1270 | 2000 |
+| sf | 305 | 520 | 1210 | 425 | 665 | 1380 | 550 | 810 | 1525 |
+| fs | 485 | 860 | 2000 | 640 | 1045 | 2000 | 800 | 1215 | 2000 |
+
+The least is 245 ps at ss, 1.08 V, -40 C. The whole grid took 34 minutes of one thread, so
+signoff/trsd_1-pvt.toml holds the row pvt_skew_window_cold at 1.08 V and -40 C on each corner only.
 
 The shortest R pulse that writes OP1 from OP5 grows with temperature, as the middle margin does. Run:
 `signoff sim signoff/trsd_1-pvt.toml pulse --at temp=-40,25,125 --at vdd=1.08,1.2,1.32`, on the extracted
@@ -298,6 +314,11 @@ of vdd after OP3, the lower g node at least 0.429 and the higher at most 0.477 o
 eight points. Its worst figures there were a low Q of 0.0128 of vdd after OP5 at fs, 1.32 V, 125 C, a Q
 of 0.9893 after OP3 and a higher g node of 0.551 of vdd, both at sf, 1.08 V, 125 C, and a lower g node of
 0.402 at fs, 1.08 V, -40 C.
+
+The skew window under mismatch was probed the same way. Run: `signoff sim signoff/inlaycell.toml skew
+--corner tt --samples 30` on the extracted latch. The least window of the 30 samples is 610 ps (R last;
+650 ps with S last), against 800 ps without mismatch, and its standard deviation is 77 ps. The run took
+19 minutes of one thread, so no row holds it.
 
 ## What the sizing gives up
 
