@@ -293,7 +293,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - .ci/run under ``taskset -c 0,1`` on a clean clone, in the closing note of each issue; the full
        sweep against the search at tt and ss (doc/trsd_1-sizing.md, Skew bench); tests/test_benches.py
        for the search on stand-ins
-     - answered for the spec check (CI_TIMES); open for characterisation: ``brief:tool:char``
+     - answered for the spec check: on a clean clone held to two cores, .ci/run took 622 s in the
+       extraction issue against 1659 s in the latch layout issue, and signoff's spec check 109 s and 285 s
+       against 410 s and 1074 s; open for characterisation: ``brief:tool:char``
    * - DR32
      - latch_rows at 17 sites: node columns lie at most 0.17 um apart, so wires of two nets on neighbouring
        nodes break M1.b without sharing a node, and negotiation over nodes alone sees no conflict

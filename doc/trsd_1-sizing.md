@@ -240,6 +240,12 @@ signoff/inlaycell.toml truth hold skew static toggle pulse --corner tt` and `--c
 | toggle, highest write rate (MHz) | 156 | 125 | 100 | 80 |
 | shortest R pulse that writes OP1 from OP5 (ps) | 1195 | 1483 | 1795 | 2292 |
 
+Two of these figures were checked by a second simulation on the extracted latch at tt. An .op of the
+closed latch, started at each state with .nodeset, draws 6.309 uA at OP3 and 0.0022 uA at OP1, against
+the static bench's 6.3095 and 0.0021 uA, the mean over the tenth microsecond of the hold. A transient of
+single R pulses from OP5, read up to 1 us after R falls, writes OP1 at 1483 ps and leaves OP3 at 1478 ps,
+where the pulse bench's bisection gives 1483 ps.
+
 Over all 45 points of the grid, both netlists keep five crossings, and the least middle margin is 66.9 mV,
 at ss, 1.08 V, -40 C. The load-width window over the whole grid is 0.812 to 1.625 (ratio 2.00) on the
 schematic and 0.758 to 1.625 (ratio 2.14) extracted.
