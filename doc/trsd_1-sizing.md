@@ -276,19 +276,19 @@ signoff/inlaycell.toml skew --corner tt`, before the change). A node lingering a
 leaves its read-out near the switching point (g0 at 0.757 V against 0.746 V at tt). The bench now counts a
 release as landed only where the two nodes also lie within 0.1 of vdd of each other at the read.
 
-The read stays at 200 ns, and the step limit at 100 ps. A maximum step of 20 ps puts the edge between 800
-and 805 ps as 100 ps does, while 200 ps lets 805 ps land and 1 ns lets 820 ps land, since the longer steps
-damp the departure from the unstable point.
+The read stays at 200 ns, and the maximum time step at 100 ps. A maximum step of 20 ps puts the edge
+between 800 and 805 ps as 100 ps does, while 200 ps lets 805 ps land and 1 ns lets 820 ps land, since the
+longer steps damp the departure from the unstable point.
 
 The cost was one transient a step up to the first miss in each order, about 330 runs at tt and 400 at ss.
 The bench now visits every tenth step up to the first miss and then halves the last stride to one step,
-which took 21 runs an order at tt and 30 and 31 at ss. It also runs to 400 steps (2 ns), so ss gets a figure where the old
-bench stopped at its limit of 1000 ps. The search assumes that landing stops once and does not come back.
-A full sweep, with the stride set to one step, gave the same windows on the extracted latch in both
-orders, 800 ps at tt and 1255 and 1265 ps at ss, in 293 s and 488 s against 37 s and 48 s for the search (runs:
-`signoff sim signoff/inlaycell.toml skew --corner tt` and `--corner ss`, both benches, on a machine shared
-with other runs). tests/test_benches.py keeps a band of misses narrower than a stride inside the window as
-a listed miss.
+which took 21 runs an order at tt and 30 and 31 at ss. It also runs to 400 steps (2 ns), so ss gets a
+figure where the old bench stopped at its limit of 1000 ps. The search assumes that landing stops once
+and does not come back. A full sweep, with the stride set to one step, gave the same windows on the
+extracted latch in both orders, 800 ps at tt and 1255 and 1265 ps at ss. It took 293 s and 488 s against
+37 s and 48 s for the search (runs: `signoff sim signoff/inlaycell.toml skew --corner tt` and `--corner
+ss`, both benches, on a machine shared with other runs). tests/test_benches.py keeps a band of misses
+narrower than a stride inside the window as a listed miss.
 
 ## Mismatch
 
