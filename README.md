@@ -76,10 +76,10 @@ is drawn, and the schematic until then or with `--schematic`, and says which it 
 The benches under benches/ (truth, hold, skew, static, toggle, pulse) are plain ngspice decks that signoff
 runs. The skew bench releases R=S=1 with one input late by a number of 5 ps steps, in either order, and
 reads the g nodes 200 ns later. A release lands only if both nodes have met at the middle by then. Near
-the edge of the window the latch lingers with its nodes at the two unstable crossings for up to 200 ns,
-which a band alone would read as the middle. The bench visits every tenth step up to the first miss and then
-halves the last stride, so it finds the edge to one step in about 25 runs an order instead of one run a
-step. tests/test_benches.py runs the decks on behavioural stand-ins for the latch.
+the edge of the window the latch lingers with its nodes at the two unstable crossings for 100 ns or more,
+which a band alone would read as the middle. The bench visits every tenth step up to the first miss and
+then halves the last stride, so it finds the edge to one step in 21 to 31 runs an order instead of one run
+a step. tests/test_benches.py runs the decks on behavioural stand-ins for the latch.
 While designing, `signoff sim signoff/inlaycell.toml truth --schematic --corner ss` runs one of them.
 Every ngspice run of the tool itself goes through src/inlaycell/spice.py, which writes a .spiceinit with
 the kit's OSDI models into each run folder and runs ngspice with HOME unset, one thread a run.
