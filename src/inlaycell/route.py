@@ -243,7 +243,7 @@ class Negotiation:
         self.steps = {}            # net -> [Step]
         self.vias_at = {}          # (i, j) -> {net: count} of routed Via1
         self._wires, self._vias, self._spots, self._via_near = {}, {}, None, {}
-        self._near, self.version = {}, 0   # conflicts of a step, kept until a route goes in or out
+        self._near = {}            # conflicts of a step, kept until a route goes in or out
 
     # hard checks, the same in every pass
 
@@ -367,8 +367,8 @@ class Negotiation:
 
     def near(self, net, used, footprint, via=None):
         key = (used, footprint, via)
-        cached = self._near.get(key)
-        if cached is None or cached[0] != self.version:
+        found = self._near.get(key)
+        if found is None:
             found = set()
             for node in used:
                 found.update(self.claims.get(node, ()))
@@ -377,8 +377,8 @@ class Negotiation:
             if via is not None:
                 for node in self.via_neighbours(*via):
                     found.update(self.vias_at.get(node, ()))
-            cached = self._near[key] = (self.version, found)
-        return cached[1] - {net}
+            self._near[key] = found
+        return found - {net}
 
     def charge(self, net, base, entered, used, footprint=None, via=None):
         """A step's cost: its base cost grown by the history of the node it enters and by the present use."""
@@ -395,7 +395,7 @@ class Negotiation:
         self._tally(net, self.steps.pop(net, []), -1)
 
     def _tally(self, net, steps, change):
-        self.version += 1
+        self._near.clear()
         for step in steps:
             for node in step.used:
                 _count(self.uses, node, net, change)
