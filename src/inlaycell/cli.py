@@ -34,6 +34,27 @@ def main(argv=None):
     openloop.add_argument("--no-window", action="store_true", help="scale 1 only, with no sweep of the loads' width")
     openloop.add_argument("--schematic", action="store_true", help="the schematic even where the cell is drawn")
 
+    char = sub.add_parser("char", help="Liberty tables of one cell from its extracted netlist")
+    char.add_argument("netlist", help="the cell's schematic, cells/NAME.cir")
+    char.add_argument("--corner", default="tt,ss", help="corners of the limits file, such as tt,ss")
+    char.add_argument("--extracted", help="the netlist to simulate (default build/extracted/NAME.spice)")
+    char.add_argument("--lef", help="the LEF that gives the area (default build/lef/NAME.lef)")
+    char.add_argument("--runs", default="build/char", help="folder of the ngspice runs")
+    char.add_argument("--workers", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    char.add_argument("-o", "--out", default="build/lib", help="writes OUT/NAME/CORNER.lib")
+
+    views = sub.add_parser("views", help="merged Liberty, Verilog and CDL of characterised cells")
+    views.add_argument("cells", nargs="+", help="cell names, in the order of the library")
+    views.add_argument("--corner", default="tt,ss", help="corners to merge; Verilog takes the first")
+    views.add_argument("-o", "--out", default="build")
+
+    sheet = sub.add_parser("datasheet", help="one page a cell, beside the kit's cell of the same function")
+    sheet.add_argument("cells", nargs="+")
+    sheet.add_argument("--corner", default="tt,ss")
+    sheet.add_argument("--lib", default="build/lib", help="folder of the merged Liberty")
+    sheet.add_argument("--runs", default="build/datasheets/runs", help="folder of the kit cells' ngspice runs")
+    sheet.add_argument("-o", "--out", default="build/datasheets")
+
     # argparse reads a value such as -40,25 as an option, so it is joined to its option first
     argv = sys.argv[1:] if argv is None else list(argv)
     for index in range(len(argv) - 1, 0, -1):
@@ -51,6 +72,12 @@ def main(argv=None):
             if args.signoff and any((args.corner, args.config, args.vdd, args.temp)):
                 parser.error("openloop --signoff takes its point from signoff, not from "
                              "--corner, --config, --vdd or --temp")
+        elif args.command == "char":
+            from inlaycell.char import run as module
+        elif args.command == "views":
+            from inlaycell import views as module
+        elif args.command == "datasheet":
+            from inlaycell import datasheet as module
         else:
             from inlaycell import synth as module
         return module.run(args) or 0

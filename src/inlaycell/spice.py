@@ -34,6 +34,7 @@ class Run:
     name: str
     deck: str                      # the deck's text, with no models and no .end
     outputs: list = field(default_factory=list)   # files that the deck writes with wrdata
+    measures: list = field(default_factory=list)  # .meas names that the run must print
 
 
 @dataclass
@@ -197,8 +198,9 @@ def ngspice():
 def run(job, folder, pdk=None):
     """Runs one deck in its own folder with HOME unset, and reads back the files it writes.
 
-    Returns {output name: numpy array}. A run that fails, or leaves an output missing or empty,
-    stops with the deck's path.
+    Returns {output name: numpy array} and {measure name: float}. A run that fails, leaves an output
+    missing or empty, or prints a measure twice, not at all or as other than a number, stops with the
+    deck's path.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -231,6 +233,26 @@ def run(job, folder, pdk=None):
         if not np.all(np.isfinite(data)):
             raise Stop(f"{deck}: {output} holds a NaN or an infinity")
         results[output] = data
+
+    wanted = {name.lower() for name in job.measures}
+    printed = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"(\w+)\s+=\s+(\S+)", line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        if match.group(1).lower() in printed:
+            raise Stop(f"{deck}: measure {match.group(1)} is printed twice")
+        printed[match.group(1).lower()] = match.group(2)
+    for name in job.measures:
+        if name.lower() not in printed:
+            raise Stop(f"{deck}: measure {name} is not printed")
+        try:
+            figure = float(printed[name.lower()])
+        except ValueError:
+            figure = math.nan
+        if not math.isfinite(figure):
+            raise Stop(f"{deck}: measure {name} reads '{printed[name.lower()]}', not a number")
+        results[name] = figure
     return results
 
 

@@ -1,0 +1,77 @@
+import re
+import sys
+import time
+from pathlib import Path
+
+from inlaycell import netlist, spice
+from inlaycell.char import decks, logic, tables
+from inlaycell.errors import Stop
+from inlaycell.write import liberty
+
+
+def kind_of(path):
+    """filler, tap or logic, from the schematic's *.CLASS line."""
+    text = Path(path).read_text(encoding="utf-8")
+    found = re.search(r"^\*\.CLASS\s+CORE\s+(\w+)", text, re.M | re.I)
+    if not found:
+        return "logic"
+    classes = {"SPACER": "filler", "WELLTAP": "tap"}
+    if found.group(1).upper() not in classes:
+        raise Stop(f"{path}: *.CLASS CORE {found.group(1)} is not a class that char knows (SPACER, WELLTAP)")
+    return classes[found.group(1).upper()]
+
+
+def area(lef, cell):
+    """Width times height from the LEF's SIZE, in um2."""
+    try:
+        text = Path(lef).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise Stop(f"{lef}: no such LEF; draw the cell first (make gds CELLS={cell})") from None
+    found = re.search(rf"^MACRO\s+{re.escape(cell)}\b.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M | re.S)
+    if not found:
+        raise Stop(f"{lef}: MACRO {cell} gives no SIZE")
+    return float(found.group(1)) * float(found.group(2))
+
+
+def rows(found, netlist_path, subckt, ports, corner, slews=range(len(decks.SLEWS))):
+    return [decks.Row(arc, side, slew, str(netlist_path), subckt, ports, corner)
+            for arc in found.arcs for side in arc.sides for slew in slews]
+
+
+def characterise(found, netlist_path, subckt, corner, folder, workers=None):
+    """Every table of one cell at one corner, and its leakage in every input state."""
+    ports = decks.ports_of(netlist_path, subckt)
+    planned = rows(found, netlist_path, subckt, ports, corner)
+    jobs = [decks.timing(row) for row in planned] + [decks.leakage(found, netlist_path, subckt, ports, corner)]
+    results = spice.run_all(jobs, folder, f"char {subckt} {corner.name}", workers=workers)
+    grids = tables.assemble(planned, results[:-1], folder)
+    return grids, tables.leakage(found, results[-1], corner.vdd)
+
+
+def run(args):
+    schematic = Path(args.netlist)
+    cell = netlist.read(schematic)
+    kind = kind_of(schematic)
+    size = area(args.lef or f"build/lef/{cell.name}.lef", cell.name)
+    out = Path(args.out)
+
+    for corner in spice.corners(args.corner.split(",")):
+        began = time.monotonic()
+        target = out / cell.name / f"{corner.name}.lib"
+        if kind != "logic":
+            if cell.devices:
+                raise Stop(f"{schematic}: {cell.name} is a {kind} cell and holds devices")
+            done = tables.Characterised(cell.name, corner, size, kind)
+        else:
+            found = logic.read(cell)
+            extracted = Path(args.extracted or f"build/extracted/{cell.name}.spice")
+            if not extracted.is_file():
+                raise Stop(f"{extracted}: no extracted netlist; char reads the one that signoff extracts "
+                           f"(make extract)")
+            folder = Path(args.runs) / cell.name / corner.name
+            grids, leakages = characterise(found, extracted, cell.name, corner, folder, args.workers)
+            done = tables.cell(found, corner, size, grids, leakages)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(liberty.library(corner, [liberty.cell(done)]), encoding="utf-8")
+        print(f"char {cell.name} {corner.name}: {target} in {time.monotonic() - began:.1f} s", file=sys.stderr)
+    return 0

@@ -1,0 +1,6 @@
+library (extra) {
+  cell (inv) {
+    area : 1.0;
+  }
+  }
+}

@@ -1,0 +1,8 @@
+library (semicolon) {
+  cell (inv) {
+    pin (A) {
+      direction : input
+      capacitance : 0.002;
+    }
+  }
+}

@@ -1,0 +1,10 @@
+library (unclosed) {
+  cell (inv) {
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+  }
+}
