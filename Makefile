@@ -41,7 +41,9 @@ gds:
 	$(TOOL) synth $(CELLS:%=cells/%.cir) --rules $(RULES) --template $(TEMPLATE) -o build
 
 # DRAWN AND EXTRACTED CELLS
-# One rule a cell, so that a cut run of make lib resumes where it stopped
+# One rule a cell, so that a cut run of make lib resumes where it stopped. Nothing built is intermediate,
+# because make would otherwise delete the GDS that signoff reads once the extracted netlist is made.
+.SECONDARY:
 build/gds/%.gds build/lef/%.lef: cells/%.cir $(SYNTH_SOURCES)
 	$(TOOL) synth $< --rules $(RULES) --template $(TEMPLATE) -o build
 

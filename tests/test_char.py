@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 from pathlib import Path
@@ -258,3 +259,14 @@ def test_a_fragment_of_another_corner_stops():
 def test_library_names_follow_the_kits_form():
     assert liberty.name(spice.Corner("ff", "ff", 1.32, -40)) == "inlaycell_ff_1p32V_m40C"
     assert liberty.name(spice.Corner("ss", "ss", 1.08, 125)) == "inlaycell_ss_1p08V_125C"
+
+
+def test_a_cell_with_no_extracted_netlist_stops(tmp_path):
+    lef = tmp_path / "invgr_1.lef"
+    lef.write_text("MACRO invgr_1\n  SIZE 1.920 BY 5.040 ;\nEND invgr_1\n")
+    args = argparse.Namespace(netlist=str(ROOT / "cells/invgr_1.cir"), corner="tt", lef=str(lef),
+                              extracted=str(tmp_path / "invgr_1.spice"), runs=str(tmp_path / "runs"),
+                              workers=1, out=str(tmp_path / "lib"))
+    with pytest.raises(Stop, match="invgr_1.spice: no extracted netlist"):
+        run.run(args)
+    assert not (tmp_path / "lib").exists()

@@ -11,8 +11,7 @@ from inlaycell.errors import Stop
 from inlaycell.kit import kit_folder
 from inlaycell.write import liberty
 
-# the table point of every comparison, the middle of the kit's grid
-SLEW, LOAD = 3, 3
+SLEW = LOAD = decks.MIDDLE
 KIT_CELLS = {"invgr_1": "sg13g2_inv_1", "a21oigr_1": "sg13g2_a21oi_1", "fillgr_1": "sg13g2_fill_1"}
 KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 STDCELL = "libs.ref/sg13g2_stdcell"
@@ -58,13 +57,11 @@ def kit_run(found, kit, corner, folder):
     planned = char.rows(found, path, kit, ports, corner, slews=[SLEW])
     jobs = [decks.timing(row) for row in planned] + [decks.leakage(found, path, kit, ports, corner)]
     results = spice.run_all(jobs, folder, f"datasheet {kit} {corner.name}")
-    points = {}
+    sides = {}
     for row, result in zip(planned, results):
-        point = tables.point(result, LOAD, row, f"{folder}/{row.name()}")
-        key = (row.arc.pin, row.arc.output)
-        if key in points:
-            point = {name: max(value, points[key][name]) for name, value in point.items()}
-        points[key] = point
+        sides.setdefault((row.arc.pin, row.arc.output), []).append(tables.point(result, LOAD, row, f"{folder}/{row.name()}"))
+    points = {key: {name: float(tables.worst(measured, name)) for name in measured[0]}
+              for key, measured in sides.items()}
     states = tables.leakage(found, results[-1], corner.vdd)
     return points, sum(power for _, power in states) / len(states)
 

@@ -1,10 +1,9 @@
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from inlaycell.errors import Stop
+from inlaycell.errors import Stop, read_text
 
 TOKEN = re.compile(r"""
     (?P<space>[ \t\r\f\v]+)
@@ -64,14 +63,7 @@ class Group:
 
 def read(path):
     """The library group of a Liberty file."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise Stop(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise Stop(f"{path}: cannot read: {error}") from None
-    return parse(text, str(path))
+    return parse(read_text(path), str(path))
 
 
 def tokens(text, where):

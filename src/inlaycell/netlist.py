@@ -1,10 +1,9 @@
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import networkx as nx
 
-from inlaycell.errors import Stop
+from inlaycell.errors import Stop, read_text
 
 MODELS = {
     "sg13_lv_nmos": "nmos",
@@ -99,14 +98,8 @@ def logical_lines(text, where):
 
 
 def read(path):
-    path = Path(path)
     where = str(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise Stop(f"{where}: no such netlist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise Stop(f"{where}: cannot read: {error}") from None
+    text = read_text(path, "netlist")
     lines = logical_lines(text, where)
     last_line = max(1, len(text.splitlines()))
 

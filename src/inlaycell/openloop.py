@@ -10,7 +10,7 @@ import networkx as nx
 import numpy as np
 
 from inlaycell import rules, spice
-from inlaycell.errors import Stop
+from inlaycell.errors import Stop, read_text
 from inlaycell.netlist import SUPPLIES, logical_lines, number
 
 STEPS = 600                  # DC sweep points over 0 to vdd, past the first
@@ -132,11 +132,7 @@ def figures(vin, vout, vdd, steps=STEPS):
 
 def read_subckt(path):
     """The one .subckt of a schematic or extracted netlist, with its MOS found by model name."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise Stop(f"{path}: no such netlist") from None
+    text = read_text(path, "netlist")
     cell = None
     for line, card in logical_lines(text, str(path)):
         tokens = re.sub(r"\s*=\s*", "=", card).split()

@@ -7,8 +7,7 @@ from inlaycell.char import decks
 from inlaycell.errors import Stop
 from inlaycell.write import cdl, liberty, verilog
 
-# the table point of every specify delay and of the datasheets' comparisons
-POINT = (decks.SLEWS[3], decks.LOADS[3])
+POINT = (decks.SLEWS[decks.MIDDLE], decks.LOADS[decks.MIDDLE])
 
 
 def run(args):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from inlaycell import spice
-from inlaycell.errors import Stop
+from inlaycell.errors import Stop, read_text
 from inlaycell.netlist import logical_lines
 
 # The kit's own index points (TIMING_DELAY_7x7ds1 and POWER_7x7ds1 of the sg13g2_stdcell Liberty)
@@ -12,6 +12,7 @@ LOWER, UPPER = 0.2, 0.8          # slew thresholds, as fractions of vdd
 START = 0.1                      # ns before the first edge, from the operating point
 SETTLE = 10.0                    # ns after a full input ramp for the slowest output to reach its rail
 SETTLED = 0.02                   # an output within this fraction of vdd of its rail has landed
+MIDDLE = 3                       # the index, in both tables, of the Verilog delays and the datasheets' point
 
 
 @dataclass
@@ -38,11 +39,7 @@ class Row:
 
 def ports_of(path, subckt):
     """The port order of one .subckt in a netlist file, which may hold several."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise Stop(f"{path}: no such netlist") from None
+    text = read_text(path, "netlist")
     for _, card in logical_lines(text, str(path)):
         tokens = card.split()
         if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == subckt.lower():

@@ -5,13 +5,13 @@ from pathlib import Path
 
 from inlaycell import netlist, spice
 from inlaycell.char import decks, logic, tables
-from inlaycell.errors import Stop
+from inlaycell.errors import Stop, read_text
 from inlaycell.write import liberty
 
 
 def kind_of(path):
     """filler, tap or logic, from the schematic's *.CLASS line."""
-    text = Path(path).read_text(encoding="utf-8")
+    text = read_text(path, "netlist")
     found = re.search(r"^\*\.CLASS\s+CORE\s+(\w+)", text, re.M | re.I)
     if not found:
         return "logic"
