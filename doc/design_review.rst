@@ -61,8 +61,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - medium
      - every tool writes under build/; ``make views`` copies into the committed folders; [[rebuilt]] pairs
        only what CI builds
-     - the sign-off run's rebuilt check
-     - answered for LEF; open for Liberty: ``brief:tool:char``
+     - the rebuilt check of the characterisation issue's CI run: 17 pairs equal, the LEFs, the Liberty of
+       tt and ss, the CDL, the Verilog and the datasheets, all rebuilt on a clean clone held to two cores
+     - answered; the ff Liberty stays out of lib/ until CI builds it (``brief:view:lib/inlaycell_ff_1p32V_m40C``)
    * - DR6
      - ``inlaycell rules`` on the shipped kit: 44 maximal blocks hold no number, 18 hold several, exact
        and max rules would be merged as minimums, and the JSON merge order was backwards
@@ -76,10 +77,12 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - 7 x 7 tables for the first five cells at two corners: 3,920 transient runs, 87 to 173 CPU-minutes,
        and a cut run keeps nothing
      - medium
-     - one Make rule a cell and a corner; .ic starts and one run a state change; faults build only
-       ``make gds``
-     - CI's time with characterisation, in the closing note of the issue that adds it
-     - open: ``brief:tool:char``
+     - one Make rule a cell and a corner; one deck a table row with an instance a load, so 8 runs a corner
+       for invgr_1 and 36 for a21oigr_1; .ic starts and one run a state change for the latch; faults build
+       only ``make gds``
+     - .ci/run on a clean clone held to two cores in the characterisation issue: 829 s in all, of which the
+       gates' characterisation at tt and ss took 188 s and signoff's arcs check 85 s
+     - answered for the gates; open for the latch: ``brief:tool:char``
    * - DR8
      - with Cont only at the rail strips, LU.d fires from 8.16 um of cell width; trsd_1 is estimated at
        5.8 to 8.6 um
@@ -295,7 +298,8 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        for the search on stand-ins
      - answered for the spec check: on a clean clone held to two cores, .ci/run took 622 s in the
        extraction issue against 1659 s in the latch layout issue, and signoff's spec check 109 s and 285 s
-       against 410 s and 1074 s; open for characterisation: ``brief:tool:char``
+       against 410 s and 1074 s; answered for the gates' characterisation, with .ci/run at 829 s in the
+       characterisation issue; open for the latch's: ``brief:tool:char``
    * - DR32
      - latch_rows at 17 sites: node columns lie at most 0.17 um apart, so wires of two nets on neighbouring
        nodes break M1.b without sharing a node, and negotiation over nodes alone sees no conflict
@@ -397,6 +401,13 @@ abutment, lvs, pex, lef, original, rebuilt, spec (24 of 24 rows, the four mismat
 faults, which caught all five faults, rs_swapped by spec:truth_r1s0_q1 with Q1 at 1 x vdd.
 ``signoff run signoff/trsd_1-pvt.toml`` met all 33 of its rows, among them pvt_skew_window_cold, whose
 least is 245 ps at ss, 1.08 V, -40 C. Both ended SIGNOFF OPEN, with routed, logic, liberty and arcs open.
+
+In the characterisation issue's CI run (2026-12-20, a clean clone held to two cores),
+``signoff run signoff/inlaycell.toml`` passed logic, liberty and arcs for invgr_1, a21oigr_1, tapgr and
+fillgr_1 at tt and ss, with trsd_1's items of those checks open on signoff/pending. The arcs check passed
+82 items: a delay and a slew of every table at one grid point, pin capacitance, three leakage states and
+the energy of each input. rebuilt passed 17 pairs, among them the Liberty and the datasheets that the run
+had made again, and every other check passed as before.
 
 DR6 deviation. The kit's maximal deck has two blocks whose one number disagrees with their output text:
 Rsil.c (block 1.0, text 0.00) and LBE.b2 (block 250000, text 30000). Stopping on them, as the fix asks,

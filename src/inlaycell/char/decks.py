@@ -47,8 +47,11 @@ def ports_of(path, subckt):
     raise Stop(f"{path}: no .subckt {subckt}")
 
 
-def connect(ports, wanted, where):
-    """The instance's nodes in port order. wanted maps a port to its node; supplies default to vdd_k and 0."""
+def connect(ports, pins, supply, where):
+    """The instance's nodes in port order: pins maps each signal port to its node, VDD goes to supply and VSS to 0."""
+    wanted = dict(pins)
+    wanted.update({port: supply for port in ports if port.upper() == "VDD"})
+    wanted.update({port: "0" for port in ports if port.upper() == "VSS"})
     missing = [p for p in wanted if p not in ports]
     if missing:
         raise Stop(f"{where}: port {missing[0]} is not a port of the netlist's .subckt ({' '.join(ports)})")
@@ -80,15 +83,12 @@ def timing(row):
         lines.append(f"vside side 0 {vdd:g}")
     measures = []
     for k, load in enumerate(LOADS):
-        wanted = {port: "0" for port in row.ports if port.upper() == "VSS"}
-        wanted.update({port: f"vdd{k}" for port in row.ports if port.upper() == "VDD"})
-        wanted.update({pin: ("side" if level else "0") for pin, level in row.side.items()})
-        wanted[arc.pin] = f"in{k}"
-        wanted[arc.output] = f"out{k}"
+        pins = {pin: ("side" if level else "0") for pin, level in row.side.items()}
+        pins.update({arc.pin: f"in{k}", arc.output: f"out{k}"})
         lines += [
             f"vdd{k} vdd{k} 0 {vdd:g}",
             f"vin{k} in{k} 0 pwl(0 0 {edges[0]:g}n 0 {edges[1]:g}n {vdd:g} {edges[2]:g}n {vdd:g} {edges[3]:g}n 0)",
-            f"x{k} {' '.join(connect(row.ports, wanted, row.netlist))} {row.subckt}",
+            f"x{k} {' '.join(connect(row.ports, pins, f'vdd{k}', row.netlist))} {row.subckt}",
             f"cload{k} out{k} 0 {load:g}p",
         ]
         middle, low, high = 0.5 * vdd, LOWER * vdd, UPPER * vdd
@@ -132,12 +132,10 @@ def leakage(logic, netlist, subckt, ports, corner):
              f".include '{Path(netlist).resolve()}'"]
     measures = []
     for k, vector in enumerate(logic.table):
-        wanted = {port: "0" for port in ports if port.upper() == "VSS"}
-        wanted.update({port: f"vdd{k}" for port in ports if port.upper() == "VDD"})
-        wanted.update({pin: (f"high{k}" if level else "0") for pin, level in zip(logic.inputs, vector)})
-        wanted.update({output: f"out{k}_{output}" for output in logic.outputs})
+        pins = {pin: (f"high{k}" if level else "0") for pin, level in zip(logic.inputs, vector)}
+        pins.update({output: f"out{k}_{output}" for output in logic.outputs})
         lines += [f"vdd{k} vdd{k} 0 {vdd:g}", f"vhigh{k} high{k} 0 {vdd:g}",
-                  f"x{k} {' '.join(connect(ports, wanted, netlist))} {subckt}"]
+                  f"x{k} {' '.join(connect(ports, pins, f'vdd{k}', netlist))} {subckt}"]
         for quantity, source in (("l", "vdd"), ("h", "vhigh")):
             measures.append(f"{quantity}_{k}")
             lines.append(f".meas tran {quantity}_{k} find i({source}{k}) at=1n")

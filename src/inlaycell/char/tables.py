@@ -6,7 +6,7 @@ from inlaycell.char import decks
 from inlaycell.char.logic import when
 from inlaycell.errors import Stop
 
-QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 @dataclass
@@ -97,24 +97,26 @@ def worst(grids, quantity):
     return np.max(np.stack([grid[quantity] for grid in grids]), axis=0)
 
 
-def cell(logic, corner, area, tables, leakages):
-    """The characterised cell: arcs with a when for each side state where there are several, and one
-    arc that covers them all."""
+def cell(logic, corner, area, measured, leakages):
+    """The characterised cell from assemble()'s tables.
+
+    An arc with several side states gets a timing group with a when for each, and one more that covers
+    them all.
+    """
     done = Characterised(logic.cell, corner, area, "logic", dict(logic.functions), list(logic.inputs))
     for arc in logic.arcs:
-        grids = [tables[(arc.pin, arc.output, tuple(side.items()))] for side in arc.sides]
-        timing_names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+        grids = [measured[(arc.pin, arc.output, tuple(side.items()))] for side in arc.sides]
         if len(arc.sides) > 1:
             for side, grid in zip(arc.sides, grids):
                 done.timings.append(Timing(arc.pin, arc.output, arc.sense, when(side),
-                                           {name: grid[name] for name in timing_names}))
+                                           {name: grid[name] for name in TIMING_TABLES}))
         done.timings.append(Timing(arc.pin, arc.output, arc.sense, "",
-                                   {name: worst(grids, name) for name in timing_names}))
+                                   {name: worst(grids, name) for name in TIMING_TABLES}))
         done.powers.append(Power(arc.pin, arc.output,
                                  {name: worst(grids, name) for name in ("rise_power", "fall_power")}))
 
     for pin in logic.inputs:
-        grids = [grid for (related, _, _), grid in tables.items() if related == pin]
+        grids = [grid for (related, _, _), grid in measured.items() if related == pin]
         if not grids:
             raise Stop(f"char {logic.cell}: input {pin} reaches no output, so it has no capacitance run")
         done.capacitance[pin] = tuple(float(np.mean([grid[f"{edge}_capacitance"] for grid in grids]))

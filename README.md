@@ -40,8 +40,8 @@ the routing passes and the nets in conflict after each pass.
 ## Set up and run
 
 Needs Python 3.11 or later, make, patch, `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and
-KLayout, Magic, netgen, ngspice and Icarus Verilog on PATH. There are two commands, and each installs what it needs first
-(`pip install -e .`):
+KLayout, Magic, netgen, ngspice and Icarus Verilog on PATH. There are two commands, and each installs what
+it needs first (`pip install -e .`):
 
     mkdir -p build && make lib > build/lib.log 2>&1 &   # the main job, in the background; tail -f build/lib.log
     make test                                          # the tests (pytest)
@@ -49,7 +49,8 @@ KLayout, Magic, netgen, ngspice and Icarus Verilog on PATH. There are two comman
 `make lib` regenerates the kit's rules under build/ and compares them with the committed fixture, draws
 every cell (build/gds, build/lef), extracts each through signoff (build/extracted), characterises the gates
 at tt and ss (build/lib/CELL/CORNER.lib, one Make rule a cell and a corner, so a cut run resumes), merges
-the Liberty of each corner, writes Verilog and CDL, and writes the datasheets (build/datasheets).
+the Liberty of each corner, writes Verilog and CDL, and writes the datasheets (build/datasheets). On a
+clean clone held to two cores it takes about 8 minutes (the characterisation issue's CI run).
 
 Other targets are `make gds CELLS="invgr_1"` (draws only, and never rereads the kit's rules, extracts or
 characterises), `make rules`, `make extract`, `make char`, `make views` (copies build/lef, the merged
