@@ -41,9 +41,7 @@ gds:
 	$(TOOL) synth $(CELLS:%=cells/%.cir) --rules $(RULES) --template $(TEMPLATE) -o build
 
 # DRAWN AND EXTRACTED CELLS
-# One rule a cell, so that a cut run of make lib resumes where it stopped. Nothing built is intermediate,
-# because make would otherwise delete the GDS that signoff reads once the extracted netlist is made.
-.SECONDARY:
+# One rule a cell, so that a cut run of make lib resumes where it stopped
 build/gds/%.gds build/lef/%.lef: cells/%.cir $(SYNTH_SOURCES)
 	$(TOOL) synth $< --rules $(RULES) --template $(TEMPLATE) -o build
 
@@ -73,7 +71,10 @@ DATASHEETS := $(VIEWED:%=build/datasheets/%.md)
 $(DATASHEETS) &: $(LIBERTY) src/inlaycell/datasheet.py
 	$(TOOL) datasheet $(VIEWED) --corner $(subst $(space),$(comma),$(CORNERS)) -o build/datasheets
 
-lib: install rules $(LIBRARY:%=build/extracted/%.spice) $(LIBERTY) build/lib/inlaycell.cdl $(DATASHEETS)
+# The GDS and LEF are named here, because make deletes a file that only a chain of pattern rules names,
+# and signoff reads both.
+lib: install rules $(LIBRARY:%=build/gds/%.gds) $(LIBRARY:%=build/lef/%.lef) $(LIBRARY:%=build/extracted/%.spice) \
+	$(LIBERTY) build/lib/inlaycell.cdl $(DATASHEETS)
 
 # committed views, never run by CI
 views:
