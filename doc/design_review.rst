@@ -80,8 +80,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - one Make rule a cell and a corner; one deck a table row with an instance a load, so 8 runs a corner
        for invgr_1 and 36 for a21oigr_1; .ic starts and one run a state change for the latch; faults build
        only ``make gds``
-     - .ci/run on a clean clone held to two cores in the characterisation issue: 829 s in all, of which the
-       gates' characterisation at tt and ss took 188 s and signoff's arcs check 85 s
+     - .ci/run on clean clones held to two cores in the characterisation issue: 829, 923 and 1038 s at
+       c4ace4b, eab76c3 and addcdb5; at addcdb5 the gates' characterisation at tt and ss took 261 s and
+       signoff's arcs check 100 s
      - answered for the gates; open for the latch: ``brief:tool:char``
    * - DR8
      - with Cont only at the rail strips, LU.d fires from 8.16 um of cell width; trsd_1 is estimated at
@@ -298,8 +299,8 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        for the search on stand-ins
      - answered for the spec check: on a clean clone held to two cores, .ci/run took 622 s in the
        extraction issue against 1659 s in the latch layout issue, and signoff's spec check 109 s and 285 s
-       against 410 s and 1074 s; answered for the gates' characterisation, with .ci/run at 829 s in the
-       characterisation issue; open for the latch's: ``brief:tool:char``
+       against 410 s and 1074 s; answered for the gates' characterisation, with .ci/run at 829 to 1038 s
+       in the characterisation issue; open for the latch's: ``brief:tool:char``
    * - DR32
      - latch_rows at 17 sites: node columns lie at most 0.17 um apart, so wires of two nets on neighbouring
        nodes break M1.b without sharing a node, and negotiation over nodes alone sees no conflict
@@ -402,7 +403,7 @@ faults, which caught all five faults, rs_swapped by spec:truth_r1s0_q1 with Q1 a
 ``signoff run signoff/trsd_1-pvt.toml`` met all 33 of its rows, among them pvt_skew_window_cold, whose
 least is 245 ps at ss, 1.08 V, -40 C. Both ended SIGNOFF OPEN, with routed, logic, liberty and arcs open.
 
-In the characterisation issue's CI run (2026-12-20, a clean clone held to two cores),
+In the characterisation issue's CI run at addcdb5 (2026-12-20, a clean clone held to two cores),
 ``signoff run signoff/inlaycell.toml`` passed logic, liberty and arcs for invgr_1, a21oigr_1, tapgr and
 fillgr_1 at tt and ss, with trsd_1's items of those checks open on signoff/pending. The arcs check passed
 82 items: a delay and a slew of every table at one grid point, pin capacitance, three leakage states and

@@ -50,7 +50,7 @@ it needs first (`pip install -e .`):
 every cell (build/gds, build/lef), extracts each through signoff (build/extracted), characterises the gates
 at tt and ss (build/lib/CELL/CORNER.lib, one Make rule a cell and a corner, so a cut run resumes), merges
 the Liberty of each corner, writes Verilog and CDL, and writes the datasheets (build/datasheets). On a
-clean clone held to two cores it takes about 8 minutes (the characterisation issue's CI run).
+clean clone held to two cores it took 353 s in the CI run at addcdb5.
 
 Other targets are `make gds CELLS="invgr_1"` (draws only, and never rereads the kit's rules, extracts or
 characterises), `make rules`, `make extract`, `make char`, `make views` (copies build/lef, the merged

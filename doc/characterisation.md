@@ -69,8 +69,8 @@ cells it has not done. `inlaycell views` then merges each corner into one librar
 | a21oigr_1 | 36 (5 arc states of 7 rows, leakage) |
 | tapgr, fillgr_1 | none (area only) |
 
-In the characterisation issue's CI run, held to two cores, the four gates took 188 s at tt and ss, and
-signoff's arcs check passed all 82 of their items in 85 s.
+In the characterisation issue's CI run at addcdb5, held to two cores, the four gates took 261 s at tt and
+ss, and signoff's arcs check passed all 82 of their items in 100 s.
 
 ## Comparison with the kit
 
