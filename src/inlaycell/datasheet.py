@@ -53,16 +53,12 @@ def kit_run(found, kit, corner, folder):
     Returns ({(pin, output): point of the slowest side state}, mean leakage in pW).
     """
     path = kit_folder() / STDCELL / "spice/sg13g2_stdcell.spice"
-    ports = decks.ports_of(path, kit)
-    planned = char.rows(found, path, kit, ports, corner, slews=[SLEW])
-    jobs = [decks.timing(row) for row in planned] + [decks.leakage(found, path, kit, ports, corner)]
-    results = spice.run_all(jobs, folder, f"datasheet {kit} {corner.name}")
+    planned, results, states = char.simulate(found, path, kit, corner, folder, "datasheet", slews=[SLEW])
     sides = {}
     for row, result in zip(planned, results):
         sides.setdefault((row.arc.pin, row.arc.output), []).append(tables.point(result, LOAD, row, f"{folder}/{row.name()}"))
     points = {key: {name: float(tables.worst(measured, name)) for name in measured[0]}
               for key, measured in sides.items()}
-    states = tables.leakage(found, results[-1], corner.vdd)
     return points, sum(power for _, power in states) / len(states)
 
 

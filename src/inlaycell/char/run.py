@@ -33,19 +33,17 @@ def area(lef, cell):
     return float(found.group(1)) * float(found.group(2))
 
 
-def rows(found, netlist_path, subckt, ports, corner, slews=range(len(decks.SLEWS))):
-    return [decks.Row(arc, side, slew, str(netlist_path), subckt, ports, corner)
-            for arc in found.arcs for side in arc.sides for slew in slews]
+def simulate(found, netlist_path, subckt, corner, folder, label, slews=range(len(decks.SLEWS)), workers=None):
+    """The rows of every arc and side state at the slews given, each run once, and the leakage deck.
 
-
-def characterise(found, netlist_path, subckt, corner, folder, workers=None):
-    """Every table of one cell at one corner, and its leakage in every input state."""
+    Returns (rows, their results, the leakage in every input state).
+    """
     ports = decks.ports_of(netlist_path, subckt)
-    planned = rows(found, netlist_path, subckt, ports, corner)
+    planned = [decks.Row(arc, side, slew, str(netlist_path), subckt, ports, corner)
+               for arc in found.arcs for side in arc.sides for slew in slews]
     jobs = [decks.timing(row) for row in planned] + [decks.leakage(found, netlist_path, subckt, ports, corner)]
-    results = spice.run_all(jobs, folder, f"char {subckt} {corner.name}", workers=workers)
-    grids = tables.assemble(planned, results[:-1], folder)
-    return grids, tables.leakage(found, results[-1], corner.vdd)
+    results = spice.run_all(jobs, folder, f"{label} {subckt} {corner.name}", workers=workers)
+    return planned, results[:-1], tables.leakage(found, results[-1], corner.vdd)
 
 
 def run(args):
@@ -54,23 +52,25 @@ def run(args):
     kind = kind_of(schematic)
     size = area(args.lef or f"build/lef/{cell.name}.lef", cell.name)
     out = Path(args.out)
+    if kind != "logic" and cell.devices:
+        raise Stop(f"{schematic}: {cell.name} is a {kind} cell and holds devices")
+    if kind == "logic":
+        found = logic.read(cell)
+        extracted = Path(args.extracted or f"build/extracted/{cell.name}.spice")
+        if not extracted.is_file():
+            raise Stop(f"{extracted}: no extracted netlist; char reads the one that signoff extracts "
+                       f"(make extract)")
 
     for corner in spice.corners(args.corner.split(",")):
         began = time.monotonic()
         target = out / cell.name / f"{corner.name}.lib"
         if kind != "logic":
-            if cell.devices:
-                raise Stop(f"{schematic}: {cell.name} is a {kind} cell and holds devices")
             done = tables.Characterised(cell.name, corner, size, kind)
         else:
-            found = logic.read(cell)
-            extracted = Path(args.extracted or f"build/extracted/{cell.name}.spice")
-            if not extracted.is_file():
-                raise Stop(f"{extracted}: no extracted netlist; char reads the one that signoff extracts "
-                           f"(make extract)")
             folder = Path(args.runs) / cell.name / corner.name
-            grids, leakages = characterise(found, extracted, cell.name, corner, folder, args.workers)
-            done = tables.cell(found, corner, size, grids, leakages)
+            planned, results, leakages = simulate(found, extracted, cell.name, corner, folder, "char",
+                                                  workers=args.workers)
+            done = tables.cell(found, corner, size, tables.assemble(planned, results, folder), leakages)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(liberty.library(corner, [liberty.cell(done)]), encoding="utf-8")
         print(f"char {cell.name} {corner.name}: {target} in {time.monotonic() - began:.1f} s", file=sys.stderr)
