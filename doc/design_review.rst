@@ -253,7 +253,7 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - no schematic device narrower than 0.30 um; the read-out NMOS is 0.30 / 4.0 um against two
        1.2 / 0.26 um PMOS, the old W/L, switching at 0.746 V at tt and 0.688 V at ss (0.728 and 0.657 V
        before); synth stops on a device narrower than Cnt.a + 2 Cnt.c, naming the device and the rules
-     - tests/test_netlist.py ``test_every_schematic_device_can_be_contacted`` (every cells/*.cir against
+     - tests/test_netlist.py ``test_every_schematic_device_can_be_contacted`` (every ``cells/*.cir`` against
        rules.json); the inverter sweep in doc/trsd_1-sizing.md; tests/test_synth.py
        ``test_narrow_device_stops_and_leaves_nothing`` (0.15 um) and tests/test_place.py one step under
        0.30 um and at it
@@ -344,7 +344,7 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        ``test_gate_pad_metal_clears_the_inner_strip_metal`` (a listed miss)
      - answered for synth; listed misses: the template check, and a cell of twelve parallel inverters
        (tests/cases/netlists/dense_wide.cir, ``test_dense_wide_cell_draws``), where no pair finds room and
-       synth stops
+       synth stops; ``brief:miss:gate-pad-inner-strip`` and ``brief:miss:dense-wide-cell``
    * - DR36
      - found by a probe of the extracted latch at tt: a release 805 ps apart leaves g1 and g0 at the two
        unstable crossings for about 100 ns, and at the read 200 ns later g1 is 0.202 of vdd on its way to
@@ -367,6 +367,17 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        ``no figure`` and a non-zero exit; static sets a current only where its window ends inside the run
      - tests/test_benches.py: a missing node, a run cut short and a run that never starts, for every bench
      - answered
+   * - DR38
+     - trsd_1 at ss, 1.08 V, -40 C, where the middle noise margin of the grid is least (19.0 mV): with the
+       kit's mos_ss_mismatch section, 2 of 200 samples of the schematic keep three crossings and store two
+       values, while the mismatch rows ran 30 samples at tt only
+     - high
+     - row ``mismatch_cold_slow_crossings`` in signoff/trsd_1-pvt.toml: the extracted latch's broken loop
+       crosses five times in each of 300 samples at that point; the sizing is not changed here
+     - the row, in CI's run of signoff/trsd_1-pvt.toml; the probe at five more points in
+       doc/trsd_1-sizing.md (Mismatch)
+     - open: 1 of 300 samples (sample 144) has three crossings,
+       ``trsd_1-pvt:spec:mismatch_cold_slow_crossings``
 
 Runs behind the answered rows
 -----------------------------

@@ -391,7 +391,7 @@ def test_trsd_1_draws_within_the_caps(tmp_path):
 
 
 @pytest.mark.xfail(reason="listed miss (DR35): gate pads every 0.5 um across both rows leave no place for an "
-                          "inner-strip Cont pair whose Metal1 keeps M1.b from them, so synth stops", strict=False)
+                          "inner-strip Cont pair whose Metal1 keeps M1.b from them, so synth stops", strict=True)
 def test_dense_wide_cell_draws(tmp_path):
     synth.run(SimpleNamespace(netlists=[str(ROOT / "tests/cases/netlists/dense_wide.cir")],
                               rules=str(ROOT / "tests/cases/rules.json"), template="ring12", out=str(tmp_path)))

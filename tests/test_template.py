@@ -110,7 +110,7 @@ def test_missing_template_stops(kit_rules, tmp_path):
 
 @pytest.mark.xfail(reason="listed miss: template.py measures the inner strip's Metal1 from the gate Cont, not from "
                           "the pad's Metal1 with its M1.c1 endcaps; synth keeps inner-strip Cont clear of the pads "
-                          "instead (DR35)", strict=False)
+                          "instead (DR35)", strict=True)
 def test_gate_pad_metal_clears_the_inner_strip_metal(ring12, kit_rules):
     r, n, p = kit_rules, ring12["nmos"], ring12["pmos"]
     inner_cont = (ring12["strips"]["inner"] - r["Cnt.a"]) / 2

@@ -321,6 +321,30 @@ eight points. Its worst figures there were a low Q of 0.0128 of vdd after OP5 at
 of 0.9893 after OP3 and a higher g node of 0.551 of vdd, both at sf, 1.08 V, 125 C, and a lower g node of
 0.402 at fs, 1.08 V, -40 C.
 
+The broken loop was then run under 300 mismatch samples at the grid point where the middle noise margin
+is least (ss, 1.08 V, -40 C) and at five more. Run: `signoff sim signoff/trsd_1-pvt.toml openloop_point
+--corner C --at temp=T --at vdd=V --samples 300` on the extracted latch, counting the samples whose loop
+does not cross five times. The lobes are the least over the samples that keep five crossings.
+
+| point | samples with three crossings | least middle lobe | least outer lobe |
+|---|---|---|---|
+| ss, 1.08 V, -40 C | 1 of 300 (sample 144) | 2.0 mV | not read |
+| tt, 1.08 V, -40 C | 0 of 300 | 12.0 mV | 25.9 mV |
+| sf, 1.08 V, -40 C | 0 of 300 | 9.4 mV | 39.5 mV |
+| fs, 1.08 V, -40 C | 0 of 300 | 17.4 mV | 8.1 mV |
+| ff, 1.08 V, -40 C | 0 of 300 | 32.2 mV | 34.0 mV |
+| ss, 1.32 V, 125 C | 4 of 300 (samples 17, 61, 75 and 86) | 68.7 mV | 1.1 mV |
+
+Sample 144 at the cold point crosses at 0.12, 0.58 and 0.84 V, so it keeps OP1 and OP5 and loses the
+middle state, which is the failure that the review found on the schematic. At ss, 1.32 V and 125 C the
+four samples keep the middle state and lose an outer one instead. Samples 17 and 75 cross at 0.66, 0.93
+and 1.17 V (OP1 gone), and samples 61 and 86 at 0.06, 0.27 and 0.60 V (OP5 gone). There the outer lobe,
+not the middle one, is the thin one.
+
+The cold run is the row `mismatch_cold_slow_crossings` of signoff/trsd_1-pvt.toml, which CI runs with the
+same seeds. A second run of the probe gave sample 144 again. The row fails and stands on signoff/pending
+until the mismatch study resizes the latch. Each point took 82 to 89 s on six cores.
+
 The skew window under mismatch was probed the same way. Run: `signoff sim signoff/inlaycell.toml skew
 --corner tt --samples 30` on the extracted latch. The least window of the 30 samples is 610 ps (R last;
 650 ps with S last), against 800 ps without mismatch, and its standard deviation is 77 ps. The run took
