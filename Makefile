@@ -10,7 +10,7 @@ CONFIG := signoff/inlaycell.toml
 PVT_CONFIG := signoff/trsd_1-pvt.toml
 
 # cells with views, and the corners characterised in every run
-VIEWED := invgr_1 a21oigr_1 tapgr fillgr_1
+VIEWED := invgr_1 a21oigr_1 tapgr fillgr_1 trsd_1
 CORNERS := tt ss
 LIBERTY := build/lib/inlaycell_tt_1p20V_25C.lib build/lib/inlaycell_ss_1p08V_125C.lib
 comma := ,
@@ -51,7 +51,8 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cir
 extract: $(CELLS:%=build/extracted/%.spice)
 
 # CHARACTERISATION
-# One rule a cell and a corner
+# One rule a cell and a corner. The latch's rule also writes CORNER.json, its pulses, release windows and
+# static power, which its Verilog and datasheet read.
 define CHAR_RULE
 build/lib/$(1)/$(2).lib: cells/$(1).cir build/extracted/$(1).spice build/lef/$(1).lef $(CHAR_SOURCES)
 	$$(TOOL) char cells/$(1).cir --corner $(2) -o build/lib
@@ -68,7 +69,8 @@ $(LIBERTY) build/lib/inlaycell.cdl &: $(CHARACTERISED) $(VIEWED:%=cells/%.cir) $
 
 # one page a cell, beside the kit's cell of the same function
 DATASHEETS := $(VIEWED:%=build/datasheets/%.md)
-$(DATASHEETS) &: $(LIBERTY) src/inlaycell/datasheet.py
+$(DATASHEETS) &: $(LIBERTY) $(CHARACTERISED) build/extracted/trsd_1.spice benches/toggle.sp \
+		src/inlaycell/datasheet.py src/inlaycell/openloop.py
 	$(TOOL) datasheet $(VIEWED) --corner $(subst $(space),$(comma),$(CORNERS)) -o build/datasheets
 
 # The GDS and LEF are named here, because make deletes a file that only a chain of pattern rules names,
@@ -83,7 +85,7 @@ views:
 	cp $(LIBERTY) build/lib/inlaycell.cdl lib/
 	cp build/verilog/*.v verilog/
 	mkdir -p doc/datasheets
-	cp $(DATASHEETS) doc/datasheets/
+	cp $(DATASHEETS) build/datasheets/*.png doc/datasheets/
 
 # the latch's loop broken at one side, on its extracted netlist once drawn, else on its schematic,
 # at the locked corners and then over every point of the study configuration
@@ -91,7 +93,8 @@ openloop: install
 	$(TOOL) openloop cells/trsd_1.cir --corner tt,ss
 	$(TOOL) openloop cells/trsd_1.cir --config $(PVT_CONFIG) -o build/openloop-pvt
 
-test: install-test
+# The latch's tests compare char with the benches on its extracted netlist.
+test: install-test build/gds/trsd_1.gds build/extracted/trsd_1.spice
 	$(PYTHON) -m pytest -q
 
 signoff:

@@ -83,7 +83,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - .ci/run on clean clones held to two cores in the characterisation issue: 829, 923 and 1038 s at
        c4ace4b, eab76c3 and addcdb5; at addcdb5 the gates' characterisation at tt and ss took 261 s and
        signoff's arcs check 100 s
-     - answered for the gates; open for the latch: ``brief:tool:char``
+     - answered for the gates; the latch's char takes one run a state change from .ic levels of a settled
+       operating point, 733 runs a corner (doc/characterisation.md, The latch); its time in CI is in the
+       closing note of the latch's views
    * - DR8
      - with Cont only at the rail strips, LU.d fires from 8.16 um of cell width; trsd_1 is estimated at
        5.8 to 8.6 um
@@ -134,8 +136,11 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - high
      - the Verilog model keeps 11 when both fall within the measured window, in either order; the block's
        SDC bounds the release skew with set_data_check
-     - both release orders, inside and outside the window
-     - open: ``brief:case:latch-release-model``
+     - tests/test_verilog.py ``test_a_release_from_11_keeps_it_only_inside_the_window`` (both orders at
+       0.3 and 1.5 times the window) and ``test_the_window_edge`` (1 ps either side); the window against
+       benches/skew.sp in tests/test_latch.py
+     - answered for the model, whose window is the least that char measured (800 ps, tt); open for the
+       block's SDC: ``brief:case:latch-release-model``
    * - DR14
      - a trsr_1 with rppd loads too small at ss has two stable states and still passes every check
      - high
@@ -149,8 +154,10 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - high
      - char measures the shortest R, S and joint pulses at each corner and writes min_pulse_width on R and
        S
-     - signoff's arcs check at the width and 30 % short of it; OpenSTA in the block
-     - open: ``brief:case:min-pulse-width``
+     - signoff's arcs check at the width and 30 % short of it, which passed for R and S at tt and ss;
+       the R pulse against benches/pulse.sp in tests/test_latch.py; OpenSTA in the block
+     - answered for the Liberty: min_pulse_width 1620 ps (R) and 1597 ps (S) at tt, 2593 and 2559 ps at
+       ss, each after a fresh write; open for the block with ``brief:block:trit_reg4``
    * - DR16
      - the plan's channel router on a21oigr_1: a gate pad and its S/D column are 0.255 um apart, two Metal2
        branches need 0.41 um (M2.a + M2.b), every input's two pads must be joined across the channel, and Y

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import shutil
@@ -107,3 +108,163 @@ def test_views_of_a_cell_not_characterised_stop(tmp_path, monkeypatch):
     shutil.copy(LIMITS, tmp_path / "signoff")
     with pytest.raises(Stop, match="invgr_1/tt.lib: not characterised yet"):
         views.run(argparse.Namespace(cells=["invgr_1"], corner="tt", out="build"))
+
+
+# LATCH
+
+CASES = ROOT / "tests/cases/datasheet"
+SAMPLE = ROOT / "tests/cases/liberty/trsd_1.lib"
+KIT = "library (kit) {\n  cell (sg13g2_dlhq_1) {\n    area : 30.8448;\n  }\n}\n"
+RATES = {"tt": 125.0, "ss": 80.0}
+PLOTS = {"tt": "trsd_1-openloop-tt.png", "ss": "trsd_1-openloop-ss.png"}
+
+
+def latch_liberty(corner):
+    """The sample Liberty at either corner; at ss, R and S get their own capacitance so that a swap shows."""
+    text = SAMPLE.read_text()
+    if corner.name == "ss":
+        text = text.replace("inlaycell_tt_1p20V_25C", writer.name(corner))
+        for pin, value in (("R", "0.00125"), ("S", "0.00105")):
+            text = re.sub(rf"(pin \({pin}\) {{\s*direction : input;\s*capacitance : )0\.0011;", rf"\g<1>{value};", text)
+    return text
+
+
+def latch_figures(swap=False):
+    """char's figures: the tt run as written, and an ss case whose R-last window is the shorter one."""
+    found = {"tt": json.loads((CASES / "tt.json").read_text()),
+             "ss": json.loads((CASES / "ss_unequal_window.json").read_text())}
+    if swap:
+        for key in ("window_ps", "release_sweep"):
+            group = found["ss"][key]
+            group["R last"], group["S last"] = group["S last"], group["R last"]
+    return found
+
+
+def latch_page(swap=False):
+    ours = {c.name: liberty.parse(latch_liberty(c), f"{c.name}.lib") for c in corners()}
+    kits = {c.name: liberty.parse(KIT, "kit.lib") for c in corners()}
+    return datasheet.latch_page("trsd_1", corners(), ours, kits, latch_figures(swap), RATES, PLOTS)
+
+
+def test_the_latch_page_holds_every_figure_with_its_run():
+    text = latch_page()
+    assert text.startswith(datasheet.HEADER + "\n# trsd_1\n")
+    assert "| 0 | 0 | Q1 | Q0 | held |" in text
+    assert "| R | input | 1.10 | 1.25 |" in text and "| S | input | 1.10 | 1.05 |" in text
+    # R to Q1 has a fall table only; row 3 of the sample at 1, 64.8 and 300 fF
+    assert "| R to Q1 | rise |" not in text
+    assert "| R to Q1 | fall | tt | 9.750 | 21.000 | 32.250 | 4.875 | 10.500 | 16.120 |" in text
+    assert "| R to Q0 | rise | tt | 0.390 | 0.840 | 1.290 | 0.195 | 0.420 | 0.645 |" in text
+    arcs = re.findall(r"^\| (\w+ to \w+) \| (\w+) \| tt \|", text, re.M)
+    assert arcs == [("R to Q1", "fall"), ("R to Q0", "rise"), ("R to Q0", "fall"), ("S to Q1", "rise"),
+                    ("S to Q1", "fall"), ("S to Q0", "fall")]
+    # 7570243 pW over 1.2 V, and 6120000 pW over 1.08 V
+    assert "| OP3 | 1 1 | 6.31 | 5.67 |" in text
+    assert "| R | 1.80 | 1.80 |" in text
+    assert "| tt | 125 |" in text and "| ss | 80 |" in text
+    assert "![trsd_1 open loop at ss](trsd_1-openloop-ss.png)" in text
+    assert "| 2 x sg13g2_dlhq_1 | 61.6896 |" in text
+    assert "156 uA" in text and "700 MHz" in text and "under 40 ps" in text
+    for run in ("make lib: inlaycell char at ss", "make lib: inlaycell datasheet at tt",
+                "build/lib/trsd_1/ss.json"):
+        assert run in text
+
+
+def test_a_pulse_at_the_shortest_width_is_an_upper_bound():
+    text = latch_page()
+    assert "| OP3 to OP1 | R | 0.04 or less | 0.04 or less |" in text
+    assert "| OP3 to OP5 | S | 0.04 or less | 0.05 |" in text
+    assert "| OP5 to OP1 | R | 1.69 | 2.41 |" in text
+
+
+@pytest.mark.parametrize("swap, row, edge", [(False, "| ss | 760 | 785 |", "| 785 | - | - | misses | lands |"),
+                                             (True, "| ss | 785 | 760 |", "| 785 | - | - | lands | misses |")])
+def test_the_window_puts_each_order_in_its_own_column(swap, row, edge):
+    text = latch_page(swap)
+    assert "| corner | R falls last (ps) | S falls last (ps) |" in text
+    assert "| tt | 810 | 805 |" in text
+    assert row in text
+    assert "| skew (ps) | tt, R last | tt, S last | ss, R last | ss, S last |" in text
+    assert edge in text
+    assert "| 810 | lands | misses | - | - |" in text
+
+
+@pytest.mark.parametrize("drop, message", [
+    (("window_ps",), "no key window_ps"),
+    (("pulse_ns", "RS from OP5 to OP3"), "pulse_ns has no key 'RS from OP5 to OP3'"),
+    (("corner",), "no key corner"),
+])
+def test_a_json_without_a_key_stops(tmp_path, drop, message):
+    found = latch_figures()["tt"]
+    group = found
+    for key in drop[:-1]:
+        group = group[key]
+    del group[drop[-1]]
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(found))
+    with pytest.raises(Stop, match=re.escape(f"{path}: {message}")):
+        datasheet.latch_figures(path, "tt")
+
+
+def test_a_garbled_json_stops(tmp_path):
+    path = tmp_path / "tt.json"
+    path.write_text((CASES / "tt.json").read_text()[:200])
+    with pytest.raises(Stop, match=re.escape(f"{path}: not JSON")):
+        datasheet.latch_figures(path, "tt")
+
+
+def latch_build(tmp_path, monkeypatch):
+    """build/ with the sample Liberty, char's figures and a stand-in netlist; no ngspice runs."""
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(LIMITS, tmp_path / "signoff")
+    (tmp_path / "build/lib/trsd_1").mkdir(parents=True)
+    for corner in corners():
+        (tmp_path / "build/lib" / f"{writer.name(corner)}.lib").write_text(latch_liberty(corner))
+        (tmp_path / "build/lib/trsd_1" / f"{corner.name}.json").write_text(json.dumps(latch_figures()[corner.name]))
+    (tmp_path / "build/extracted").mkdir()
+    (tmp_path / "build/extracted/trsd_1.spice").write_text("* stand-in\n")
+    monkeypatch.setattr(datasheet, "toggle_rate", lambda netlist, corner, folder: RATES[corner.name])
+    monkeypatch.setattr(datasheet, "openloop_plot", lambda netlist, corner, target, folder: target)
+    return argparse.Namespace(cells=["trsd_1"], corner="tt,ss", lib="build/lib", runs="build/datasheets/runs",
+                              out="build/datasheets")
+
+
+def latch_inputs(tmp_path):
+    ours = {c.name: liberty.read(tmp_path / "build/lib" / f"{writer.name(c)}.lib") for c in corners()}
+    kits = {c.name: liberty.parse(KIT, "kit.lib") for c in corners()}
+    return ours, kits
+
+
+def test_the_datasheet_writes_the_latch_page(tmp_path, monkeypatch):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's Liberty cannot be read")
+    datasheet.run(latch_build(tmp_path, monkeypatch))
+    text = (tmp_path / "build/datasheets/trsd_1.md").read_text()
+    assert "| ss | 760 | 785 |" in text
+    assert "| 2 x sg13g2_dlhq_1 | 61.6896 |" in text
+
+
+def test_the_latch_without_its_json_stops(tmp_path, monkeypatch):
+    args = latch_build(tmp_path, monkeypatch)
+    (tmp_path / "build/lib/trsd_1/ss.json").unlink()
+    with pytest.raises(Stop, match=re.escape("build/lib/trsd_1/ss.json: no such file")):
+        datasheet.latch_run(args, "trsd_1", corners(), *latch_inputs(tmp_path), tmp_path / "build/datasheets")
+
+
+def test_a_liberty_without_the_latch_stops(tmp_path, monkeypatch):
+    args = latch_build(tmp_path, monkeypatch)
+    (tmp_path / "build/lib/inlaycell_ss_1p08V_125C.lib").write_text(writer.library(corners()[1], []))
+    with pytest.raises(Stop, match="inlaycell_ss_1p08V_125C.lib: holds no cell trsd_1"):
+        datasheet.latch_run(args, "trsd_1", corners(), *latch_inputs(tmp_path), tmp_path / "build/datasheets")
+
+
+def test_the_toggle_bench_runs_on_the_extracted_latch(tmp_path):
+    netlist = ROOT / "build/extracted/trsd_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing; make test extracts it first"
+    bench = ROOT / "benches/toggle.sp"
+    periods = re.search(r"compose periods values (.*)", bench.read_text()).group(1).split()
+    rates = {round(1e3 / float(period.rstrip("n")), 6) for period in periods}
+    rate = datasheet.toggle_rate(netlist, corners()[0], tmp_path, bench)
+    assert round(rate, 6) in rates
+    assert (tmp_path / "toggle.cir").read_text().splitlines()[0] == bench.read_text().splitlines()[0]

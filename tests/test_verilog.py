@@ -109,9 +109,13 @@ def test_the_kit_inverter_delay_at_the_first_grid_point():
     assert re.search(r"^\s+\(A => Y\) = \(0\.0206, 0\.\d{4}\);$", text, re.M)
 
 
-def test_a_sequential_cell_stops():
-    with pytest.raises(Stop, match=r"sg13g2_dfrbp_1 is sequential \(ff\)"):
-        verilog.module(cell("sg13g2_dfrbp_1", KIT_LIB), ["CLK", "D", "RESET_B", "Q", "Q_N"], (0.0186, 0.001), "x")
+@pytest.mark.parametrize("name, ports, kind", [
+    ("sg13g2_dfrbp_1", ["CLK", "D", "RESET_B", "Q", "Q_N"], "ff"),
+    ("sg13g2_dlhq_1", ["D", "GATE", "Q"], "latch"),
+])
+def test_a_sequential_cell_stops(name, ports, kind):
+    with pytest.raises(Stop, match=rf"{name} is sequential \({kind}\)"):
+        verilog.module(cell(name, KIT_LIB), ports, (0.0186, 0.001), "x")
 
 
 def test_a_garbled_function_stops():
@@ -217,3 +221,145 @@ endmodule
 def test_a_point_off_the_index_stops(point, problem):
     with pytest.raises(Stop, match=rf"cells.lib:38: rise_slow Y cell_rise: {problem}"):
         verilog.module(cell("rise_slow"), ["A", "Y"], point, SOURCE)
+
+
+# TERNARY LATCH
+
+LATCH = CASES / "trsd_1.lib"
+LATCH_PORTS = ["R", "S", "Q1", "Q0"]
+MIDDLE = (0.3294, 0.0648)     # slew ns, load pF: the middle of the 7 x 7 grid, as views reads it
+WINDOW = 0.8                  # ns
+
+LATCH_BENCH = """`timescale 1ns/1ps
+module bench;
+    reg r, s;
+    wire q1, q0;
+    trsd_1 {override}dut (.R(r), .S(s), .Q1(q1), .Q0(q0));
+    task show;
+        $display("state %b%b", q1, q0);
+    endtask
+    initial begin
+        #1;
+{steps}        $finish;
+    end
+endmodule
+"""
+
+
+def latch_states(tmp_path, steps, override=""):
+    """The Q1 Q0 pairs that the bench shows, in order."""
+    text = verilog.module(cell("trsd_1", LATCH), LATCH_PORTS, MIDDLE, SOURCE, window=WINDOW)
+    bench = LATCH_BENCH.format(override=override, steps="".join(f"        {step}\n" for step in steps))
+    return re.findall(r"^state (\w\w)$", simulate(tmp_path, text, bench), re.M)
+
+
+def release(first, delay):
+    """R = S = 1, then first falls and the other input falls delay ns later."""
+    second = "s" if first == "r" else "r"
+    return ["{r, s} = 2'b11;", f"#10 {first} = 0;", f"#{delay:.3f} {second} = 0;", "#10 show;"]
+
+
+def test_the_latch_writes_and_holds_from_an_unknown_start(tmp_path):
+    steps = ["show;"] + [f"{{r, s}} = 2'b{inputs}; #10 show;" for inputs in ("10", "00", "01", "00", "11")]
+    assert latch_states(tmp_path, steps) == ["xx", "01", "01", "10", "10", "11"]
+
+
+@pytest.mark.parametrize("first, skew, state", [
+    pytest.param("r", 0.3, "11", id="r_first_inside"),
+    pytest.param("s", 0.3, "11", id="s_first_inside"),
+    pytest.param("r", 1.5, "10", id="r_first_outside_s_wins"),
+    pytest.param("s", 1.5, "01", id="s_first_outside_r_wins"),
+])
+def test_a_release_from_11_keeps_it_only_inside_the_window(tmp_path, first, skew, state):
+    assert latch_states(tmp_path, release(first, skew * WINDOW)) == [state]
+
+
+@pytest.mark.parametrize("first, delay, state", [
+    pytest.param("s", WINDOW - 0.001, "11", id="1ps_inside"),
+    pytest.param("r", WINDOW + 0.001, "10", id="1ps_past"),
+])
+def test_the_window_edge(tmp_path, first, delay, state):
+    assert latch_states(tmp_path, release(first, delay)) == [state]
+
+
+def test_a_release_at_skew_zero_keeps_11(tmp_path):
+    steps = ["{r, s} = 2'b11;", "#10 r = 0;", "s = 0;", "#10 show;"]
+    assert latch_states(tmp_path, steps) == ["11"]
+
+
+def test_the_window_is_a_parameter_of_each_instance(tmp_path):
+    assert latch_states(tmp_path, release("r", 1.5 * WINDOW), "#(.WINDOW(2.0)) ") == ["11"]
+
+
+def test_the_latch_specify_block():
+    text = verilog.module(cell("trsd_1", LATCH), LATCH_PORTS, MIDDLE, SOURCE, window=WINDOW)
+    assert "    parameter real WINDOW = 0.8000;" in text
+    specify = text.split("specify\n", 1)[1].split("endspecify", 1)[0]
+    # R only lowers Q1 and S only lowers Q0, so those paths carry their cell_fall on both edges
+    assert [line.strip() for line in specify.strip().splitlines()] == [
+        "(R => Q1) = (21.0000, 21.0000);",
+        "if (R == 1'b1) (S => Q1) = (0.8400, 19.6000);",
+        "ifnone (S => Q1) = (0.8400, 19.6000);",
+        "(S => Q0) = (21.0000, 21.0000);",
+        "if (S == 1'b1) (R => Q0) = (0.8400, 19.6000);",
+        "ifnone (R => Q0) = (0.8400, 19.6000);",
+        "$width(posedge R, 1.8000);",
+        "$width(posedge S, 1.8000);",
+    ]
+
+
+def test_state_arcs_fold_into_the_default_at_their_worst():
+    latch = liberty.read(LATCH).one("cell", "trsd_1")
+    q1 = latch.one("pin", "Q1")
+    from_r = [group for group in q1.find("timing") if group.attributes["related_pin"] == "R"]
+    q1.groups = [group for group in q1.groups if group not in from_r] + [from_r[1], from_r[0]]
+    # only the two state arcs are left, 16.8 ns ahead of 21 ns
+    text = verilog.module(latch, LATCH_PORTS, MIDDLE, SOURCE, window=WINDOW)
+    assert "        (R => Q1) = (21.0000, 21.0000);\n" in text
+
+
+def test_the_settling_output_is_timed_from_the_release(tmp_path):
+    text = verilog.module(cell("trsd_1", LATCH), LATCH_PORTS, MIDDLE, SOURCE, window=WINDOW)
+    bench = """`timescale 1ns/1ps
+module bench;
+    reg r, s;
+    wire q1, q0;
+    trsd_1 dut (.R(r), .S(s), .Q1(q1), .Q0(q0));
+    initial begin
+        {r, s} = 2'b11;
+        #10 s = 0;
+        #40 $finish;
+    end
+    always @(q1) if ($realtime > 5) $display("%0.3f %b", $realtime, q1);
+endmodule
+"""
+    # S falls at 10 ns with R high, and Q1 falls 19.6 ns after S, not after the window
+    assert simulate(tmp_path, text, bench, specify=True).splitlines()[0] == "29.600 0"
+
+
+def test_the_latch_needs_its_window():
+    with pytest.raises(Stop, match=r"trsd_1.lib:46: trsd_1 is a ternary RS latch and needs its release window in ns"):
+        verilog.module(cell("trsd_1", LATCH), LATCH_PORTS, MIDDLE, SOURCE)
+
+
+def test_a_window_under_a_picosecond_stops():
+    with pytest.raises(Stop, match=r"release window of trsd_1 is 0.0009 ns; it must be at least 0.001 ns"):
+        verilog.module(cell("trsd_1", LATCH), LATCH_PORTS, MIDDLE, SOURCE, window=0.0009)
+
+
+def test_a_window_for_a_gate_stops():
+    with pytest.raises(Stop, match=r"a release window is given for rise_slow, which is not a ternary RS latch"):
+        verilog.module(cell("rise_slow"), ["A", "Y"], POINT, SOURCE, window=WINDOW)
+
+
+def test_a_statetable_of_another_form_stops():
+    text = LATCH.read_text().replace("N N", "L L")
+    other = liberty.parse(text, "other.lib").one("cell", "trsd_1")
+    with pytest.raises(Stop, match=r"trsd_1 is sequential \(statetable\) and its statetable is not the ternary RS latch's"):
+        verilog.module(other, LATCH_PORTS, MIDDLE, SOURCE, window=WINDOW)
+
+
+def test_the_kit_clock_gate_statetable_stops():
+    with pytest.raises(Stop, match=r"sg13g2_lgcp_1 is sequential \(statetable\)"):
+        verilog.module(cell("sg13g2_lgcp_1", KIT_LIB), ["CLK", "GATE", "GCLK"], (0.0186, 0.001), "x",
+                       window=WINDOW)

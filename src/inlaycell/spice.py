@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from inlaycell.errors import Stop
+from inlaycell.errors import Stop, read_text
 from inlaycell.kit import kit_folder
 
 LIMITS = Path("signoff/inlaycell.limits.toml")
@@ -254,6 +254,20 @@ def run(job, folder, pdk=None):
             raise Stop(f"{deck}: measure {name} reads '{printed[name.lower()]}', not a number")
         results[name] = figure
     return results
+
+
+def bench(path, netlist, corner, name, measures):
+    """A Run of one of the project's bench decks on a netlist at a corner, as signoff runs it.
+
+    The deck keeps its title line, gets the corner's models and supply and the netlist, and loses its .end.
+    """
+    lines = read_text(path, "bench").rstrip().splitlines()
+    if lines and lines[-1].strip().lower() == ".end":
+        lines.pop()
+    if not lines:
+        raise Stop(f"{path}: an empty bench")
+    deck = "\n".join([lines[0], header(corner).rstrip(), f".include '{Path(netlist).resolve()}'", *lines[1:]])
+    return Run(name, deck, measures=list(measures))
 
 
 def run_all(jobs, folder, label, pdk=None, workers=None):

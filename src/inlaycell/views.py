@@ -1,13 +1,29 @@
+import json
 import sys
 from pathlib import Path
 
 from inlaycell import liberty as reader
 from inlaycell import netlist, spice
 from inlaycell.char import decks
-from inlaycell.errors import Stop
+from inlaycell.errors import Stop, read_text
 from inlaycell.write import cdl, liberty, verilog
 
 POINT = (decks.SLEWS[decks.MIDDLE], decks.LOADS[decks.MIDDLE])
+
+
+def release_window(out, cell, corners):
+    """A latch's least release window over corners and orders in ns, from char's figures; None for other cells."""
+    paths = [out / "lib" / cell / f"{corner.name}.json" for corner in corners]
+    if not any(path.is_file() for path in paths):
+        return None
+    least = []
+    for path in paths:
+        try:
+            figures = json.loads(read_text(path, "char figures"))
+            least.append(min(float(value) for value in figures["window_ps"].values()))
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
+            raise Stop(f"{path}: no release window in it ({error}); rebuild it with make lib") from None
+    return min(least) * 1e-3
 
 
 def run(args):
@@ -34,7 +50,8 @@ def run(args):
     for cell in args.cells:
         schematic = netlist.read(f"cells/{cell}.cir")
         ports = [port for port in schematic.ports if port.upper() not in netlist.SUPPLIES]
-        text = verilog.module(library.one("cell", cell), ports, POINT, str(merged[corners[0].name]))
+        text = verilog.module(library.one("cell", cell), ports, POINT, str(merged[corners[0].name]),
+                              window=release_window(out, cell, corners))
         (out / "verilog" / f"{cell}.v").write_text(text, encoding="utf-8")
     print(f"views: {out / 'verilog'}/*.v from {merged[corners[0].name]}", file=sys.stderr)
 

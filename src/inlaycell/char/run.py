@@ -1,24 +1,37 @@
+import json
 import re
 import sys
 import time
 from pathlib import Path
 
-from inlaycell import netlist, spice
-from inlaycell.char import decks, logic, tables
+from inlaycell import netlist, openloop, spice
+from inlaycell.char import decks, latch, logic, tables
 from inlaycell.errors import Stop, read_text
 from inlaycell.write import liberty
 
 
 def kind_of(path):
-    """filler, tap or logic, from the schematic's *.CLASS line."""
+    """filler, tap, latch or logic, from the schematic's *.CLASS line and, for a latch, its ports and loop."""
     text = read_text(path, "netlist")
     found = re.search(r"^\*\.CLASS\s+CORE\s+(\w+)", text, re.M | re.I)
     if not found:
-        return "logic"
+        return "latch" if is_latch(path) else "logic"
     classes = {"SPACER": "filler", "WELLTAP": "tap"}
     if found.group(1).upper() not in classes:
         raise Stop(f"{path}: *.CLASS CORE {found.group(1)} is not a class that char knows (SPACER, WELLTAP)")
     return classes[found.group(1).upper()]
+
+
+def is_latch(path):
+    """A cell with the ternary latch's ports and one cross-coupled pair."""
+    subckt = openloop.read_subckt(Path(path))
+    if set(subckt.ports) != set(latch.PINS) | {"VDD", "VSS"}:
+        return False
+    try:
+        openloop.find_loop(subckt)
+    except Stop:
+        return False
+    return True
 
 
 def area(lef, cell):
@@ -52,10 +65,11 @@ def run(args):
     kind = kind_of(schematic)
     size = area(args.lef or f"build/lef/{cell.name}.lef", cell.name)
     out = Path(args.out)
-    if kind != "logic" and cell.devices:
+    if kind in ("filler", "tap") and cell.devices:
         raise Stop(f"{schematic}: {cell.name} is a {kind} cell and holds devices")
     if kind == "logic":
         found = logic.read(cell)
+    if kind in ("logic", "latch"):
         extracted = Path(args.extracted or f"build/extracted/{cell.name}.spice")
         if not extracted.is_file():
             raise Stop(f"{extracted}: no extracted netlist; char reads the one that signoff extracts "
@@ -64,7 +78,13 @@ def run(args):
     for corner in spice.corners(args.corner.split(",")):
         began = time.monotonic()
         target = out / cell.name / f"{corner.name}.lib"
-        if kind != "logic":
+        if kind == "latch":
+            done, figures = latch.characterise(latch.read(extracted, cell.name), corner, size,
+                                               Path(args.runs) / cell.name / corner.name, args.workers)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.with_suffix(".json").write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n",
+                                                   encoding="utf-8")
+        elif kind != "logic":
             done = tables.Characterised(cell.name, corner, size, kind)
         else:
             folder = Path(args.runs) / cell.name / corner.name

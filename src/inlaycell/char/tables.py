@@ -30,13 +30,15 @@ class Characterised:
     name: str
     corner: object
     area: float                  # um2
-    kind: str                    # logic, filler or tap
+    kind: str                    # logic, latch, filler or tap
     functions: dict = field(default_factory=dict)
     inputs: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)   # pin: (rise, fall) in pF
     leakage: list = field(default_factory=list)       # (when, pW)
     timings: list = field(default_factory=list)
     powers: list = field(default_factory=list)
+    statetable: str = ""         # a latch's table over R S : IQ1 IQ0
+    pulse: dict = field(default_factory=dict)         # input: the least high pulse in ns
 
 
 def point(results, k, row, where):

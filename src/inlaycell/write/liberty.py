@@ -89,15 +89,22 @@ def cell(done):
     for condition, power in done.leakage:
         lines += ["    leakage_power () {", f"      value : {power:.6g};", f'      when : "{condition}";', "    }"]
 
+    if done.statetable:
+        inputs, states = " ".join(done.inputs), " ".join(done.functions.values())
+        rows = [row.strip() for row in done.statetable.split(",")]
+        lines += [f'    statetable ("{inputs}", "{states}") {{',
+                  '      table : "' + ", \\\n               ".join(rows) + '";', "    }"]
     for output, function in done.functions.items():
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
-                  f"      max_capacitance : {decks.LOADS[-1]:g};"]
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";']
+        if done.statetable:
+            lines.append(f'      internal_node : "{function}";')
+        lines.append(f"      max_capacitance : {decks.LOADS[-1]:g};")
         for timing in (t for t in done.timings if t.output == output):
             lines += ["      timing () {", f'        related_pin : "{timing.pin}";',
                       f"        timing_sense : {timing.sense};", "        timing_type : combinational;"]
             if timing.when:
                 lines.append(f'        when : "{timing.when}";')
-            for quantity in tables.TIMING_TABLES:
+            for quantity in (q for q in tables.TIMING_TABLES if q in timing.tables):
                 lines += table(quantity, DELAY_TEMPLATE, timing.tables[quantity], 8)
             lines.append("      }")
         for power in (p for p in done.powers if p.output == output):
@@ -112,7 +119,12 @@ def cell(done):
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {(rise + fall) / 2:.6g};",
                   f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};",
-                  f"      max_transition : {decks.SLEWS[-1]:g};", "    }"]
+                  f"      max_transition : {decks.SLEWS[-1]:g};"]
+        if pin in done.pulse:
+            lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;",
+                      "        rise_constraint (scalar) {", f'          values ("{done.pulse[pin]:.6g}");', "        }",
+                      "      }"]
+        lines.append("    }")
     return "\n".join(lines + ["  }"]) + "\n"
 
 

@@ -10,9 +10,11 @@ Five cells are drawn so far: `invgr_1` (an inverter sized as the kit's sg13g2_in
 (Y = !(A1 & A2 | B1), sized as sg13g2_a21oi_1), `tapgr` (a tie cell strapped to both rails), `fillgr_1`
 (a one-site fill) and the latch `trsd_1` (47 sites, 22.56 x 5.04 um), whose sizing study is
 doc/trsd_1-sizing.md. The latch meets every [[spec]] row of both signoff configurations on its extracted
-netlist, the middle state's hold rows in 30 mismatch samples at tt too. The four gates have Liberty at tt
-and ss, Verilog, CDL and a datasheet each (doc/datasheets), and doc/characterisation.md says how their
-tables are made. The latch's views, and every other cell and figure of the library, stand on
+netlist, the middle state's hold rows in 30 mismatch samples at tt too, but not every one of 300 samples at
+ss, 1.08 V, -40 C. All five cells have Liberty at tt and ss, Verilog, CDL and a datasheet each
+(doc/datasheets), and doc/characterisation.md says how their tables are made. The latch's Liberty holds a
+statetable and min_pulse_width on R and S, and its Verilog model keeps the middle state when R and S fall
+within the release window that char measures. Every other cell and figure of the library stands on
 `signoff/pending`.
 
 A cell with devices is placed and routed. The placer splits the devices into an NMOS and a PMOS row and
@@ -47,10 +49,12 @@ it needs first (`pip install -e .`):
     make test                                          # the tests (pytest)
 
 `make lib` regenerates the kit's rules under build/ and compares them with the committed fixture, draws
-every cell (build/gds, build/lef), extracts each through signoff (build/extracted), characterises the gates
-at tt and ss (build/lib/CELL/CORNER.lib, one Make rule a cell and a corner, so a cut run resumes), merges
+every cell (build/gds, build/lef), extracts each through signoff (build/extracted), characterises every
+cell at tt and ss (build/lib/CELL/CORNER.lib, one Make rule a cell and a corner, so a cut run resumes), merges
 the Liberty of each corner, writes Verilog and CDL, and writes the datasheets (build/datasheets). On a
-clean clone held to two cores it took 353 s in the CI run at addcdb5.
+clean clone held to two cores it took 353 s in the CI run at addcdb5, before the latch was characterised.
+`make test` first draws and extracts trsd_1, because tests/test_latch.py holds char's pulse, window and
+static current against the benches on the extracted latch.
 
 Other targets are `make gds CELLS="invgr_1"` (draws only, and never rereads the kit's rules, extracts or
 characterises), `make rules`, `make extract`, `make char`, `make views` (copies build/lef, the merged
@@ -66,8 +70,14 @@ with one instance a load, and writes build/lib/a21oigr_1/tt.lib. The tables are 
 index points, in the kit's units and thresholds. `inlaycell views` merges the cells of each corner into
 build/lib/inlaycell_tt_1p20V_25C.lib and build/lib/inlaycell_ss_1p08V_125C.lib, and writes
 build/verilog/NAME.v (delays from the tt Liberty at 0.3294 ns and 0.0648 pF) and build/lib/inlaycell.cdl.
-`inlaycell datasheet` writes one page a cell, with the kit's cell of the same function beside it. char
-reads combinational cells only, so the latch's views are not written yet.
+`inlaycell datasheet` writes one page a cell, with the kit's cell of the same function beside it.
+
+char takes a cell with the ports R, S, Q1 and Q0 and one cross-coupled pair as the ternary latch. It
+settles each state from `.ic` levels, runs one deck a state change and table point, and searches the
+shortest pulse of each state change and the release window of each order. It writes the statetable, the
+arcs with their `when`, min_pulse_width on R and S, and build/lib/trsd_1/CORNER.json with the pulses,
+windows and static power, which the Verilog model and the datasheet read. At tt and ss that is 733 runs a
+corner. The latch's Liberty holds no internal_power yet.
 
 ## The latch and its study
 

@@ -1,4 +1,4 @@
-# Characterisation of the gates
+# Characterisation of the gates and the latch
 
 `inlaycell char` writes the Liberty of one cell at one corner from the netlist that `signoff extract`
 gives for its layout (build/extracted/NAME.spice). That is the netlist which signoff's arcs check
@@ -68,9 +68,86 @@ cells it has not done. `inlaycell views` then merges each corner into one librar
 | invgr_1 | 8 (7 rows, leakage) |
 | a21oigr_1 | 36 (5 arc states of 7 rows, leakage) |
 | tapgr, fillgr_1 | none (area only) |
+| trsd_1 | 733 (1 for the states, 392 state changes, 222 pulses, 118 releases) |
 
 In the characterisation issue's CI run at addcdb5, held to two cores, the four gates took 261 s at tt and
 ss, and signoff's arcs check passed all 82 of their items in 100 s.
+
+## The latch
+
+trsd_1 stores its state in a cross-coupled loop, so the switch-level reading stops on it. char takes it as
+the ternary RS latch of Table II when its ports are R, S, Q1 and Q0 and its netlist holds one
+cross-coupled pair, and it finds which loop node each input pulls low (R pulls g0 and S pulls g1). Its
+Liberty holds the statetable over R, S, IQ1 and IQ0, with Q1 and Q0 following IQ1 and IQ0.
+
+| state | Q1 Q0 | written by |
+|---|---|---|
+| OP1 | 0 1 | R=1 S=0 |
+| OP3 | 1 1 | R=S=1, kept when both are released within the skew window |
+| OP5 | 1 0 | R=0 S=1 |
+
+Each of the six starts (the three states held with R=S=0, and the three driven by R, S and both) is read
+from one run. The held states begin from `.ic` levels near them and settle for 100 us, because the low
+node of OP1 and OP5 creeps up from 0 V to about 47 mV over tens of microseconds at tt. A `.nodeset` did
+not serve here, since ngspice's operating point landed OP1's guess in OP5 and the reverse. The settled
+levels of the two loop nodes are then the `.ic` of every deck that starts from that state, and the supply
+power of each held state is its leakage.
+
+Each deck holds one state change at one table point: the input ramps 0.1 ns into the run, both outputs
+carry the load, and the run lasts 40 ns plus 700 ns a pF of load after the ramp, which covers the slowest
+output at ss. One run gives both outputs of a change. The step is capped at 50 ps up to 71 fF of load and
+at 700 ps a pF above it, up to 200 ps, with `reltol=1e-4` and `trtol=1`. A probe of the extracted latch
+at tt put the fastest Q0 rise (1 fF, fastest slew) at 35.9 ps with a 50 ps cap against 35.5 ps with 10 ps,
+and the slowest Q1 fall (300 fF) within 0.6 % with a 200 ps cap.
+
+| change | start | outputs | when |
+|---|---|---|---|
+| R rises | OP5 held | Q1 falls, Q0 rises | !S&Q1&!Q0 |
+| R rises | OP3 held | Q1 falls | !S&Q1&Q0 |
+| R rises | S high (OP5) | Q0 rises | S |
+| R falls | R=S=1 | Q0 falls | S |
+| S rises | OP1 held | Q1 rises, Q0 falls | !R&!Q1&Q0 |
+| S rises | OP3 held | Q0 falls | !R&Q1&Q0 |
+| S rises | R high (OP1) | Q1 rises | R |
+| S falls | R=S=1 | Q1 falls | R |
+
+Each arc gets a timing group for each `when` and one without `when` that takes the slowest of them at
+every point. An arc that only falls (R to Q1, S to Q0) has fall tables only. The eight changes at 7 x 7
+points make 392 runs a corner. signoff's arcs check cannot reach OP3 with R=S=0 by single input changes,
+so it notes the two arcs from OP3 as not simulated.
+
+### Pulses and releases
+
+min_pulse_width on R and S is the longest of the shortest pulses that complete a state change in which
+that input takes part: R from OP5 and from OP3 to OP1, S from OP1 and from OP3 to OP5, and R and S
+together from OP1 and from OP5 to OP3. Each pulse follows a write of its start state by 20 ns, because
+the latch is hardest to overwrite before the low node has crept up. From a settled OP5 the R pulse at tt
+was 1466 ps, against 1620 ps after a fresh write, and signoff's arcs check failed the first at 1695 ps
+from its own fresh write. A pulse lands when, 200 ns after it, Q1 and Q0 read the new state at the truth
+rows' levels (0.1 and 0.9 of vdd) and, for OP3, the loop nodes lie within 0.1 of vdd of each other. The
+widths are searched in three rounds: 19 widths from 0.04 to 17 ns, then eight points in the bracket found,
+twice more.
+
+The release window is the largest skew at which R=S=1, released with one input later by that skew, still
+lands in OP3, for each input last. Skews go in 100 ps steps up to 3.9 ns, and then in 5 ps steps through
+the bracket of the first miss, with the read 200 ns after the second edge. Pulses and releases use the
+fastest input edge of the tables (31 ps) and a 100 ps step cap, as the skew bench does, because longer
+steps damp the latch's departure from an unstable crossing and widen the window.
+
+| figure | tt | ss |
+|---|---|---|
+| min_pulse_width R, S (ps) | 1620, 1597 | 2593, 2559 |
+| R or S pulse from OP3 (ps) | 125, 127 | 203, 204 |
+| R and S together, from OP1 or OP5 (ps) | 269, 267 | 430, 426 |
+| release window, R last and S last (ps) | 800, 800 | 1265, 1255 |
+| static current in OP1 and OP5, OP3 (uA) | 0.0022, 6.31 | 0.018, 3.11 |
+
+The Verilog model keeps 11 when both inputs fall within the least window of both corners and orders
+(800 ps), and lets the input still high win otherwise (WINDOW, a parameter of each instance).
+
+tests/test_latch.py holds char's own searches against the project's benches on the extracted latch at tt:
+the R pulse from OP5 against benches/pulse.sp within 10 %, the window in each order against
+benches/skew.sp within 5 %, and the current of OP3 against benches/static.sp within 5 %.
 
 ## Comparison with the kit
 
