@@ -21,8 +21,8 @@ SYNTH_SOURCES := $(wildcard src/inlaycell/draw/*.py) $(addprefix src/inlaycell/,
 CHAR_SOURCES := $(wildcard src/inlaycell/char/*.py) $(addprefix src/inlaycell/,spice.py netlist.py write/liberty.py)
 VIEW_SOURCES := $(addprefix src/inlaycell/,views.py liberty.py write/verilog.py write/cdl.py)
 
-.PHONY: all install install-test rules gds extract char lib views openloop test signoff clean
-all: lib
+.PHONY: all install install-test rules gds extract char lib views openloop test signoff block block-checks clean
+all: lib block
 
 install:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -e .
@@ -100,6 +100,50 @@ test: install-test build/gds/trsd_1.gds build/extracted/trsd_1.spice
 signoff:
 	signoff run $(CONFIG)
 	signoff run $(PVT_CONFIG)
+
+# PLACED AND ROUTED BLOCK
+# trit_reg4 through OpenROAD-flow-scripts, on a platform folder made from block/platform and the views
+# in build/. The views are tested rather than named as prerequisites, so that this target never redraws
+# or characterises a cell. Only the do- targets are run, because every plain stage target goes back to
+# synthesis when the netlist is given, and they are run with -j1, because they are goals of one make.
+BLOCK_PLATFORM := build/platform/inlaycell
+BLOCK_RESULTS := build/block/results/inlaycell/trit_reg4/base
+BLOCK_VIEWS := build/lef/ring12_site.lef $(LIBRARY:%=build/lef/%.lef) $(LIBRARY:%=build/gds/%.gds) $(LIBERTY)
+BLOCK_STAGES := do-yosys do-1_synth do-floorplan do-place do-cts do-route do-finish do-gds
+
+block:
+	@for view in $(BLOCK_VIEWS); do test -f $$view || { echo "$$view is missing: run make lib first"; exit 1; }; done
+	rm -rf build/block $(BLOCK_PLATFORM)
+	mkdir -p build/block $(BLOCK_PLATFORM)/lef $(BLOCK_PLATFORM)/lib $(BLOCK_PLATFORM)/gds
+	cp block/platform/*.mk block/platform/*.tcl $(BLOCK_PLATFORM)/
+	cp $(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl $(BLOCK_PLATFORM)/
+	cp $(filter %.lef,$(BLOCK_VIEWS)) $(BLOCK_PLATFORM)/lef/
+	cp $(filter %.lib,$(BLOCK_VIEWS)) $(BLOCK_PLATFORM)/lib/
+	cp $(filter %.gds,$(BLOCK_VIEWS)) $(BLOCK_PLATFORM)/gds/
+	cd build/block && $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block $(BLOCK_STAGES)
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+	$(MAKE) --no-print-directory block-checks
+
+# The routed block extracted flat with its wiring capacitance, then written and read back at tt and ss,
+# and each latch's R/S release skew against the window of the block's SDC. Magic marks a net that
+# touches no device as FLOATING after its capacitor, which ngspice would read as a parameter.
+BLOCK_CORNERS := tt_1p20V_25C ss_1p08V_125C
+block-checks:
+	rm -f build/block/trit_reg4.spice
+	cd build/block && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		$(CURDIR)/block/extract.tcl > extract.log 2>&1
+	test -s build/block/trit_reg4.spice || { tail build/block/extract.log; exit 1; }
+	sed -i 's/ \*\*FLOATING$$//' build/block/trit_reg4.spice
+	$(TOOL) bench build/block/trit_reg4.spice --corner tt,ss -o build/block/bench.md
+	rm -f build/block/release_skew.txt
+	for corner in $(BLOCK_CORNERS); do \
+		echo "$$corner" >> build/block/release_skew.txt; \
+		LIBERTY=build/lib/inlaycell_$$corner.lib NETLIST=$(BLOCK_RESULTS)/6_final.v SDC=block/trit_reg4.sdc \
+			SPEF=$(BLOCK_RESULTS)/6_final.spef sta -no_splash -exit block/release_skew.tcl \
+			>> build/block/release_skew.txt || { cat build/block/release_skew.txt; exit 1; }; \
+	done
+	cat build/block/release_skew.txt
 
 clean:
 	rm -rf build

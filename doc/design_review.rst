@@ -37,8 +37,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - trit_reg4 without every row cell with devices fails the routed check ("no instance")
      - medium
      - the first block uses only the first five cells; a cell enters [library] with its instance
-     - the routed check on trit_reg4
-     - open: ``inlaycell:routed``, ``brief:block:trit_reg4``
+     - the routed check on trit_reg4, which passed in the block issue with every row cell used as now
+       drawn (doc/trit_reg4.md)
+     - answered
    * - DR3
      - an ngspice run in a fresh folder with an empty HOME loads no OSDI library, so every run fails
      - medium
@@ -139,8 +140,10 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - tests/test_verilog.py ``test_a_release_from_11_keeps_it_only_inside_the_window`` (both orders at
        0.3 and 1.5 times the window) and ``test_the_window_edge`` (1 ps either side); the window against
        benches/skew.sp in tests/test_latch.py
-     - answered for the model, whose window is the least that char measured (800 ps, tt); open for the
-       block's SDC: ``brief:case:latch-release-model``
+     - answered: the model's window is the least that char measured (800 ps, tt); block/trit_reg4.sdc
+       bounds each latch with set_data_check at the same value, which tests/test_block.py holds to the
+       model's, and OpenSTA on the routed block gives a worst release skew of 12.9 ps at tt and 23.9 ps at
+       ss (doc/trit_reg4.md)
    * - DR14
      - a trsr_1 with rppd loads too small at ss has two stable states and still passes every check
      - high
@@ -323,6 +326,13 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        ``test_two_nets_share_a_gap_whichever_is_listed_first``,
        ``test_a_conflict_no_pass_settles_stops_at_the_cap``,
        ``test_a_nets_own_vias_too_close_count_as_a_clash``
+     - answered
+   * - DR33
+     - the block's work item named docs/trit_reg4.md and a second review file, where the review table is
+       doc/design_review.rst
+     - medium
+     - the block's note is doc/trit_reg4.md and DR2 is answered here; the tree has no docs/ folder
+     - the block issue's tree
      - answered
    * - DR34
      - a first resize, one device in each place, held all 45 nominal points, but 30 mismatch samples

@@ -52,8 +52,16 @@ def main(argv=None):
     sheet.add_argument("cells", nargs="+")
     sheet.add_argument("--corner", default="tt,ss")
     sheet.add_argument("--lib", default="build/lib", help="folder of the merged Liberty")
-    sheet.add_argument("--runs", default="build/datasheets/runs", help="folder of the kit cells' ngspice runs")
+    sheet.add_argument("--runs", default="build/datasheets/runs", help="folder of the kit cells' and the latch's ngspice runs")
     sheet.add_argument("-o", "--out", default="build/datasheets")
+
+    bench = sub.add_parser("bench", help="the block's extracted netlist writes and holds every value in every trit")
+    bench.add_argument("netlist", help="the block's extracted netlist")
+    bench.add_argument("--subckt", default="trit_reg4")
+    bench.add_argument("--corner", default="tt,ss")
+    bench.add_argument("--runs", default="build/block/bench")
+    bench.add_argument("--workers", type=int)
+    bench.add_argument("-o", "--out", default="build/block/bench.md", help="the table of every write")
 
     # argparse reads a value such as -40,25 as an option, so it is joined to its option first
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -78,6 +86,8 @@ def main(argv=None):
             from inlaycell import views as module
         elif args.command == "datasheet":
             from inlaycell import datasheet as module
+        elif args.command == "bench":
+            from inlaycell import block as module
         else:
             from inlaycell import synth as module
         return module.run(args) or 0
