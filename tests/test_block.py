@@ -99,3 +99,52 @@ def test_the_sdc_window_is_the_one_char_measured():
     model = re.search(r"parameter real WINDOW = ([\d.]+);", (ROOT / "verilog/trsd_1.v").read_text())
     assert sdc and model, "the SDC or the committed model gives no window"
     assert float(sdc.group(1)) == pytest.approx(float(model.group(1)), abs=1e-4)
+
+
+# RELEASE SKEW AGAINST SPICE
+
+def sta_arrivals(tmp_path):
+    """OpenSTA's latest fall of latch_0's R and S after we falls, in ns, on the unrouted netlist at tt."""
+    script = tmp_path / "arrivals.tcl"
+    script.write_text(f"""read_liberty {ROOT / 'lib/inlaycell_tt_1p20V_25C.lib'}
+read_verilog {ROOT / 'block/trit_reg4.v'}
+link_design trit_reg4
+read_sdc {ROOT / 'block/trit_reg4.sdc'}
+set_case_analysis 1 [get_ports {{t0[*] t1[*]}}]
+foreach pin {{R S}} {{
+    puts "PIN $pin"
+    report_checks -from [get_ports we] -to [get_pins latch_0/$pin] -fall_to [get_pins latch_0/$pin] -format full -digits 4
+}}
+""")
+    done = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = {}
+    for block_text in done.stdout.split("PIN ")[1:]:
+        arrival = re.search(r"^\s*([\d.]+)\s+data arrival time", block_text, re.M)
+        assert arrival, block_text
+        found[block_text[0]] = float(arrival.group(1))
+    return found
+
+
+def test_the_release_through_the_decode_against_spice(tmp_path):
+    arrivals = sta_arrivals(tmp_path)
+    path = stand_in(tmp_path)
+    ramp = 0.3294 / 0.6
+    fall = 10.0
+    lines = [spice.header(TT).rstrip(), f".include '{path}'", "vsupply vdd 0 1.2",
+             f"vwe we 0 pwl(0 0 1n 0 {1 + ramp:g}n 1.2 {fall:g}n 1.2 {fall + ramp:g}n 0)"]
+    ports = {"we": "we"}
+    for bit in range(4):
+        for name in ("t1", "t0", "q1", "q0"):
+            ports[f"{name}[{bit}]"] = f"{name}_{bit}"
+            if name in ("t1", "t0"):
+                lines.append(f"v{name}_{bit} {name}_{bit} 0 1.2")
+    lines.append("xblock " + " ".join(block.connect(block.decks.ports_of(path, "trit_reg4"), ports, path)) + " trit_reg4")
+    for pin, net in (("R", "r_0"), ("S", "s_0")):
+        lines.append(f".meas tran d_{pin} trig v(we) val=0.6 fall=1 targ v(xblock.{net}) val=0.6 fall=1")
+    lines.append(f".tran 5p {fall + 5:g}n 0 5p")
+    results = spice.run(spice.Run("release", "\n".join(lines), measures=["d_R", "d_S"]), tmp_path / "run")
+    # STA's arrivals count from the input's 50 % point, as the measures do
+    for pin in ("R", "S"):
+        assert results[f"d_{pin}"] * 1e9 == pytest.approx(arrivals[pin], rel=0.15)
+    assert abs(results["d_R"] - results["d_S"]) * 1e9 <= abs(arrivals["R"] - arrivals["S"]) + 0.01

@@ -190,3 +190,19 @@ def test_the_latch_cell_reads_back(tmp_path):
         [pulse] = cell.one("pin", pin).find("timing")
         assert pulse.attributes["timing_type"] == "min_pulse_width"
         assert reader.table(pulse.one("rise_constraint"))[2][0, 0] == pytest.approx(width)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
+def test_the_default_arc_takes_the_slower_start_at_every_point(first, second):
+    held, middle = change("R", "rise", "OP5"), change("R", "rise", "OP3")
+    grid = np.ones((7, 7))
+    slow = grid.copy()
+    slow[0, 0] = 3.0
+    measured = {(held, "Q1", "fall"): {"delay": grid * first, "transition": slow},
+                (middle, "Q1", "fall"): {"delay": grid * second, "transition": grid}}
+    [*whens, default] = [t for t in latch.timings(measured) if (t.pin, t.output) == ("R", "Q1")]
+    assert [t.when for t in whens] == ["!S&Q1&!Q0", "!S&Q1&Q0"]
+    assert default.when == ""
+    assert np.all(default.tables["cell_fall"] == max(first, second))
+    assert default.tables["fall_transition"][0, 0] == 3.0 and default.tables["fall_transition"][1, 1] == 1.0
+    assert "cell_rise" not in default.tables

@@ -434,12 +434,37 @@ def windows(cell, corner, nodes, folder, workers):
 # TABLES
 
 GROUPS = (
-    # output, related pin, sense, the changes of each when arc
+    # output, related pin, sense
     ("Q1", "R", "negative_unate"),
     ("Q0", "R", "positive_unate"),
     ("Q1", "S", "positive_unate"),
     ("Q0", "S", "negative_unate"),
 )
+
+
+def timings(measured):
+    """The timing groups of every arc: one for each when, and one without when that takes the slowest of
+    them at every point. measured maps (change, output, edge) to its delay and transition grids."""
+    found = []
+    for output, pin, sense in GROUPS:
+        arcs = {}
+        for (change, out, edge), grid in measured.items():
+            if out == output and change.pin == pin:
+                arcs.setdefault(change.when, {})[edge] = grid
+        worst = {}
+        for when, edges in arcs.items():
+            group = {}
+            for edge, grid in edges.items():
+                group[f"cell_{edge}"] = grid["delay"]
+                group[f"{edge}_transition"] = grid["transition"]
+                worst.setdefault(edge, []).append(grid)
+            found.append(tables.Timing(pin, output, sense, when, group))
+        default = {}
+        for edge, grids in worst.items():
+            default[f"cell_{edge}"] = np.max([grid["delay"] for grid in grids], axis=0)
+            default[f"{edge}_transition"] = np.max([grid["transition"] for grid in grids], axis=0)
+        found.append(tables.Timing(pin, output, sense, "", default))
+    return found
 
 
 def characterise(cell, corner, area, folder, workers=None):
@@ -469,24 +494,7 @@ def characterise(cell, corner, area, folder, workers=None):
 
     done = tables.Characterised(cell.name, corner, area, "latch", {"Q1": "IQ1", "Q0": "IQ0"}, ["R", "S"])
     done.statetable = STATETABLE
-    for output, pin, sense in GROUPS:
-        arcs = {}
-        for (change, out, edge), grid in measured.items():
-            if out == output and change.pin == pin:
-                arcs.setdefault(change.when, {})[edge] = grid
-        worst = {}
-        for when, edges in arcs.items():
-            group = {}
-            for edge, grid in edges.items():
-                group[f"cell_{edge}"] = grid["delay"]
-                group[f"{edge}_transition"] = grid["transition"]
-                worst.setdefault(edge, []).append(grid)
-            done.timings.append(tables.Timing(pin, output, sense, when, group))
-        default = {}
-        for edge, grids in worst.items():
-            default[f"cell_{edge}"] = np.max([g["delay"] for g in grids], axis=0)
-            default[f"{edge}_transition"] = np.max([g["transition"] for g in grids], axis=0)
-        done.timings.append(tables.Timing(pin, output, sense, "", default))
+    done.timings = timings(measured)
     for pin in ("R", "S"):
         done.capacitance[pin] = tuple(float(np.mean(charges[pin][edge])) for edge in ("rise", "fall"))
     done.leakage = [(f"!R&!S&{'' if STATES[s][0] else '!'}Q1&{'' if STATES[s][1] else '!'}Q0", static[s])

@@ -80,6 +80,12 @@ its two data checks. That is the later input's latest fall against the other's e
 
 The worst skew is 24 ps at ss, 3 % of the window.
 
+tests/test_block.py sets OpenSTA beside ngspice at tt, on the unrouted block built from the extracted cells
+(trit 0 holding 1, we falling with a 0.3294 ns slew). From we's fall to latch_0's R and S falls, OpenSTA's
+latest arrivals are 395.0 and 394.8 ps and ngspice gives 365.0 and 364.7 ps, so R and S fall 0.3 ps apart
+in ngspice against OpenSTA's bound of 3.2 ps on the same netlist. The test holds each arrival within 15 %
+and the simulated skew under OpenSTA's.
+
 ## Bench
 
 `inlaycell bench` runs the routed block's flat extraction (Magic, wiring capacitance to the substrate and
