@@ -84,9 +84,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - .ci/run on clean clones held to two cores in the characterisation issue: 829, 923 and 1038 s at
        c4ace4b, eab76c3 and addcdb5; at addcdb5 the gates' characterisation at tt and ss took 261 s and
        signoff's arcs check 100 s
-     - answered for the gates; the latch's char takes one run a state change from .ic levels of a settled
-       operating point, 733 runs a corner (doc/characterisation.md, The latch); its time in CI is in the
-       closing note of the latch's views
+     - answered: the latch's char takes one run a state change from .ic levels of a settled operating
+       point, 733 runs a corner (doc/characterisation.md, The latch); make lib, all five cells at tt and
+       ss, took 967 s of .ci/run on two cores at b51e67f
    * - DR8
      - with Cont only at the rail strips, LU.d fires from 8.16 um of cell width; trsd_1 is estimated at
        5.8 to 8.6 um
@@ -310,7 +310,8 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - answered for the spec check: on a clean clone held to two cores, .ci/run took 622 s in the
        extraction issue against 1659 s in the latch layout issue, and signoff's spec check 109 s and 285 s
        against 410 s and 1074 s; answered for the gates' characterisation, with .ci/run at 829 to 1038 s
-       in the characterisation issue; open for the latch's: ``brief:tool:char``
+       in the characterisation issue; answered for the latch's, with .ci/run at 1882 s at b51e67f, of
+       which make lib took 967 s and the two signoff runs 654 s
    * - DR32
      - latch_rows at 17 sites: node columns lie at most 0.17 um apart, so wires of two nets on neighbouring
        nodes break M1.b without sharing a node, and negotiation over nodes alone sees no conflict

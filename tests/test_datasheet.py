@@ -219,6 +219,8 @@ def latch_build(tmp_path, monkeypatch):
     (tmp_path / "signoff").mkdir()
     shutil.copy(LIMITS, tmp_path / "signoff")
     (tmp_path / "build/lib/trsd_1").mkdir(parents=True)
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "cells/trsd_1.cir", tmp_path / "cells")
     for corner in corners():
         (tmp_path / "build/lib" / f"{writer.name(corner)}.lib").write_text(latch_liberty(corner))
         (tmp_path / "build/lib/trsd_1" / f"{corner.name}.json").write_text(json.dumps(latch_figures()[corner.name]))

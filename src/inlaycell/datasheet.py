@@ -17,7 +17,6 @@ SLEW = LOAD = decks.MIDDLE
 KIT_CELLS = {"invgr_1": "sg13g2_inv_1", "a21oigr_1": "sg13g2_a21oi_1", "fillgr_1": "sg13g2_fill_1"}
 KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 STDCELL = "libs.ref/sg13g2_stdcell"
-LATCH = "trsd_1"
 LATCH_KIT = "sg13g2_dlhq_1"         # two hold one trit
 TOGGLE = Path("benches/toggle.sp")
 ORDERS = ("R last", "S last")
@@ -488,7 +487,7 @@ def run(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
-        if name == LATCH:
+        if char.kind_of(f"cells/{name}.cir") == "latch":
             latch_run(args, name, corners, ours, kits, out)
             continue
         runs = {}

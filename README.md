@@ -53,7 +53,8 @@ it needs first (`pip install -e .`):
 every cell (build/gds, build/lef), extracts each through signoff (build/extracted), characterises every
 cell at tt and ss (build/lib/CELL/CORNER.lib, one Make rule a cell and a corner, so a cut run resumes), merges
 the Liberty of each corner, writes Verilog and CDL, and writes the datasheets (build/datasheets). On a
-clean clone held to two cores it took 353 s in the CI run at addcdb5, before the latch was characterised.
+clean clone held to two cores it took 967 s in the CI run at b51e67f, most of it the latch's 733 runs a
+corner.
 `make all` runs `make lib` and then `make block`, which places and routes the block trit_reg4 with
 OpenROAD-flow-scripts ($FLOW_HOME), extracts it with Magic, writes and reads back every trit at tt and ss
 (build/block/bench.md) and reports each latch's release skew in OpenSTA (build/block/release_skew.txt);

@@ -71,7 +71,9 @@ cells it has not done. `inlaycell views` then merges each corner into one librar
 | trsd_1 | 733 (1 for the states, 392 state changes, 222 pulses, 118 releases) |
 
 In the characterisation issue's CI run at addcdb5, held to two cores, the four gates took 261 s at tt and
-ss, and signoff's arcs check passed all 82 of their items in 100 s.
+ss, and signoff's arcs check passed all 82 of their items in 100 s. In the CI run at b51e67f, also on two
+cores, `make lib` with the latch took 967 s, and signoff's arcs check passed all 152 items of the five
+cells.
 
 ## The latch
 
