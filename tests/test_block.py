@@ -44,7 +44,7 @@ def stand_in(tmp_path):
     """The block from the extracted cells, unrouted."""
     parts = [(ROOT / f"build/extracted/{cell}.spice") for cell in CELLS]
     missing = [part for part in parts if not part.is_file()]
-    assert not missing, f"{missing[0]} is missing; make test extracts trsd_1, and make lib the gates"
+    assert not missing, f"{missing[0]} is missing; make test extracts it first"
     path = tmp_path / "block.spice"
     path.write_text("".join(part.read_text() for part in parts)
                     + (ROOT / "tests/cases/block/trit_reg4_cells.spice").read_text())

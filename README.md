@@ -58,8 +58,9 @@ corner.
 `make all` runs `make lib` and then `make block`, which places and routes the block trit_reg4 with
 OpenROAD-flow-scripts ($FLOW_HOME), extracts it with Magic, writes and reads back every trit at tt and ss
 (build/block/bench.md) and reports each latch's release skew in OpenSTA (build/block/release_skew.txt);
-doc/trit_reg4.md describes it. `make test` first draws and extracts trsd_1, because tests/test_latch.py holds char's pulse, window and
-static current against the benches on the extracted latch.
+doc/trit_reg4.md describes it. `make test` first draws and extracts trsd_1, invgr_1 and a21oigr_1,
+because tests/test_latch.py holds char's pulse, window and static current against the benches on the
+extracted latch, and tests/test_block.py runs the block built from the extracted cells.
 
 Other targets are `make gds CELLS="invgr_1"` (draws only, and never rereads the kit's rules, extracts or
 characterises), `make rules`, `make extract`, `make char`, `make views` (copies build/lef, the merged
