@@ -1,4 +1,3 @@
-# LIBERTY, NETLIST, SDC and, where routed, SPEF come from the environment
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
 link_design trit_reg4

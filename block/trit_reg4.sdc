@@ -1,3 +1,4 @@
+# INPUTS
 # trit_reg4 has no clock. A virtual clock times the inputs so that OpenSTA propagates arrivals to each
 # latch's R and S, where set_data_check bounds their release skew. The outputs hold a stored value and
 # have no required time.
