@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from inlaycell import datasheet, liberty, spice, views
-from inlaycell.char import decks, tables
+from inlaycell.char import decks, latch, tables
 from inlaycell.errors import Stop
 from inlaycell.write import liberty as writer
 
@@ -203,14 +203,14 @@ def test_a_json_without_a_key_stops(tmp_path, drop, message):
     path = tmp_path / "tt.json"
     path.write_text(json.dumps(found))
     with pytest.raises(Stop, match=re.escape(f"{path}: {message}")):
-        datasheet.latch_figures(path, "tt")
+        latch.read_figures(path, "tt")
 
 
 def test_a_garbled_json_stops(tmp_path):
     path = tmp_path / "tt.json"
     path.write_text((CASES / "tt.json").read_text()[:200])
     with pytest.raises(Stop, match=re.escape(f"{path}: not JSON")):
-        datasheet.latch_figures(path, "tt")
+        latch.read_figures(path, "tt")
 
 
 def latch_build(tmp_path, monkeypatch):

@@ -1,10 +1,11 @@
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from inlaycell import liberty as reader
-from inlaycell import spice
+from inlaycell import spice, views
 from inlaycell.char import latch, tables
 from inlaycell.errors import Stop
 from inlaycell.write import liberty
@@ -206,3 +207,29 @@ def test_the_default_arc_takes_the_slower_start_at_every_point(first, second):
     assert np.all(default.tables["cell_fall"] == max(first, second))
     assert default.tables["fall_transition"][0, 0] == 3.0 and default.tables["fall_transition"][1, 1] == 1.0
     assert "cell_rise" not in default.tables
+
+
+# THE MODEL'S WINDOW
+
+def figures_at(tmp_path, corner, windows):
+    found = json.loads((ROOT / "tests/cases/datasheet/tt.json").read_text())
+    found.update(corner=corner, window_ps=dict(zip(latch.ORDERS, windows)))
+    path = tmp_path / "lib/trsd_1" / f"{corner}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(found))
+
+
+@pytest.mark.parametrize("tt, ss", [((800, 805), (1265, 1255)), ((1265, 1255), (805, 800))])
+def test_the_model_takes_the_least_window_of_every_corner_and_order(tmp_path, tt, ss):
+    figures_at(tmp_path, "tt", tt)
+    figures_at(tmp_path, "ss", ss)
+    corners = [spice.Corner("tt", "tt", 1.2, 25), spice.Corner("ss", "ss", 1.08, 125)]
+    assert views.release_window(tmp_path, "trsd_1", corners) == pytest.approx(0.8)
+    assert views.release_window(tmp_path, "invgr_1", corners) is None
+
+
+def test_a_latch_without_the_figures_of_one_corner_stops(tmp_path):
+    figures_at(tmp_path, "tt", (800, 805))
+    corners = [spice.Corner("tt", "tt", 1.2, 25), spice.Corner("ss", "ss", 1.08, 125)]
+    with pytest.raises(Stop, match="ss.json: no such file"):
+        views.release_window(tmp_path, "trsd_1", corners)

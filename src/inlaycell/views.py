@@ -1,11 +1,10 @@
-import json
 import sys
 from pathlib import Path
 
 from inlaycell import liberty as reader
 from inlaycell import netlist, spice
-from inlaycell.char import decks
-from inlaycell.errors import Stop, read_text
+from inlaycell.char import decks, latch
+from inlaycell.errors import Stop
 from inlaycell.write import cdl, liberty, verilog
 
 POINT = (decks.SLEWS[decks.MIDDLE], decks.LOADS[decks.MIDDLE])
@@ -13,17 +12,10 @@ POINT = (decks.SLEWS[decks.MIDDLE], decks.LOADS[decks.MIDDLE])
 
 def release_window(out, cell, corners):
     """A latch's least release window over corners and orders in ns, from char's figures; None for other cells."""
-    paths = [out / "lib" / cell / f"{corner.name}.json" for corner in corners]
-    if not any(path.is_file() for path in paths):
+    paths = {corner.name: out / "lib" / cell / f"{corner.name}.json" for corner in corners}
+    if not any(path.is_file() for path in paths.values()):
         return None
-    least = []
-    for path in paths:
-        try:
-            figures = json.loads(read_text(path, "char figures"))
-            least.append(min(float(value) for value in figures["window_ps"].values()))
-        except (ValueError, KeyError, TypeError, AttributeError) as error:
-            raise Stop(f"{path}: no release window in it ({error}); rebuild it with make lib") from None
-    return min(least) * 1e-3
+    return min(min(latch.read_figures(path, name)["window_ps"].values()) for name, path in paths.items()) * 1e-3
 
 
 def run(args):

@@ -1,3 +1,4 @@
+import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -38,6 +39,7 @@ PULSE_POINTS = 8
 SKEW_STEP = 5.0                      # ps
 SKEW_COARSE = 20                     # steps between coarse points
 SKEW_POINTS = 40                     # coarse points, to 4 ns
+ORDERS = ("R last", "S last")        # the release windows, by the input that falls last
 
 
 @dataclass(frozen=True)
@@ -387,6 +389,46 @@ def pulses(cell, corner, nodes, folder, workers):
     return found
 
 
+def pulse_name(pulse):
+    pins, start, end = pulse
+    return f"{pins} from {start.name} to {end}"
+
+
+def read_figures(path, corner):
+    """The figures that characterise writes beside the latch's Liberty at one corner, checked key by key."""
+    try:
+        found = json.loads(Path(path).read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise Stop(f"{path}: no such file; inlaycell char at {corner} writes it beside the latch's Liberty") from None
+    except json.JSONDecodeError as error:
+        raise Stop(f"{path}: not JSON: {error}") from None
+    if not isinstance(found, dict):
+        raise Stop(f"{path}: not a JSON object")
+    if "corner" not in found:
+        raise Stop(f"{path}: no key corner")
+    if found["corner"] != corner:
+        raise Stop(f"{path}: holds the figures of corner {found['corner']}, not {corner}")
+
+    wanted = {"static_pw": list(STATES), "pulse_ns": [pulse_name(pulse) for pulse in PULSES],
+              "window_ps": ORDERS, "release_sweep": ORDERS}
+    for key, names in wanted.items():
+        if key not in found:
+            raise Stop(f"{path}: no key {key}")
+        if not isinstance(found[key], dict):
+            raise Stop(f"{path}: {key} is not an object")
+        for name in names:
+            if name not in found[key]:
+                raise Stop(f"{path}: {key} has no key '{name}'")
+            value = found[key][name]
+            if key != "release_sweep" and not spice.is_number(value):
+                raise Stop(f"{path}: {key} '{name}' is not a number")
+            if key == "release_sweep" and not (isinstance(value, list) and all(
+                    isinstance(run, list) and len(run) == 2 and spice.is_number(run[0]) and isinstance(run[1], bool)
+                    for run in value)):
+                raise Stop(f"{path}: release_sweep '{name}' is not a list of [skew, landed] pairs")
+    return found
+
+
 def release_run(cell, last, skew, corner, nodes):
     """R=S=1 from the driven middle state, released with last falling skew ps after the other."""
     first = "S" if last == "R" else "R"
@@ -507,7 +549,7 @@ def characterise(cell, corner, area, folder, workers=None):
     figures = {
         "corner": corner.name,
         "static_pw": static,
-        "pulse_ns": {f"{pins} from {start.name} to {end}": width for (pins, start, end), width in shortest.items()},
+        "pulse_ns": {pulse_name(pulse): width for pulse, width in shortest.items()},
         "window_ps": skews,
         "release_sweep": {last: [[skew, ok] for skew, ok in runs] for last, runs in sweeps.items()},
     }
