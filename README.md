@@ -121,9 +121,10 @@ the kit's OSDI models into each run folder and runs ngspice with HOME unset, one
 
 The project needs the `signoff` command on PATH. It is the project's sign-off, and the project writes none
 of the checks that it makes. `make signoff` runs `signoff run signoff/inlaycell.toml`, the library at the
-locked tt and ss corners, and then `signoff run signoff/trsd_1-pvt.toml`, the latch alone over five process
-corners at 1.08, 1.2 and 1.32 V and -40, 25 and 125 C. The second has a name of its own, so its pending rows
-never stand for an item of the first. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+locked tt and ss corners, and then `signoff run signoff/trsd_1-pvt.toml`, the latch's study over five
+process corners at 1.08, 1.2 and 1.32 V and -40, 25 and 125 C. The study lists every cell of trit_reg4, so
+that it can judge the routed block and the merged Liberty too, and its rows name the latch alone. The
+second has a name of its own, so its pending rows never stand for an item of the first. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on `signoff/pending`, which CI prints.
 
 ## Layout of the tree
