@@ -26,15 +26,27 @@ def test_metal1_space(rules, space, clash):
     assert rules.clash(wire(0, 0, 0.16, 0.5), wire(0.16 + space, 0, 0.32 + space, 0.5, "B")) is clash
 
 
-@pytest.mark.parametrize("run, space, clash", [(1.05, 0.215, True), (1.05, 0.22, False), (0.95, 0.18, False)])
-def test_metal1_long_run(rules, run, space, clash):
-    # M1.e 0.22 once a line wider than 0.15 runs beside another for more than 1.0 um
-    assert rules.clash(wire(0, 0, 0.16, run), wire(0.16 + space, 0, 0.32 + space, run, "B")) is clash
+@pytest.mark.parametrize("width, run, space, clash", [
+    (0.305, 1.05, 0.215, True), (0.305, 1.05, 0.22, False), (0.305, 0.95, 0.18, False),
+    (0.30, 1.05, 0.18, False), (0.16, 3.0, 0.18, False),
+])
+def test_metal1_long_run(rules, width, run, space, clash):
+    # M1.e 0.22 once a line wider than 0.3 runs beside another for more than 1.0 um
+    assert rules.clash(wire(0, 0, width, run), wire(width + space, 0, width + 0.16 + space, run, "B")) is clash
 
 
 def test_long_run_either_order(rules):
-    long_line, short_line = wire(0, 0, 0.16, 3.0), wire(0.37, 1.0, 0.53, 2.2, "B")
+    long_line, short_line = wire(0, 0, 0.31, 3.0), wire(0.52, 1.0, 0.68, 2.2, "B")
     assert rules.clash(long_line, short_line) and rules.clash(short_line, long_line)
+    long_line, short_line = wire(0, 0, 0.16, 3.0), wire(0.34, 1.0, 0.65, 2.2, "B")
+    assert rules.clash(long_line, short_line) and rules.clash(short_line, long_line)
+
+
+@pytest.mark.parametrize("width, space, clash", [(0.395, 0.235, True), (0.395, 0.24, False), (0.39, 0.21, False)])
+def test_metal2_long_run(rules, width, space, clash):
+    # M2.e 0.24 once a line wider than 0.39 runs beside another for more than 1.0 um
+    first = route.Shape("Metal2", 0, 0, width, 2.0, "A")
+    assert rules.clash(route.Shape("Metal2", width + space, 0, width + 0.2 + space, 2.0, "B"), first) is clash
 
 
 @pytest.mark.parametrize("space, clash", [(0.215, True), (0.22, False)])
@@ -58,15 +70,20 @@ def test_same_net(rules):
     assert rules.clash(wire(0.1, 0, 0.26, 0.5, "B"), wire(0, 0, 0.16, 0.5)), "two nets overlapping"
 
 
-def test_long_run_limits_come_from_the_rule_text(kit_rules):
+def test_long_run_limits_come_from_the_rules_conditions(kit_rules):
+    # M1_e_w and M1_e_cr of the kit's tech table, which the deck's message prints as 0.15 and 1.0
     spacing = route.spacing(kit_rules, "M1.a", "M1.b", "M1.e")
-    assert (spacing.wide, spacing.run, spacing.long_space) == (0.15, 1.0, 0.22)
+    assert (spacing.wide, spacing.run, spacing.long_space) == (0.3, 1.0, 0.22)
+    spacing = route.spacing(kit_rules, "M2.a", "M2.b", "M2.e")
+    assert (spacing.wide, spacing.run, spacing.long_space) == (0.39, 1.0, 0.24)
 
 
-def test_garbled_rule_text_stops(kit_rules, monkeypatch):
-    entry = dict(kit_rules.entry("M1.e"), text="Min. space of wide Metal1 lines")
+@pytest.mark.parametrize("left_out", ["wider", "run", None])
+def test_a_rule_without_its_conditions_stops(kit_rules, monkeypatch, left_out):
+    entry = dict(kit_rules.entry("M1.e"))
+    entry["conditions"] = {name: c for name, c in entry["conditions"].items() if name != left_out} if left_out else {}
     monkeypatch.setitem(kit_rules.entries, "M1.e", entry)
-    with pytest.raises(Stop, match="M1.e: its text gives no width or parallel run"):
+    with pytest.raises(Stop, match="M1.e: rules.json gives no width or parallel run condition"):
         route.spacing(kit_rules, "M1.a", "M1.b", "M1.e")
 
 
@@ -124,11 +141,19 @@ def test_another_nets_footprint_costs_and_does_not_bar(kit_rules):
     assert {i for i, _, _ in path} == {3}
 
 
-def test_footprint_holds_the_long_run_space(kit_rules):
-    # M1.e: least-width Metal1 (0.16, wider than 0.15) needs 0.22 um past a 1 um run, so a wire's
-    # footprint reaches 0.22 + 0.08 from its edge, and a node 0.38 um from its centre line is free
-    found = negotiation(kit_rules, [1.0, 1.37, 1.38], [0.5, 1.0, 2.0])
+def test_footprint_of_a_least_width_wire_holds_the_space(kit_rules):
+    # M1.b: least-width Metal1 (0.16, not wider than 0.3) beside another needs 0.18 um however long the
+    # run, so a wire's footprint reaches 0.18 + 0.08 from its edge and a node 0.34 um from its centre is free
+    found = negotiation(kit_rules, [1.0, 1.335, 1.34], [0.5, 1.0, 2.0])
     claimed = found.footprint([wire(0.92, 0.42, 1.08, 2.08)])
+    assert (1, 1, 0) in claimed and (2, 1, 0) not in claimed
+
+
+def test_footprint_of_a_wide_wire_holds_the_long_run_space(kit_rules):
+    # M1.e: a 0.32 um line beside least-width Metal1 needs 0.22 um past a 1 um run, so its footprint
+    # reaches 0.22 + 0.08 from its edge and a node 0.46 um from its centre is free
+    found = negotiation(kit_rules, [1.0, 1.455, 1.46], [0.5, 1.0, 2.0])
+    claimed = found.footprint([wire(0.84, 0.42, 1.16, 2.08)])
     assert (1, 1, 0) in claimed and (2, 1, 0) not in claimed
 
 

@@ -125,6 +125,41 @@ def test_loop_names_each_metal(kit):
     assert found["M5.a"]["layers"] == ["Metal5"] and "M6.a" not in found
 
 
+# WIDTH AND RUN CONDITIONS
+
+def test_conditions_come_from_the_keys_the_deck_reads(kit):
+    # the deck halves Mn_e_w (0.39) to size the layer down and up, and its message prints 0.195
+    found = read(kit)
+    for metal in (2, 5):
+        entry = found[f"M{metal}.e"]
+        assert entry["value"] == 0.24
+        assert entry["conditions"] == {"wider": {"value": 0.39, "source": "Mn_e_w"},
+                                       "run": {"value": 1.0, "source": "Mn_e_cr"}}
+        assert "wider than 0.39 µm" in entry["text"] and "0.195" not in entry["text"]
+    assert "conditions" not in found["M2.a"]
+
+
+def test_a_condition_follows_the_computation_not_the_message(kit):
+    # the message prints Mn_e_w (0.39), the sizing keeps lines wider than twice it
+    shutil.copy(CASES / "conditions" / "unhalved.drc", kit / DECKS / "beol/5_17_metaln.drc")
+    set_table_value(kit, TECH_DEFAULT, "Mn_e_w", 0.4)
+    entry = read(kit)["M3.e"]
+    assert entry["conditions"]["wider"] == {"value": 0.8, "source": "Mn_e_w"}
+    assert "wider than 0.8 µm" in entry["text"]
+
+
+# every width and run condition of the committed rules against the kit's own table
+def test_every_condition_equals_its_key_in_the_kits_table():
+    table = json.loads((kit_folder() / TECH_DEFAULT).read_text())["drc_rules"]
+    found = {}
+    for entry in json.loads((CASES.parent / "rules.json").read_text())["rules"]:
+        for name, condition in entry.get("conditions", {}).items():
+            found[(entry["rule"], name)] = (condition["value"], table[condition["source"]])
+    assert {("M1.e", "wider"), ("M1.e", "run"), ("M2.e", "wider"), ("TM2.bR", "wider")} <= set(found)
+    assert found[("M1.e", "wider")] == (0.3, 0.3)
+    assert {rule: pair for rule, pair in found.items() if pair[0] != pair[1]} == {}
+
+
 # STOPS
 
 @pytest.mark.parametrize("fragment, replaces, names", [
@@ -138,6 +173,10 @@ def test_loop_names_each_metal(kit):
     ("max_conflict.drc", "sg13g2_maximal.drc", ["sg13g2_maximal.drc:3", "sg13g2_maximal.drc:6"]),
     # a drc_rules key that neither JSON table gives
     ("missing_key.drc", "feol/5_8_gatpoly.drc", ["5_8_gatpoly.drc:1", "'Gat_z'"]),
+    # a width key that the block reads in a way the reader does not know
+    ("condition_unread.drc", "beol/5_17_metaln.drc", ["5_17_metaln.drc:2", "M2.e", "Mn_e_w"]),
+    # a width key that neither JSON table gives
+    ("condition_missing_key.drc", "beol/5_17_metaln.drc", ["5_17_metaln.drc:2", "'Mn_e_z'"]),
 ])
 def test_stops(kit, fragment, replaces, names):
     shutil.copy(CASES / "stops" / fragment, kit / DECKS / replaces)

@@ -1,7 +1,6 @@
 import bisect
 import heapq
 import math
-import re
 from dataclasses import dataclass, field
 
 import gdstk
@@ -79,15 +78,18 @@ class Spacing:
     wide: float          # a line wider than this ...
     run: float           # ... with a parallel run longer than this needs long_space
 
+    def beside(self, width, run=math.inf):
+        """The space that a least-width wire needs beside a line of this width over this parallel run."""
+        wide = max(width, self.width) > self.wide + EPS
+        return self.long_space if wide and run > self.run + EPS else self.space
+
 
 def spacing(r, width_rule, space_rule, long_rule):
-    """The width, space and long-run space of a metal, with the long-run limits read from the rule's text."""
-    text = r.entry(long_rule)["text"]
-    wide = re.search(r"wider than ([0-9.]+)", text)
-    run = re.search(r"parallel run is more than ([0-9.]+)", text)
-    if not wide or not run:
-        raise Stop(f"{long_rule}: its text gives no width or parallel run: {text!r}")
-    return Spacing(r[width_rule], r[space_rule], r[long_rule], float(wide.group(1)), float(run.group(1)))
+    """The width, space and long-run space of a metal, with the long-run limits the deck computes."""
+    found = r.entry(long_rule).get("conditions", {})
+    if "wider" not in found or "run" not in found:
+        raise Stop(f"{long_rule}: rules.json gives no width or parallel run condition")
+    return Spacing(r[width_rule], r[space_rule], r[long_rule], found["wider"]["value"], found["run"]["value"])
 
 
 def parallel_run(a, b):
@@ -316,9 +318,9 @@ class Negotiation:
     def footprint(self, shapes):
         """Nodes where a least-width wire of another net would come closer to one of shapes than its space.
 
-        The wire around a node is a square of its width, and the space is the long-run space, which the
-        least width already needs past the rule's parallel run. A keepout already holds the space, so it
-        claims only the nodes whose square overlaps it.
+        The wire around a node is a square of its width, and the space is the one it needs beside the
+        shape over a long parallel run. A keepout already holds the space, so it claims only the nodes
+        whose square overlaps it.
         """
         xs, ys = self.board.xs, self.board.ys
         found = set()
@@ -328,7 +330,7 @@ class Negotiation:
             k = METAL.index(shape.layer)
             metal = self.rules.metal[shape.layer]
             half = metal.width / 2
-            space = 0.0 if shape.net is None else metal.long_space
+            space = 0.0 if shape.net is None else metal.beside(shape.width())
             reach = half + space
             for i in range(bisect.bisect_left(xs, shape.x0 - reach), bisect.bisect_right(xs, shape.x1 + reach)):
                 dx = max(shape.x0 - xs[i], xs[i] - shape.x1, 0.0) - half
@@ -343,7 +345,7 @@ class Negotiation:
         if (i, j) not in self._via_near:
             xs, ys = self.board.xs, self.board.ys
             side = 2 * max(max(self.rules.landing[layer]) for layer in METAL)
-            space = max(self.rules.metal[layer].long_space for layer in METAL)
+            space = max(self.rules.metal[layer].beside(side, side) for layer in METAL)
             near = []
             for m in range(bisect.bisect_left(xs, xs[i] - side - space), bisect.bisect_right(xs, xs[i] + side + space)):
                 dx = max(abs(xs[m] - xs[i]) - side, 0.0)

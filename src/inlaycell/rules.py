@@ -248,13 +248,75 @@ def read_rule_deck(path, decks, table, layer_re):
         value = number(raw, f"{path}:{assigned[-1][0]}: {key} ({table_path}:{table_line})")
         head = text[:text.index("#{" + variable + "}")]
         head = re.sub(r"\s*(\bis|=|:)?\s*$", "", head)
+        found = conditions(path, lines, line, rule, variable, table)
+        printed = rule_variables(lines, line, table) | {name: c["value"] for name, c in found.items()}
         for names in loop_bindings(path, lines, line, rule):
             named = interpolate(rule, names, path, line)
-            entry_text = interpolate(head, names | rule_variables(lines, line, table), path, line)
+            entry_text = interpolate(head, names | printed, path, line)
             entry_text = strip_rule_prefix(entry_text, named)
-            entries.append(make_entry(named, value, entry_text,
-                                      f"{source_name(path, decks)}:{line}", layer_re))
+            entry = make_entry(named, value, entry_text, f"{source_name(path, decks)}:{line}", layer_re)
+            if found:
+                entry["conditions"] = {c["name"]: {"value": c["value"], "source": c["source"]}
+                                       for c in found.values()}
+            entries.append(entry)
     return entries
+
+
+# WIDTH AND RUN CONDITIONS
+# The deck's message may print a condition other than the one it checks: M1.e halves M1_e_w to size the
+# layer down and up, and prints the half. Each condition is therefore taken from the computation.
+
+CONDITION_ASSIGN_RE = re.compile(
+    r"^\s*(\w+)\s*=\s*drc_rules\[(['\"])([^'\"]+)\2\]\.to_f\s*(?:([*/])\s*(\d+(?:\.\d+)?))?\s*$")
+
+
+def condition_uses(variable):
+    name = re.escape(variable)
+    return (
+        # sized down and up by the half: a line wider than twice the half survives
+        (re.compile(rf"\.sized\(\s*-\s*(?:1\s*\*\s*)?{name}\.um\s*\)\.sized\(\s*{name}\.um\s*\)"),
+         "wider", 2.0),
+        (re.compile(rf"projection_limits\(\s*{name}\.um\s*\+\s*0\.001\.um\s*,\s*nil\s*\)"), "run", 1.0),
+        (re.compile(rf"with_length\(\s*{name}\.um\s*(?:\+\s*0\.001\.um\s*)?,\s*nil\s*\)"), "length", 1.0),
+    )
+
+
+def conditions(path, lines, line, rule, value_variable, table):
+    """Variable -> condition for each drc_rules key other than the value that the rule's block reads.
+
+    The block runs from the line after the previous output up to this one. A key that the block reads in
+    a way not listed in condition_uses stops the run, since its meaning would be a guess.
+    """
+    start = line - 1
+    while start > 0 and ".output(" not in lines[start - 1]:
+        start -= 1
+    block = "\n".join(lines[start:line - 1])
+    found = {}
+    for offset, text in enumerate(lines[start:line - 1]):
+        if "drc_rules[" not in text or re.search(rf"\b{re.escape(value_variable)}\s*=", text):
+            continue
+        if re.match(r"^\s*\w+_value\s*=", text):
+            continue
+        where = f"{path}:{start + offset + 1}"
+        match = CONDITION_ASSIGN_RE.match(text)
+        if not match:
+            raise Stop(f"{where}: {rule}: cannot read this drc_rules assignment")
+        variable, key = match.group(1), match.group(3)
+        if key not in table:
+            raise Stop(f"{where}: drc_rules key {key!r} is in neither JSON table")
+        raw, table_path, table_line = table[key]
+        amount = number(raw, f"{where}: {key} ({table_path}:{table_line})")
+        if match.group(4) == "/":
+            amount /= float(match.group(5))
+        elif match.group(4) == "*":
+            amount *= float(match.group(5))
+        uses = [(name, factor) for pattern, name, factor in condition_uses(variable) if pattern.search(block)]
+        if len(uses) != 1:
+            raise Stop(f"{where}: {rule}: cannot read how the deck uses {key} ({variable})")
+        name, factor = uses[0]
+        found[variable] = {"name": name, "value": round(amount * factor, 6), "source": key}
+    return found
+
 
 
 def strip_rule_prefix(text, rule):

@@ -239,11 +239,14 @@ def routing_grid(t, r, width, bars, pads):
     xs = {b.x for kind in bars for b in bars[kind]} | {p.x for kind in pads for p in pads[kind]} | set(tracks)
     xs = _filled(sorted(xs), r["M1.a"] / 2 + r["M1.b"] / 2, r.grid)
     low, high = pads["nmos"][0].y if pads["nmos"] else None, pads["pmos"][0].y if pads["pmos"] else None
-    # long-run space, which least-width Metal1 needs past its parallel run
-    step = nearest((r["M1.a"] + r["M1.e"]) / 2, r.grid)
+    metal1, metal2 = route.spacing(r, "M1.a", "M1.b", "M1.e"), route.spacing(r, "M2.a", "M2.b", "M2.e")
+
+    # channel rows at half the pitch of least-width Metal1 over a long run
+    step = nearest((metal1.width + metal1.beside(metal1.width)) / 2, r.grid)
     channel = [low + k * step for k in range(1, int((high - low) / step)) if high - (low + k * step) >= step - 1e-9]
-    # Metal2 rows at its long-run pitch over the whole height, for horizontal runs over the rows
-    m2 = r["M2.a"] + r["M2.e"]
+
+    # Metal2 rows at the same pitch over the whole height, for horizontal runs over the rows
+    m2 = metal2.width + metal2.beside(metal2.width)
     first = r["M2.b"] / 2 + r["M2.a"] / 2
     rows = [first + k * m2 for k in range(int((t["height"] - 2 * first) / m2) + 1)]
     ys = {y for kind in bars for b in bars[kind] for y in b.conts} | {low, high} | set(channel) | set(rows)

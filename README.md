@@ -25,8 +25,8 @@ Cnt.a + 2 Cnt.c (0.30 um), because straight Activ cannot contact its source and 
 
 The router joins each net over a grid of Metal1 and Metal2 nodes, Metal1 preferred horizontal and Metal2
 vertical, and negotiates congestion in the manner of PathFinder (McMurchie and Ebeling, 1995). Each routed
-wire, via and pin keepout claims the nodes where a least-width wire of another net would break the layer's
-long-run space. In each pass every net is routed again, in left-edge order, and another net's claim costs
+wire, via and pin keepout claims the nodes where a least-width wire of another net would come closer
+than the space the layer's rules ask beside it. In each pass every net is routed again, in left-edge order, and another net's claim costs
 more with each pass and with each earlier pass in which that node was in conflict. Drawn shapes and the
 cell's bounds are never crossed. Once no claims conflict, every Metal1, Metal2 and Via1 spacing rule is
 checked on the whole result, and a clash sends the router round again. Passes are capped at 30, and a cell
