@@ -25,13 +25,13 @@ Cnt.a + 2 Cnt.c (0.30 um), because straight Activ cannot contact its source and 
 
 The router joins each net over a grid of Metal1 and Metal2 nodes, Metal1 preferred horizontal and Metal2
 vertical, and negotiates congestion in the manner of PathFinder (McMurchie and Ebeling, 1995). Each routed
-wire, via and pin keepout claims the nodes where a least-width wire of another net would come closer
-than the space the layer's rules ask beside it. In each pass every net is routed again, in left-edge order, and another net's claim costs
-more with each pass and with each earlier pass in which that node was in conflict. Drawn shapes and the
-cell's bounds are never crossed. Once no claims conflict, every Metal1, Metal2 and Via1 spacing rule is
-checked on the whole result, and a clash sends the router round again. Passes are capped at 30, and a cell
-that does not settle is tried up to four sites wider, with the added width spread between its chains. If
-none settles, synth stops, names the nets still in conflict and removes the cell's old outputs.
+wire, via and pin keepout claims the nodes where a least-width wire of another net would come closer than
+the space the layer's rules ask beside it. In each pass every net is routed again, in left-edge order, and
+another net's claim costs more with each pass and with each earlier pass in which that node was in conflict.
+Drawn shapes and the cell's bounds are never crossed. Once no claims conflict, every Metal1, Metal2 and Via1
+spacing rule is checked on the whole result, and a clash sends the router round again. Passes are capped at
+30, and a cell that does not settle is tried up to four sites wider, with the added width spread between its
+chains. If none settles, synth stops, names the nets still in conflict and removes the cell's old outputs.
 
 Every signal pin gets a Metal1 landing for a Via1 on a Metal2 track (x = 0.24 + 0.48k), with room kept
 clear for the block's least Metal2 there, and its antenna areas in the LEF. Cells of 12 sites or more get
@@ -123,9 +123,10 @@ The project needs the `signoff` command on PATH. It is the project's sign-off, a
 of the checks that it makes. `make signoff` runs `signoff run signoff/inlaycell.toml`, the library at the
 locked tt and ss corners, and then `signoff run signoff/trsd_1-pvt.toml`, the latch's study over five
 process corners at 1.08, 1.2 and 1.32 V and -40, 25 and 125 C. The study lists every cell of trit_reg4, so
-that it can judge the routed block and the merged Liberty too, and its rows name the latch alone. The
-second has a name of its own, so its pending rows never stand for an item of the first. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands on `signoff/pending`, which CI prints.
+that it can judge the routed block and the merged Liberty too, and its rows name the latch alone. The second
+has a name of its own, so its pending rows never stand for an item of the first. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`,
+which CI prints.
 
 ## Layout of the tree
 
