@@ -242,10 +242,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - M1.e's text gives "wider than 0.15 um", while the kit's deck sizes by half of M1_e_w and so applies
        the rule above 0.30 um (M2.e likewise), so the router keeps 0.22 um where 0.18 um would do
      - low
-     - none: the wider space is never less than the kit asks, and with the deck's limits invgr_1 and
-       a21oigr_1 still take 4 and 6 sites
-     - tests/test_route.py ``test_long_run_limits_come_from_the_rule_text``
-     - no fix
+     - none at first, since the wider space is never less than the kit asks; fixed under DR39
+     - as DR39
+     - answered by DR39
    * - DR26
      - trsd_1 in [library] with no layout yet leaves its drc item open; signoff 1.6c's faults check then
        names the clean invgr_1 item and the faulted invgr_1/Gat.c item differently, and reports that
@@ -316,13 +315,15 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - latch_rows at 17 sites: node columns lie at most 0.17 um apart, so wires of two nets on neighbouring
        nodes break M1.b without sharing a node, and negotiation over nodes alone sees no conflict
      - medium
-     - each wire, via and pin keepout claims the nodes where a least-width wire of another net would break
-       the layer's long-run space (M1.e and M2.e apply to least-width wires past a 1 um run); another net's
+     - each wire, via and pin keepout claims the nodes where a least-width wire of another net would come
+       closer than the space the layer asks beside it over a long run (M1.e and M2.e only beside a line
+       wider than 0.3 and 0.39 um, DR39); another net's
        footprint is a cost, fixed shapes and the bounds stay hard; once no footprints conflict, the whole
        result is checked against every spacing rule and a clash counts as a conflict for another pass;
-       passes are capped at 30 and counted in build/synth/NAME.json; Metal2 rows at its long-run pitch over
-       the whole height and a cost on each bend give the nets room to pass over the device rows
-     - tests/test_route.py ``test_footprint_holds_the_long_run_space``,
+       passes are capped at 30 and counted in build/synth/NAME.json; Metal2 rows at the pitch of its least
+       width over the whole height and a cost on each bend give the nets room to pass over the device rows
+     - tests/test_route.py ``test_footprint_of_a_least_width_wire_holds_the_space``,
+       ``test_footprint_of_a_wide_wire_holds_the_long_run_space``,
        ``test_another_nets_footprint_costs_and_does_not_bar``,
        ``test_two_nets_share_a_gap_whichever_is_listed_first``,
        ``test_a_conflict_no_pass_settles_stops_at_the_cap``,
@@ -396,6 +397,23 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        doc/trsd_1-sizing.md (Mismatch)
      - open: 1 of 300 samples (sample 144) has three crossings,
        ``trsd_1-pvt:spec:mismatch_cold_slow_crossings``
+   * - DR39
+     - M1.e in rules.json read "wider than 0.15 um" and M2.e to M5.e "wider than 0.195 um", the half that
+       the deck's message prints after it halves M1_e_w (0.3) and Mn_e_w (0.39) to size the layer down and
+       up; the router kept the long-run space between least-width wires
+     - low
+     - each width or run condition is taken from how the rule's block computes with its key (sized down
+       and up by a half: a line wider than twice it; projection_limits: the run), recorded in the entry as
+       ``conditions`` with the key's name as source and printed in its text; a use the reader does not
+       know stops the run; the router and its grid read the conditions, so least-width wires keep M1.b
+       and M2.b; every cell redrawn at its old width (invgr_1 4 sites, a21oigr_1 6, trsd_1 47), routing
+       passes 2, 3 and 9 before, 1, 7 and 7 after
+     - tests/test_rules.py ``test_conditions_come_from_the_keys_the_deck_reads``,
+       ``test_a_condition_follows_the_computation_not_the_message``,
+       ``test_every_condition_equals_its_key_in_the_kits_table`` and two stop cases; tests/test_route.py
+       ``test_metal1_long_run`` (0.30 and 0.305 um lines), ``test_metal2_long_run``,
+       ``test_a_rule_without_its_conditions_stops``; the drawn checks of both configurations in CI
+     - answered
 
 Runs behind the answered rows
 -----------------------------
