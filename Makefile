@@ -93,8 +93,8 @@ openloop: install
 	$(TOOL) openloop cells/trsd_1.cir --corner tt,ss
 	$(TOOL) openloop cells/trsd_1.cir --config $(PVT_CONFIG) -o build/openloop-pvt
 
-# The latch's tests compare char with the benches on its extracted netlist, and the block's run the
-# extracted cells of its netlist.
+# The latch's tests compare char with the benches on its extracted netlist, char's compare the gates'
+# energy with plain decks on theirs, and the block's run the extracted cells of its netlist.
 TESTED := invgr_1 a21oigr_1 trsd_1
 test: install-test $(TESTED:%=build/gds/%.gds) $(TESTED:%=build/extracted/%.spice)
 	$(PYTHON) -m pytest -q

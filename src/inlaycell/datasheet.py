@@ -57,10 +57,11 @@ def kit_run(found, kit, corner, folder):
     Returns ({(pin, output): point of the slowest side state}, mean leakage in pW).
     """
     path = kit_folder() / STDCELL / "spice/sg13g2_stdcell.spice"
-    planned, results, states = char.simulate(found, path, kit, corner, folder, "datasheet", slews=[SLEW])
+    planned, results, states, drawn = char.simulate(found, path, kit, corner, folder, "datasheet", slews=[SLEW])
     sides = {}
     for row, result in zip(planned, results):
-        sides.setdefault((row.arc.pin, row.arc.output), []).append(tables.point(result, LOAD, row, f"{folder}/{row.name()}"))
+        where = f"{folder}/{row.name()}"
+        sides.setdefault((row.arc.pin, row.arc.output), []).append(tables.point(result, LOAD, row, where, drawn))
     points = {key: {name: float(tables.worst(measured, name)) for name in measured[0]}
               for key, measured in sides.items()}
     return points, sum(power for _, power in states) / len(states)

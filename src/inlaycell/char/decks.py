@@ -10,8 +10,12 @@ SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)      # ns, 20 to 
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)           # pF
 LOWER, UPPER = 0.2, 0.8          # slew thresholds, as fractions of vdd
 START = 0.1                      # ns before the first edge, from the operating point
-SETTLE = 10.0                    # ns after a full input ramp for the slowest output to reach its rail
-SETTLED = 0.02                   # an output within this fraction of vdd of its rail has landed
+RESIDUE = 1e-4                   # an output within this fraction of vdd of its rail has settled
+# The slowest tail is a21oigr_1 rising into 0.3 pF at ss. After the fastest ramp its output comes within
+# RESIDUE 17.0 ns later, 10.5 time constants, so TAILS leaves 1.5 to spare.
+TAIL = 1.62                      # ns, the time constant of the slowest output's approach to its rail
+TAILS = 12                       # time constants from the end of an input ramp to the next edge
+SETTLE = TAILS * TAIL            # ns
 MIDDLE = 3                       # the index, in both tables, of the Verilog delays and the datasheets' point
 
 
@@ -35,6 +39,10 @@ class Row:
     def half(self):
         """The time from one input edge to the next, in ns, which is also each energy window."""
         return self.ramp() + SETTLE
+
+    def state(self, level):
+        """Every input's level with the arc's pin at level."""
+        return {**self.side, self.arc.pin: level}
 
 
 def ports_of(path, subckt):
@@ -68,6 +76,8 @@ def timing(row):
     """One deck a table row: an instance a load, each with its own supply and input source.
 
     The input rises at START and falls half() later, so one run gives both output edges of each point.
+    The supply's current is only integrated, never sampled, because a sample at a window's end can catch
+    an edge that is still moving.
     """
     vdd = row.corner.vdd
     arc = row.arc
@@ -101,9 +111,6 @@ def timing(row):
             "e2": f"integ i(vdd{k}) from={edges[2]:g}n to={stop:g}n",
             "q1": f"integ i(vin{k}) from={edges[0]:g}n to={edges[2]:g}n",
             "q2": f"integ i(vin{k}) from={edges[2]:g}n to={stop:g}n",
-            "i0": f"find i(vdd{k}) at={edges[0]:g}n",
-            "i1": f"find i(vdd{k}) at={edges[2]:g}n",
-            "i2": f"find i(vdd{k}) at={stop:g}n",
             "v1": f"find v(out{k}) at={edges[2]:g}n",
             "v2": f"find v(out{k}) at={stop:g}n",
         }

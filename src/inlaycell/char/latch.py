@@ -15,6 +15,7 @@ DRIVEN = {(1, 0): (0, 1), (0, 1): (1, 0), (1, 1): (1, 1)}    # (R, S): (Q1, Q0)
 STATETABLE = "H L : - - : L H, L H : - - : H L, H H : - - : H H, L L : - - : N N"
 
 TRUTH_LOW, TRUTH_HIGH = 0.1, 0.9     # output levels of a landed state, as in the truth rows
+LANDED = 0.02                        # an output within this fraction of vdd of its rail has landed
 CLOSE = 0.1                          # the loop nodes of the middle state lie this near each other, of vdd
 READ = 200.0                         # ns from the last input edge to the read of a pulse or release
 WRITTEN = 20.0                       # ns from the end of a write to the pulse that overwrites it
@@ -256,7 +257,7 @@ def change_point(change, slew, load, results, corner, where):
     vdd = corner.vdd
     end = change.end()
     for output, bit, level in (("Q1", end[0], results["v1"]), ("Q0", end[1], results["v0"])):
-        if abs(level - bit * vdd) > decks.SETTLED * vdd:
+        if abs(level - bit * vdd) > LANDED * vdd:
             raise Stop(f"{where}: {output} reads {level:.4g} V at the end of the run, short of its rail; "
                        "the window is too short")
     found = {}

@@ -49,14 +49,15 @@ def area(lef, cell):
 def simulate(found, netlist_path, subckt, corner, folder, label, slews=range(len(decks.SLEWS)), workers=None):
     """The rows of every arc and side state at the slews given, each run once, and the leakage deck.
 
-    Returns (rows, their results, the leakage in every input state).
+    Returns (rows, their results, the leakage power of every input state, and its supply current).
     """
     ports = decks.ports_of(netlist_path, subckt)
     planned = [decks.Row(arc, side, slew, str(netlist_path), subckt, ports, corner)
                for arc in found.arcs for side in arc.sides for slew in slews]
     jobs = [decks.timing(row) for row in planned] + [decks.leakage(found, netlist_path, subckt, ports, corner)]
     results = spice.run_all(jobs, folder, f"{label} {subckt} {corner.name}", workers=workers)
-    return planned, results[:-1], tables.leakage(found, results[-1], corner.vdd)
+    return (planned, results[:-1], tables.leakage(found, results[-1], corner.vdd),
+            tables.drawn(found, results[-1]))
 
 
 def run(args):
@@ -88,9 +89,9 @@ def run(args):
             done = tables.Characterised(cell.name, corner, size, kind)
         else:
             folder = Path(args.runs) / cell.name / corner.name
-            planned, results, leakages = simulate(found, extracted, cell.name, corner, folder, "char",
-                                                  workers=args.workers)
-            done = tables.cell(found, corner, size, tables.assemble(planned, results, folder), leakages)
+            planned, results, leakages, drawn = simulate(found, extracted, cell.name, corner, folder, "char",
+                                                         workers=args.workers)
+            done = tables.cell(found, corner, size, tables.assemble(planned, results, folder, drawn), leakages)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(liberty.library(corner, [liberty.cell(done)]), encoding="utf-8")
         print(f"char {cell.name} {corner.name}: {target} in {time.monotonic() - began:.1f} s", file=sys.stderr)

@@ -41,27 +41,31 @@ class Characterised:
     pulse: dict = field(default_factory=dict)         # input: the least high pulse in ns
 
 
-def point(results, k, row, where):
+def point(results, k, row, where, drawn):
     """One table point of one row: delays and slews in ns, internal energies in pJ, input charges over vdd in pF.
 
-    The energy of an output edge is the supply's charge over its window times vdd, less the window's
-    leakage, and less the load's C vdd^2 where the supply charged the load.
+    The energy of an output edge is the supply's charge over its window times vdd, less the load's C vdd^2
+    where the supply charged the load, and less the leakage of the input states before and after the edge.
+    drawn gives each state's supply current from the leakage run. The state before holds until the input
+    crosses half vdd, and the state after from there to the window's end.
     """
     vdd = row.corner.vdd
     load = decks.LOADS[k] * 1e-12
+    switching = 0.5 * row.ramp() * 1e-9
     window = row.half() * 1e-9
     first = "fall" if row.arc.sense == "negative_unate" else "rise"
     found = {}
-    for edge, (delay, slew, charge, current, level, before, after) in (
-            (first, ("d1", "s1", "e1", "q1", "v1", "i0", "i1")),
-            ("rise" if first == "fall" else "fall", ("d2", "s2", "e2", "q2", "v2", "i1", "i2"))):
+    for edge, (delay, slew, charge, level, before) in (
+            (first, ("d1", "s1", "e1", "v1", 0)),
+            ("rise" if first == "fall" else "fall", ("d2", "s2", "e2", "v2", 1))):
         landed = results[f"{level}_{k}"]
         target = vdd if edge == "rise" else 0.0
-        if abs(landed - target) > decks.SETTLED * vdd:
+        if abs(landed - target) > decks.RESIDUE * vdd:
             raise Stop(f"{where}: output {row.arc.output} of load {k} reads {landed:.4g} V at the end of its "
-                       f"{edge} window, short of the rail; the window is too short")
+                       f"{edge} window, more than {decks.RESIDUE:g} of vdd from its rail; the window is too short")
         supply = -vdd * results[f"{charge}_{k}"]
-        leak = -vdd * 0.5 * (results[f"{before}_{k}"] + results[f"{after}_{k}"]) * window
+        leak = -vdd * (current(drawn, row.state(before), where) * switching
+                       + current(drawn, row.state(1 - before), where) * (window - switching))
         stored = load * vdd * vdd if edge == "rise" else 0.0
         found[f"cell_{edge}"] = results[f"{delay}_{k}"] * 1e9
         found[f"{edge}_transition"] = results[f"{slew}_{k}"] * 1e9
@@ -77,7 +81,18 @@ def point(results, k, row, where):
     return found
 
 
-def assemble(rows, results, folder):
+def current(drawn, levels, where):
+    """The supply current of one input state in the leakage run, in A as ngspice gives it."""
+    key = state(levels)
+    found = drawn.get(key)
+    if found is None:
+        raise Stop(f"{where}: the leakage run has no state {when(dict(key))}")
+    if not np.isfinite(found):
+        raise Stop(f"{where}: the supply current of state {when(dict(key))} in the leakage run is not a number")
+    return found
+
+
+def assemble(rows, results, folder, drawn):
     """Tables of each arc and side state, from each row's run: {(pin, output, side key): {quantity: 7 x 7}}."""
     tables = {}
     for row, result in zip(rows, results):
@@ -85,7 +100,7 @@ def assemble(rows, results, folder):
         grid = tables.setdefault(key, {})
         where = f"{folder}/{row.name()}/{row.name()}.cir"
         for k in range(len(decks.LOADS)):
-            for name, figure in point(result, k, row, where).items():
+            for name, figure in point(result, k, row, where, drawn).items():
                 grid.setdefault(name, np.full((len(decks.SLEWS), len(decks.LOADS)), np.nan))[row.slew, k] = figure
     for key, grid in tables.items():
         for name, values in grid.items():
@@ -134,3 +149,16 @@ def leakage(logic, results, vdd):
         power = -vdd * (results[f"l_{k}"] + results[f"h_{k}"]) * 1e12
         found.append((when(dict(zip(logic.inputs, vector))), power))
     return found
+
+
+def state(levels):
+    """The key of one input state, from {input: 0 or 1} in any order."""
+    return tuple(sorted(levels.items()))
+
+
+def drawn(logic, results):
+    """{state: supply current in A} of each input state in the leakage run.
+
+    The high inputs' source is left out, because the timing decks integrate the supply alone.
+    """
+    return {state(dict(zip(logic.inputs, vector))): results[f"l_{k}"] for k, vector in enumerate(logic.table)}

@@ -29,13 +29,16 @@ side inputs are unknown, and the one that signoff's arcs check holds to the slow
 Each deck is one table row: one input slew and seven instances, one for each load, each with its own
 supply and its own input source. The input is a straight ramp from 0 to vdd whose 20 to 80 % time is the
 index slew, so the full ramp is the slew over 0.6. It rises 0.1 ns after the operating point and falls one
-window later, so one run gives both output edges. A window is the full ramp plus 10 ns.
+window later, so one run gives both output edges. A window is the full ramp plus 19.44 ns, which is 12
+time constants of the slowest output's approach to its rail (1.62 ns, a21oigr_1 rising through its A2 and
+B1 PMOS in series into 0.3 pF at ss). An output has settled when it lies within 0.01 % of vdd of its rail. The
+slowest one settles 17.0 ns after the fastest ramp, so the window leaves 1.5 time constants to spare.
 
 | quantity | measured as |
 |---|---|
 | delay | input at 50 % to output at 50 % of vdd |
 | slew | output between 20 and 80 % of vdd |
-| internal energy | supply charge over the window times vdd, less the leakage over the window, less C vdd^2 of the load on an output rise |
+| internal energy | supply charge over the window times vdd, less C vdd^2 of the load on an output rise, less the leakage of the input states before and after the edge |
 | pin capacitance | charge from the input source over the window, over vdd; the mean over every point and side state |
 | leakage | the power from the supply and from the high inputs' source, in every input state, after 1 ns from the operating point |
 
@@ -43,10 +46,32 @@ The index points are the kit's own (TIMING_DELAY_7x7ds1 of the sg13g2_stdcell Li
 to 2.5074 ns and loads of 0.001 to 0.3 pF. Units are those of the kit's Liberty (ns, pF, pW, and pJ for
 internal energy).
 
+The leakage comes from the supply current of the leakage run, one run of every input state. The state
+before an edge (the side inputs and the switching input at its old level) holds from the window's start
+until the input crosses half vdd, and the state after it holds from there to the window's end. Most of
+the ramp's current is crowbar and gate charge that belongs to the edge, so the split at half vdd only
+decides which state's leakage is counted over the ramp. The high inputs' source is left out, because
+the window's charge is that of the supply alone. The supply current is never sampled, because a sample
+at a window's end catches any edge that is still moving. Even in a quiet stretch the sampled current
+rings from step to step under trapezoidal integration (1 nA either side of a 62 pA leakage in a probe of
+a21oigr_1 at tt with 100 ps steps), while its integral holds the leakage.
+
 The energy of an edge follows the supplies, so some falling-output entries of the inverter are slightly
 negative. The input's rise pushes charge through the PMOS gate into VDD, and the supply gives it back on
 the next edge. The sum of the two edges is the cell's own energy for a cycle, which is what signoff's arcs
 check compares.
+
+A node that an edge leaves floating settles through subthreshold conduction, far past the output. After
+A1 or A2 of a21oigr_1 rises with the other high, the node between the pull-ups falls through the B1 PMOS
+for some 500 ns at ss and several microseconds at tt. The window leaves that charge out, so the fall
+energy of those arcs reads low by about 0.08 fJ at ss (2.5074 ns, 0.3 pF) and 0.11 fJ at tt (0.3294 ns,
+64.8 fF) against a 500 ns window.
+
+tests/test_char.py holds char's energies against plain decks of one instance, with windows of 40 ns for
+invgr_1 and 500 ns for a21oigr_1 and the leakage from an operating point, within 10 %: both edges of
+invgr_1 at tt (0.0186 ns, 1 fF) and of a21oigr_1 A1 at ss (2.5074 ns, 0.3 pF). It also holds the
+slowest tail, A2 into 0.3 pF at ss at the fastest and slowest slews, within 0.01 % of its rails at
+the ends of char's windows.
 
 The transient step is capped at a fiftieth of the input slew, between 1 and 10 ps. The measures read
 between time points, and a probe of the extracted invgr_1 at tt on the fastest row (0.0186 ns) showed a
@@ -54,8 +79,8 @@ between time points, and a probe of the extracted invgr_1 at tt on the fastest r
 0.2 %. On the slowest row the 10 ps and 1 ps caps agreed within 0.1 %.
 
 A run stops the cell, naming its deck, when ngspice reports an error, when a measure is missing, printed
-twice or not a number, when a slew is not above zero, and when an output is more than 2 % of vdd from its
-rail at the end of its window.
+twice or not a number, when a slew is not above zero, when an output is more than 0.01 % of vdd from its
+rail at the end of its window, and when the leakage run lacks the state before or after an edge.
 
 ## Runs and time
 
@@ -74,6 +99,10 @@ In the characterisation issue's CI run at addcdb5, held to two cores, the four g
 ss, and signoff's arcs check passed all 82 of their items in 100 s. In the CI run at b51e67f, also on two
 cores, `make lib` with the latch took 967 s, and signoff's arcs check passed all 152 items of the five
 cells.
+
+Those runs had a 10 ns window. The settled window about doubles the time of the gates' runs, since the
+fast rows take their 1 to 2 ps steps over the whole window. On two cores, a21oigr_1 took 241 s at ss and
+240 s at tt against 134 s and 117 s, and invgr_1 took 17 s against 11 s at each corner.
 
 ## The latch
 
