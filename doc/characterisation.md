@@ -31,8 +31,8 @@ supply and its own input source. The input is a straight ramp from 0 to vdd whos
 index slew, so the full ramp is the slew over 0.6. It rises 0.1 ns after the operating point and falls one
 window later, so one run gives both output edges. A window is the full ramp plus 19.44 ns, which is 12
 time constants of the slowest output's approach to its rail (1.62 ns, a21oigr_1 rising through its A2 and
-B1 PMOS in series into 0.3 pF at ss). An output has settled when it lies within 0.01 % of vdd of its rail. The
-slowest one settles 17.0 ns after the fastest ramp, so the window leaves 1.5 time constants to spare.
+B1 PMOS in series into 0.3 pF at ss). An output has settled when it lies within 0.01 % of vdd of its rail.
+The slowest one settles 17.0 ns after the fastest ramp, so the window leaves 1.5 time constants to spare.
 
 | quantity | measured as |
 |---|---|
@@ -48,24 +48,24 @@ internal energy).
 
 The leakage comes from the supply current of the leakage run, one run of every input state. The state
 before an edge (the side inputs and the switching input at its old level) holds from the window's start
-until the input crosses half vdd, and the state after it holds from there to the window's end. Most of
-the ramp's current is crowbar and gate charge that belongs to the edge, so the split at half vdd only
-decides which state's leakage is counted over the ramp. The high inputs' source is left out, because
-the window's charge is that of the supply alone. The supply current is never sampled, because a sample
-at a window's end catches any edge that is still moving. Even in a quiet stretch the sampled current
-rings from step to step under trapezoidal integration (1 nA either side of a 62 pA leakage in a probe of
-a21oigr_1 at tt with 100 ps steps), while its integral holds the leakage.
+until the input crosses half vdd, and the state after it holds from there to the window's end. Most of the
+ramp's current is crowbar and gate charge that belongs to the edge, so the split at half vdd only decides
+which state's leakage is counted over the ramp. The high inputs' source is left out, because the window's
+charge is that of the supply alone. The supply current is never sampled, because a sample at a window's
+end catches any edge that is still moving. Even in a quiet stretch the sampled current rings from step to
+step under trapezoidal integration (about 1 nA either side of a 62 pA leakage in a probe of a21oigr_1 at
+tt with 100 ps steps), while its integral holds the leakage.
 
 The energy of an edge follows the supplies, so some falling-output entries of the inverter are slightly
 negative. The input's rise pushes charge through the PMOS gate into VDD, and the supply gives it back on
 the next edge. The sum of the two edges is the cell's own energy for a cycle, which is what signoff's arcs
 check compares.
 
-A node that an edge leaves floating settles through subthreshold conduction, far past the output. After
-A1 or A2 of a21oigr_1 rises with the other high, the node between the pull-ups falls through the B1 PMOS
-for some 500 ns at ss and several microseconds at tt. The window leaves that charge out, so the fall
-energy of those arcs reads low by about 0.08 fJ at ss (2.5074 ns, 0.3 pF) and 0.11 fJ at tt (0.3294 ns,
-64.8 fF) against a 500 ns window.
+A node that an edge leaves floating settles through subthreshold conduction, far past the output. After A1
+or A2 of a21oigr_1 rises with the other high, the node between the pull-ups falls through the B1 PMOS for
+some 500 ns at ss and several microseconds at tt. The window leaves that charge out, so the fall energy of
+those arcs reads low by about 0.08 fJ at ss (2.5074 ns, 0.3 pF) and 0.11 fJ at tt (0.3294 ns, 64.8 fF)
+against a 500 ns window, and by 0.15 fJ at tt against 2 us.
 
 tests/test_char.py holds char's energies against plain decks of one instance, with windows of 40 ns for
 invgr_1 and 500 ns for a21oigr_1 and the leakage from an operating point, within 10 %: both edges of
