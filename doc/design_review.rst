@@ -414,6 +414,21 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        ``test_metal1_long_run`` (0.30 and 0.305 um lines), ``test_metal2_long_run``,
        ``test_a_rule_without_its_conditions_stops``; the drawn checks of both configurations in CI
      - answered
+   * - DR42
+     - internal energy subtracted a sample of the supply current at the window's ends as leakage while an
+       edge was still moving, and the window could end before the output settled: invgr_1 fall at tt,
+       0.0186 ns, 1 fF read -0.953 fJ against -0.605 fJ; a21oigr_1 A1 rise at ss, 2.5074 ns, 0.3 pF read
+       -1.79 fJ against 5.75 fJ, while signoff holds only the sum of both edges within 1.35x
+     - high
+     - the leakage of the input states before and after each edge comes from char's leakage run (the state
+       before until the input crosses half vdd, the state after from there on); the supply current is no
+       longer sampled; the window is the ramp plus 12 time constants of the slowest tail (19.44 ns) and an
+       output must lie within 0.01 % of vdd of its rail at its end; both points now read -0.601 and 5.67 fJ
+     - tests/test_char.py: both points against plain decks of one instance within 10 %, the slowest tail
+       settled at the ends of char's windows, the arithmetic with unequal state leakages and a missing
+       state; a21oigr_1's floating pull-up node, which settles past the window, is open as
+       ``brief:case:a21oigr_1-floating-node-energy``
+     - answered
 
 Runs behind the answered rows
 -----------------------------
