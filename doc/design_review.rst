@@ -423,7 +423,8 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - the leakage of the input states before and after each edge comes from char's leakage run (the state
        before until the input crosses half vdd, the state after from there on); the supply current is no
        longer sampled; the window is the ramp plus 12 time constants of the slowest tail (19.44 ns) and an
-       output must lie within 0.01 % of vdd of its rail at its end; both points now read -0.601 and 5.67 fJ
+       output must lie within 0.01 % of vdd of its rail at its end; on the redrawn cells the committed
+       Liberty reads -0.701 fJ and 5.69 fJ at the two points
      - tests/test_char.py: both points against plain decks of one instance within 10 %, the slowest tail
        settled at the ends of char's windows, the arithmetic with unequal state leakages and a missing
        state; a21oigr_1's floating pull-up node, which settles past the window, is open as
