@@ -21,14 +21,22 @@ SYNTH_SOURCES := $(wildcard src/inlaycell/draw/*.py) $(addprefix src/inlaycell/,
 CHAR_SOURCES := $(wildcard src/inlaycell/char/*.py) $(addprefix src/inlaycell/,spice.py netlist.py write/liberty.py)
 VIEW_SOURCES := $(addprefix src/inlaycell/,views.py liberty.py write/verilog.py write/cdl.py)
 
-.PHONY: all install install-test rules gds extract char lib views openloop test signoff block block-checks clean
+.PHONY: all install rules gds extract char lib views openloop test signoff block block-checks clean
 all: lib block
 
-install:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -e .
+# ONE INSTALL
+# true if the package is installed from this tree, as pip's direct_url.json records
+INSTALLED = $(PYTHON) -c "import importlib.metadata as m, json, pathlib, sys; \
+	found = json.loads(m.distribution('inlaycell').read_text('direct_url.json')); \
+	sys.exit(found['url'] != pathlib.Path.cwd().as_uri())"
 
-install-test:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]'
+# The README starts make all and make test together, and both begin here. pip takes no lock on an
+# environment, so the install runs under a lock, and the second make finds it done, with the stamp newer
+# than pyproject.toml and the package installed from this tree.
+install:
+	@mkdir -p build
+	exec 9> build/install.lock && flock 9 && { test build/install.stamp -nt pyproject.toml && $(INSTALLED) 2>/dev/null \
+		|| { $(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]' && touch build/install.stamp; }; }
 
 # kit rules, regenerated and compared with the fixture
 rules:
@@ -41,12 +49,27 @@ gds:
 	$(TOOL) synth $(CELLS:%=cells/%.cir) --rules $(RULES) --template $(TEMPLATE) -o build
 
 # DRAWN AND EXTRACTED CELLS
-# One rule a cell, so that a cut run of make lib resumes where it stopped
+# One rule a cell, so that a cut run of make lib resumes where it stopped. make lib and make test both draw
+# and extract cells, and the README starts them together, so each cell is made in a make of its own under
+# one lock (UNDER_LOCK set). A make that waited there finds the cell up to date and writes nothing. The
+# locked make names the GDS, LEF and netlist, and none of them is intermediate, because make would delete
+# such a file outside the lock.
+ifdef UNDER_LOCK
 build/gds/%.gds build/lef/%.lef: cells/%.cir $(SYNTH_SOURCES)
 	$(TOOL) synth $< --rules $(RULES) --template $(TEMPLATE) -o build
 
 build/extracted/%.spice: build/gds/%.gds cells/%.cir
 	signoff extract $(CONFIG) $*
+else
+LOCKED = mkdir -p build && flock -o build/cells.lock $(MAKE) --no-print-directory UNDER_LOCK=1
+
+build/gds/%.gds build/lef/%.lef: cells/%.cir $(SYNTH_SOURCES)
+	$(LOCKED) build/gds/$*.gds build/lef/$*.lef
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cir
+	$(LOCKED) build/gds/$*.gds build/lef/$*.lef $@
+endif
+.NOTINTERMEDIATE: build/gds/%.gds build/lef/%.lef build/extracted/%.spice
 
 extract: $(CELLS:%=build/extracted/%.spice)
 
@@ -96,7 +119,7 @@ openloop: install
 # The latch's tests compare char with the benches on its extracted netlist, and the block's run the
 # extracted cells of its netlist.
 TESTED := invgr_1 a21oigr_1 trsd_1
-test: install-test $(TESTED:%=build/gds/%.gds) $(TESTED:%=build/extracted/%.spice)
+test: install $(TESTED:%=build/gds/%.gds) $(TESTED:%=build/lef/%.lef) $(TESTED:%=build/extracted/%.spice)
 	$(PYTHON) -m pytest -q
 
 signoff:

@@ -270,3 +270,14 @@ def test_a_cell_with_no_extracted_netlist_stops(tmp_path):
     with pytest.raises(Stop, match="invgr_1.spice: no extracted netlist"):
         run.run(args)
     assert not (tmp_path / "lib").exists()
+
+
+def test_an_unknown_corner_stops_before_the_lef_is_read(tmp_path):
+    args = argparse.Namespace(netlist=str(ROOT / "cells/invgr_1.cir"), corner="tt,xx", lef=str(tmp_path / "none.lef"),
+                              extracted=str(tmp_path / "none.spice"), runs=str(tmp_path / "runs"),
+                              workers=1, out=str(tmp_path / "lib"))
+    with pytest.raises(Stop, match="corner xx: not in"):
+        run.run(args)
+    args.corner = "tt"
+    with pytest.raises(Stop, match="none.lef: no such LEF"):
+        run.run(args)

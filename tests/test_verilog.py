@@ -337,6 +337,37 @@ endmodule
     assert simulate(tmp_path, text, bench, specify=True).splitlines()[0] == "29.600 0"
 
 
+def test_a_floating_input_is_read_as_unknown(tmp_path):
+    # from 10 a floating or unknown S may hold or write 10, and from 01 it leaves both nodes unknown
+    steps = []
+    for level in ("x", "z"):
+        steps += [f"{{r, s}} = 2'b01; #10 {{r, s}} = 2'b0{level}; #10 show;",
+                  f"{{r, s}} = 2'b10; #10 {{r, s}} = 2'b0{level}; #10 show;",
+                  f"{{r, s}} = 2'b10; #10 {{r, s}} = 2'b{level}0; #10 show;"]
+    assert latch_states(tmp_path, steps) == ["10", "xx", "01"] * 2
+
+
+def yosys_warnings(tmp_path, text):
+    """What Yosys prints when it reads the model with every warning made an error."""
+    path = tmp_path / "model.v"
+    path.write_text(text)
+    done = subprocess.run(["yosys", "-e", ".", "-p", f"read_verilog {path}"], capture_output=True, text=True)
+    found = [line for line in (done.stdout + done.stderr).splitlines() if re.search(r"warning|error", line, re.I)]
+    return done.returncode, found
+
+
+def test_yosys_reads_the_latch_model_without_a_warning(tmp_path):
+    text = verilog.module(cell("trsd_1", LATCH), LATCH_PORTS, MIDDLE, SOURCE, window=WINDOW)
+    assert yosys_warnings(tmp_path, text) == (0, [])
+
+
+def test_a_tri_state_case_item_fails_the_yosys_check(tmp_path):
+    text = verilog.module(cell("trsd_1", LATCH), LATCH_PORTS, MIDDLE, SOURCE, window=WINDOW)
+    assert "2'b0x:" in text
+    status, found = yosys_warnings(tmp_path, text.replace("2'b0x:", "2'b0x, 2'b0z:"))
+    assert status != 0 and any("tri-state" in line for line in found)
+
+
 def test_the_latch_needs_its_window():
     with pytest.raises(Stop, match=r"trsd_1.lib:46: trsd_1 is a ternary RS latch and needs its release window in ns"):
         verilog.module(cell("trsd_1", LATCH), LATCH_PORTS, MIDDLE, SOURCE)

@@ -60,6 +60,7 @@ def simulate(found, netlist_path, subckt, corner, folder, label, slews=range(len
 
 
 def run(args):
+    chosen = spice.corners(args.corner.split(","))
     schematic = Path(args.netlist)
     cell = netlist.read(schematic)
     kind = kind_of(schematic)
@@ -75,7 +76,7 @@ def run(args):
             raise Stop(f"{extracted}: no extracted netlist; char reads the one that signoff extracts "
                        f"(make extract)")
 
-    for corner in spice.corners(args.corner.split(",")):
+    for corner in chosen:
         began = time.monotonic()
         target = out / cell.name / f"{corner.name}.lib"
         if kind == "latch":

@@ -183,30 +183,35 @@ def latch(cell, pins, inputs, outputs, table, window):
     if sorted(drivers.values()) != sorted((node1, node0)):
         raise Stop(f"{cell.at()}: {cell.name} must have one output for {node1} and one for {node0}")
 
-    inputs_now, state, written = f"{{{r}, {s}}}", f"{{{node1}, {node0}}}", f"{{{s}, {r}}}"
+    # R and S are read through buf primitives, which turn a floating input into x, so that the case needs
+    # no z items and Yosys reads the model without its tri-state warning
+    r_in, s_in = f"{WIRE}{r}", f"{WIRE}{s}"
+    inputs_now, state, written = f"{{{r_in}, {s_in}}}", f"{{{node1}, {node0}}}", f"{{{s_in}, {r_in}}}"
     parameters = [f"parameter real WINDOW = {window:.4f};     // ns, the release skew that still keeps 11"]
-    registers = [f"reg {node1}, {node0};",
+    registers = [f"{f'wire {r_in}, {s_in};':36}// {r} and {s}, with z read as x",
+                 f"reg {node1}, {node0};",
                  f"reg [1:0] last;                     // {r} {s} before this change",
                  "integer changes = 0;",
                  "integer timeout = 0;                // the change whose release window has run out"]
-    buffers = [f"buf ({output}, {drivers[output]});" for output in outputs]
+    buffers = [f"buf ({r_in}, {r});", f"buf ({s_in}, {s});",
+               *(f"buf ({output}, {drivers[output]});" for output in outputs)]
     writes = [
         "// WRITE AND HOLD",
-        f"always @({r} or {s}) begin",
+        f"always @({r_in} or {s_in}) begin",
         "    changes = changes + 1;",
         "",
         "    // One input released from 11 while the other is still high keeps 11 for WINDOW. Any input change",
         "    // before then moves changes past timeout, which drops the pending write.",
-        f"    if (last === 2'b11 && ({r} ^ {s}) === 1'b1)",
+        f"    if (last === 2'b11 && ({r_in} ^ {s_in}) === 1'b1)",
         "        timeout <= #(WINDOW) changes;",
         "    else",
         f"        case ({inputs_now})",
         "            2'b00: ;                    // hold",
-        "            2'b0x, 2'b0z: begin         // hold or 10",
+        "            2'b0x: begin                // hold or 10",
         f"                if ({node1} !== 1'b1) {node1} = 1'bx;",
         f"                if ({node0} !== 1'b0) {node0} = 1'bx;",
         "            end",
-        "            2'bx0, 2'bz0: begin         // hold or 01",
+        "            2'bx0: begin                // hold or 01",
         f"                if ({node1} !== 1'b0) {node1} = 1'bx;",
         f"                if ({node0} !== 1'b1) {node0} = 1'bx;",
         "            end",

@@ -41,13 +41,18 @@ the routing passes and the nets in conflict after each pass.
 
 ## Set up and run
 
-Needs Python 3.11 or later, make, patch, `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and
-KLayout, Magic, netgen, ngspice, Icarus Verilog, OpenROAD, OpenSTA and Yosys on PATH, with `FLOW_HOME`
-pointing at OpenROAD-flow-scripts' flow folder. There are two commands, and each installs what
-it needs first (`pip install -e .`):
+Needs Python 3.11 or later, make, patch, flock, `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`,
+and `signoff`, KLayout, Magic, netgen, ngspice, Icarus Verilog, OpenROAD, OpenSTA and Yosys on PATH, with
+`FLOW_HOME` pointing at OpenROAD-flow-scripts' flow folder. There are two commands, and they can run at
+once on one clone, as CI runs them:
 
     mkdir -p build && make all > build/lib.log 2>&1 &   # the main job, in the background; tail -f build/lib.log
     make test                                          # the tests (pytest)
+
+Both begin with one install (`pip install -e '.[test]'`), which runs under a lock and leaves
+build/install.stamp, so the second finds it done. Both need some of the same cells drawn and extracted.
+Each cell is made by a make of its own under a second lock, and a command that waited there finds the cell
+up to date, so no file or signoff run folder is written by both.
 
 `make lib` regenerates the kit's rules under build/ and compares them with the committed fixture, draws
 every cell (build/gds, build/lef), extracts each through signoff (build/extracted), characterises every
@@ -58,9 +63,10 @@ corner.
 `make all` runs `make lib` and then `make block`, which places and routes the block trit_reg4 with
 OpenROAD-flow-scripts ($FLOW_HOME), extracts it with Magic, writes and reads back every trit at tt and ss
 (build/block/bench.md) and reports each latch's release skew in OpenSTA (build/block/release_skew.txt);
-doc/trit_reg4.md describes it. `make test` first draws and extracts trsd_1, invgr_1 and a21oigr_1,
-because tests/test_latch.py holds char's pulse, window and static current against the benches on the
-extracted latch, and tests/test_block.py runs the block built from the extracted cells.
+doc/trit_reg4.md describes it. `make test` first draws and extracts trsd_1, invgr_1 and a21oigr_1, or
+finds them made by `make all`, because tests/test_latch.py holds char's pulse, window and static current
+against the benches on the extracted latch, and tests/test_block.py runs the block built from the
+extracted cells.
 
 Other targets are `make gds CELLS="invgr_1"` (draws only, and never rereads the kit's rules, extracts or
 characterises), `make rules`, `make extract`, `make char`, `make views` (copies build/lef, the merged
