@@ -11,7 +11,7 @@ set_input_transition 0.3294 [all_inputs]
 # and ss, either input last), or the latch leaves the middle state. Each is checked as the later of the
 # two against the other's earliest fall. A setup check is taken at the same edge, where OpenSTA takes a
 # hold check a period apart, so the negative setup values bound both orders.
-set release_window 0.800
+set release_window 0.760
 foreach latch [get_cells -hierarchical *latch*] {
     set r [get_pins -of_objects $latch -filter "lib_pin_name == R"]
     set s [get_pins -of_objects $latch -filter "lib_pin_name == S"]

@@ -9,7 +9,7 @@ module invgr_1 (A, Y);
     not (Y, A);
 
     specify
-        (A => Y) = (0.3317, 0.3010);
+        (A => Y) = (0.3332, 0.3022);
     endspecify
 
 endmodule

@@ -6,54 +6,57 @@ module trsd_1 (R, S, Q1, Q0);
     input R, S;
     output Q1, Q0;
 
-    parameter real WINDOW = 0.8000;     // ns, the release skew that still keeps 11
+    parameter real WINDOW = 0.7600;     // ns, the release skew that still keeps 11
 
+    wire int_fwire_R, int_fwire_S;      // R and S, with z read as x
     reg IQ1, IQ0;
     reg [1:0] last;                     // R S before this change
     integer changes = 0;
     integer timeout = 0;                // the change whose release window has run out
 
+    buf (int_fwire_R, R);
+    buf (int_fwire_S, S);
     buf (Q1, IQ1);
     buf (Q0, IQ0);
 
     // WRITE AND HOLD
-    always @(R or S) begin
+    always @(int_fwire_R or int_fwire_S) begin
         changes = changes + 1;
 
         // One input released from 11 while the other is still high keeps 11 for WINDOW. Any input change
         // before then moves changes past timeout, which drops the pending write.
-        if (last === 2'b11 && (R ^ S) === 1'b1)
+        if (last === 2'b11 && (int_fwire_R ^ int_fwire_S) === 1'b1)
             timeout <= #(WINDOW) changes;
         else
-            case ({R, S})
+            case ({int_fwire_R, int_fwire_S})
                 2'b00: ;                    // hold
-                2'b0x, 2'b0z: begin         // hold or 10
+                2'b0x: begin                // hold or 10
                     if (IQ1 !== 1'b1) IQ1 = 1'bx;
                     if (IQ0 !== 1'b0) IQ0 = 1'bx;
                 end
-                2'bx0, 2'bz0: begin         // hold or 01
+                2'bx0: begin                // hold or 01
                     if (IQ1 !== 1'b0) IQ1 = 1'bx;
                     if (IQ0 !== 1'b1) IQ0 = 1'bx;
                 end
-                default: {IQ1, IQ0} = {S, R};
+                default: {IQ1, IQ0} = {int_fwire_S, int_fwire_R};
             endcase
-        last = {R, S};
+        last = {int_fwire_R, int_fwire_S};
     end
 
     // RELEASE WINDOW
     always @(timeout)
         if (timeout == changes)
-            {IQ1, IQ0} = {S, R};
+            {IQ1, IQ0} = {int_fwire_S, int_fwire_R};
 
     specify
-        (R => Q1) = (15.8109, 15.8109);
-        if (R == 1'b1) (S => Q1) = (0.5765, 14.8048);
-        ifnone (S => Q1) = (0.5765, 14.8048);
-        if (S == 1'b1) (R => Q0) = (0.5729, 14.7482);
-        ifnone (R => Q0) = (0.5729, 14.7482);
-        (S => Q0) = (15.7275, 15.7275);
-        $width(posedge R, 1.6198);
-        $width(posedge S, 1.5970);
+        (R => Q1) = (15.8584, 15.8584);
+        if (R == 1'b1) (S => Q1) = (0.5769, 14.8304);
+        ifnone (S => Q1) = (0.5769, 14.8304);
+        if (S == 1'b1) (R => Q0) = (0.5787, 15.0119);
+        ifnone (R => Q0) = (0.5787, 15.0119);
+        (S => Q0) = (15.9869, 15.9869);
+        $width(posedge R, 1.5741);
+        $width(posedge S, 1.5855);
     endspecify
 
 endmodule

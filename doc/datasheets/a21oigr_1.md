@@ -10,9 +10,9 @@ Its area is 14.5152 um2 (6 sites of 0.48 x 5.04 um). The kit's sg13g2_a21oi_1 is
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A1 | input | 3.30 | 3.18 |
-| A2 | input | 3.14 | 3.02 |
-| B1 | input | 3.68 | 3.56 |
+| A1 | input | 3.30 | 3.19 |
+| A2 | input | 3.10 | 2.99 |
+| B1 | input | 3.70 | 3.58 |
 | Y | output | - | - |
 | VDD | supply | - | - |
 | VSS | supply | - | - |
@@ -21,12 +21,12 @@ Its area is 14.5152 um2 (6 sites of 0.48 x 5.04 um). The kit's sg13g2_a21oi_1 is
 
 | arc | corner | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|
-| A1 to Y | tt | 512.9 | 422.7 | 542.5 | 376.2 | 7.58 |
-| A2 to Y | tt | 519.7 | 417.3 | 549.2 | 376.1 | 8.79 |
-| B1 to Y | tt | 526.0 | 304.0 | 549.2 | 219.1 | 6.65 |
-| A1 to Y | ss | 758.6 | 618.2 | 841.8 | 617.8 | 6.24 |
-| A2 to Y | ss | 768.8 | 621.0 | 851.9 | 617.8 | 7.19 |
-| B1 to Y | ss | 764.4 | 410.8 | 851.9 | 340.5 | 5.41 |
+| A1 to Y | tt | 513.3 | 422.8 | 542.4 | 376.2 | 7.70 |
+| A2 to Y | tt | 520.1 | 417.3 | 549.2 | 376.1 | 8.95 |
+| B1 to Y | tt | 525.9 | 304.0 | 549.2 | 219.1 | 6.69 |
+| A1 to Y | ss | 759.5 | 618.3 | 841.7 | 617.9 | 6.36 |
+| A2 to Y | ss | 769.6 | 621.2 | 851.8 | 617.9 | 7.36 |
+| B1 to Y | ss | 764.3 | 410.8 | 851.8 | 340.4 | 5.46 |
 
 Where an input reaches the output in several states of the others, the row is the slowest of them, and the Liberty also holds each state's own arc.
 
@@ -49,18 +49,18 @@ The kit's cell is run through the same char decks on the kit's own netlist (no p
 
 | figure | corner | a21oigr_1 | sg13g2_a21oi_1, same decks | ratio | sg13g2_a21oi_1, kit Liberty | ratio |
 |---|---|---|---|---|---|---|
-| A1 to Y rise delay (ps) | tt | 512.9 | 516.2 | 0.99 | 536.9 | 0.96 |
-| A1 to Y fall delay (ps) | tt | 422.7 | 425.8 | 0.99 | 467.4 | 0.90 |
-| A2 to Y rise delay (ps) | tt | 519.7 | 526.0 | 0.99 | 546.3 | 0.95 |
+| A1 to Y rise delay (ps) | tt | 513.3 | 516.6 | 0.99 | 536.9 | 0.96 |
+| A1 to Y fall delay (ps) | tt | 422.8 | 425.8 | 0.99 | 467.4 | 0.90 |
+| A2 to Y rise delay (ps) | tt | 520.1 | 526.4 | 0.99 | 546.3 | 0.95 |
 | A2 to Y fall delay (ps) | tt | 417.3 | 422.5 | 0.99 | 449.8 | 0.93 |
-| B1 to Y rise delay (ps) | tt | 526.0 | 527.8 | 1.00 | 560.8 | 0.94 |
+| B1 to Y rise delay (ps) | tt | 525.9 | 527.8 | 1.00 | 560.8 | 0.94 |
 | B1 to Y fall delay (ps) | tt | 304.0 | 303.6 | 1.00 | 340.9 | 0.89 |
 | leakage, mean of the states (pW) | tt | 104.7 | 109.9 | 0.95 | 114.5 | 0.91 |
-| A1 to Y rise delay (ps) | ss | 758.6 | 763.9 | 0.99 | 786.7 | 0.96 |
-| A1 to Y fall delay (ps) | ss | 618.2 | 623.1 | 0.99 | 668.6 | 0.92 |
-| A2 to Y rise delay (ps) | ss | 768.8 | 778.7 | 0.99 | 800.0 | 0.96 |
-| A2 to Y fall delay (ps) | ss | 621.0 | 629.5 | 0.99 | 661.9 | 0.94 |
-| B1 to Y rise delay (ps) | ss | 764.4 | 767.0 | 1.00 | 799.8 | 0.96 |
+| A1 to Y rise delay (ps) | ss | 759.5 | 764.6 | 0.99 | 786.7 | 0.97 |
+| A1 to Y fall delay (ps) | ss | 618.3 | 623.1 | 0.99 | 668.6 | 0.92 |
+| A2 to Y rise delay (ps) | ss | 769.6 | 779.4 | 0.99 | 800.0 | 0.96 |
+| A2 to Y fall delay (ps) | ss | 621.2 | 629.5 | 0.99 | 661.9 | 0.94 |
+| B1 to Y rise delay (ps) | ss | 764.3 | 767.0 | 1.00 | 799.8 | 0.96 |
 | B1 to Y fall delay (ps) | ss | 410.8 | 410.0 | 1.00 | 465.0 | 0.88 |
 | leakage, mean of the states (pW) | ss | 433.6 | 435.5 | 1.00 | 439.0 | 0.99 |
 

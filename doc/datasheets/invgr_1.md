@@ -10,7 +10,7 @@ Its area is 9.6768 um2 (4 sites of 0.48 x 5.04 um). The kit's sg13g2_inv_1 is 5.
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 3.28 | 3.16 |
+| A | input | 3.74 | 3.62 |
 | Y | output | - | - |
 | VDD | supply | - | - |
 | VSS | supply | - | - |
@@ -19,8 +19,8 @@ Its area is 9.6768 um2 (4 sites of 0.48 x 5.04 um). The kit's sg13g2_inv_1 is 5.
 
 | arc | corner | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|
-| A to Y | tt | 331.7 | 301.0 | 277.9 | 213.5 | 3.89 |
-| A to Y | ss | 445.6 | 405.9 | 413.1 | 330.4 | 3.17 |
+| A to Y | tt | 333.2 | 302.2 | 278.4 | 213.7 | 4.35 |
+| A to Y | ss | 448.0 | 407.9 | 414.1 | 331.1 | 3.57 |
 
 Where an input reaches the output in several states of the others, the row is the slowest of them, and the Liberty also holds each state's own arc.
 
@@ -37,11 +37,11 @@ The kit's cell is run through the same char decks on the kit's own netlist (no p
 
 | figure | corner | invgr_1 | sg13g2_inv_1, same decks | ratio | sg13g2_inv_1, kit Liberty | ratio |
 |---|---|---|---|---|---|---|
-| A to Y rise delay (ps) | tt | 331.7 | 331.8 | 1.00 | 363.3 | 0.91 |
-| A to Y fall delay (ps) | tt | 301.0 | 301.1 | 1.00 | 337.2 | 0.89 |
+| A to Y rise delay (ps) | tt | 333.2 | 331.8 | 1.00 | 363.3 | 0.92 |
+| A to Y fall delay (ps) | tt | 302.2 | 301.1 | 1.00 | 337.2 | 0.90 |
 | leakage, mean of the states (pW) | tt | 58.0 | 60.1 | 0.97 | 63.0 | 0.92 |
-| A to Y rise delay (ps) | ss | 445.6 | 445.5 | 1.00 | 488.5 | 0.91 |
-| A to Y fall delay (ps) | ss | 405.9 | 406.0 | 1.00 | 460.3 | 0.88 |
+| A to Y rise delay (ps) | ss | 448.0 | 445.5 | 1.01 | 488.5 | 0.92 |
+| A to Y fall delay (ps) | ss | 407.9 | 406.0 | 1.00 | 460.3 | 0.89 |
 | leakage, mean of the states (pW) | ss | 303.5 | 304.2 | 1.00 | 306.5 | 0.99 |
 
 ## Runs

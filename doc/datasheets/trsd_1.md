@@ -23,8 +23,8 @@ OP3 outlasts R=S=1 only when both inputs are released within the skew window giv
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| R | input | 1.15 | 1.11 |
-| S | input | 1.11 | 1.07 |
+| R | input | 1.14 | 1.10 |
+| S | input | 1.14 | 1.10 |
 | Q1 | output | - | - |
 | Q0 | output | - | - |
 | VDD | supply | - | - |
@@ -38,18 +38,18 @@ Each row is a default arc of the Liberty (one with no when), whose tables hold t
 
 | arc | edge | corner | delay at 1 fF (ns) | delay at 64.8 fF (ns) | delay at 300 fF (ns) | transition at 1 fF (ns) | transition at 64.8 fF (ns) | transition at 300 fF (ns) |
 |---|---|---|---|---|---|---|---|---|
-| R to Q1 | fall | tt | 7.789 | 15.811 | 39.433 | 2.696 | 11.448 | 40.629 |
-| R to Q1 | fall | ss | 13.130 | 28.011 | 70.182 | 5.265 | 21.555 | 73.607 |
-| R to Q0 | rise | tt | 0.366 | 0.573 | 1.211 | 0.038 | 0.270 | 1.153 |
-| R to Q0 | rise | ss | 0.507 | 0.823 | 1.796 | 0.059 | 0.409 | 1.737 |
-| R to Q0 | fall | tt | 6.696 | 14.748 | 38.375 | 2.463 | 11.298 | 40.376 |
-| R to Q0 | fall | ss | 11.587 | 26.529 | 68.719 | 4.834 | 21.271 | 73.147 |
-| S to Q1 | rise | tt | 0.368 | 0.577 | 1.216 | 0.039 | 0.273 | 1.154 |
-| S to Q1 | rise | ss | 0.510 | 0.829 | 1.802 | 0.061 | 0.413 | 1.737 |
-| S to Q1 | fall | tt | 6.790 | 14.805 | 38.449 | 2.671 | 11.429 | 40.601 |
-| S to Q1 | fall | ss | 11.745 | 26.614 | 68.810 | 5.212 | 21.512 | 73.545 |
-| S to Q0 | fall | tt | 7.667 | 15.727 | 39.326 | 2.490 | 11.319 | 40.405 |
-| S to Q0 | fall | ss | 12.930 | 27.887 | 70.042 | 4.892 | 21.318 | 73.212 |
+| R to Q1 | fall | tt | 7.840 | 15.858 | 39.491 | 2.726 | 11.483 | 40.685 |
+| R to Q1 | fall | ss | 13.220 | 28.094 | 70.288 | 5.329 | 21.627 | 73.720 |
+| R to Q0 | rise | tt | 0.371 | 0.579 | 1.217 | 0.039 | 0.272 | 1.157 |
+| R to Q0 | rise | ss | 0.515 | 0.833 | 1.806 | 0.061 | 0.412 | 1.740 |
+| R to Q0 | fall | tt | 6.938 | 15.012 | 38.760 | 2.688 | 11.505 | 40.743 |
+| R to Q0 | fall | ss | 12.033 | 27.033 | 69.478 | 5.270 | 21.694 | 73.896 |
+| S to Q1 | rise | tt | 0.369 | 0.577 | 1.216 | 0.040 | 0.273 | 1.154 |
+| S to Q1 | rise | ss | 0.511 | 0.830 | 1.802 | 0.062 | 0.413 | 1.738 |
+| S to Q1 | fall | tt | 6.820 | 14.830 | 38.487 | 2.698 | 11.462 | 40.655 |
+| S to Q1 | fall | ss | 11.803 | 26.663 | 68.883 | 5.270 | 21.579 | 73.654 |
+| S to Q0 | fall | tt | 7.904 | 15.987 | 39.700 | 2.718 | 11.528 | 40.773 |
+| S to Q0 | fall | ss | 13.366 | 28.382 | 70.784 | 5.335 | 21.744 | 73.962 |
 
 Made by make lib: inlaycell char at tt and make lib: inlaycell char at ss, read from build/lib/inlaycell_tt_1p20V_25C.lib and build/lib/inlaycell_ss_1p08V_125C.lib.
 
@@ -71,8 +71,8 @@ The Liberty gives each input a min_pulse_width, the longest of the pulses below 
 
 | pin | tt (ns) | ss (ns) |
 |---|---|---|
-| R | 1.62 | 2.59 |
-| S | 1.60 | 2.56 |
+| R | 1.57 | 2.50 |
+| S | 1.59 | 2.54 |
 
 Made by make lib: inlaycell char at tt and make lib: inlaycell char at ss, read from build/lib/inlaycell_tt_1p20V_25C.lib and build/lib/inlaycell_ss_1p08V_125C.lib.
 
@@ -80,12 +80,12 @@ The next table gives the shortest pulse (50 % to 50 % of vdd) that completes eac
 
 | state change | pulse | tt (ns) | ss (ns) |
 |---|---|---|---|
-| OP5 to OP1 | R | 1.62 | 2.59 |
-| OP3 to OP1 | R | 0.13 | 0.20 |
-| OP1 to OP5 | S | 1.60 | 2.56 |
-| OP3 to OP5 | S | 0.13 | 0.20 |
+| OP5 to OP1 | R | 1.57 | 2.50 |
+| OP3 to OP1 | R | 0.12 | 0.20 |
+| OP1 to OP5 | S | 1.59 | 2.54 |
+| OP3 to OP5 | S | 0.13 | 0.21 |
 | OP1 to OP3 | R and S together | 0.27 | 0.43 |
-| OP5 to OP3 | R and S together | 0.27 | 0.43 |
+| OP5 to OP3 | R and S together | 0.27 | 0.44 |
 
 Made by make lib: inlaycell char at tt and make lib: inlaycell char at ss, read from build/lib/trsd_1/tt.json and build/lib/trsd_1/ss.json.
 
@@ -95,22 +95,31 @@ From R=S=1 the latch settles in OP3 only if the second input falls soon enough a
 
 | corner | R falls last (ps) | S falls last (ps) |
 |---|---|---|
-| tt | 800 | 800 |
-| ss | 1265 | 1255 |
+| tt | 760 | 820 |
+| ss | 1205 | 1285 |
 
 The runs of char's 5 ps sweep nearest the edges follow, where lands means that the latch settled in OP3.
 
 | skew (ps) | tt, R last | tt, S last | ss, R last | ss, S last |
 |---|---|---|---|---|
-| 805 | misses | misses | - | - |
-| 810 | misses | misses | - | - |
-| 1245 | - | - | lands | lands |
-| 1250 | - | - | lands | lands |
-| 1255 | - | - | lands | lands |
-| 1260 | - | - | lands | misses |
-| 1265 | - | - | lands | misses |
-| 1270 | - | - | misses | misses |
-| 1275 | - | - | misses | misses |
+| 750 | lands | - | - | - |
+| 755 | lands | - | - | - |
+| 760 | lands | - | - | - |
+| 765 | misses | - | - | - |
+| 770 | misses | - | - | - |
+| 810 | - | lands | - | - |
+| 815 | - | lands | - | - |
+| 820 | - | lands | - | - |
+| 825 | - | misses | - | - |
+| 830 | - | misses | - | - |
+| 1205 | - | - | lands | lands |
+| 1210 | - | - | misses | lands |
+| 1215 | - | - | misses | lands |
+| 1275 | - | - | misses | lands |
+| 1280 | - | - | misses | lands |
+| 1285 | - | - | misses | lands |
+| 1290 | - | - | misses | misses |
+| 1295 | - | - | misses | misses |
 
 Made by make lib: inlaycell char at tt and make lib: inlaycell char at ss, read from build/lib/trsd_1/tt.json and build/lib/trsd_1/ss.json.
 
