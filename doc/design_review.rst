@@ -430,6 +430,27 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        state; a21oigr_1's floating pull-up node, which settles past the window, is open as
        ``brief:case:a21oigr_1-floating-node-energy``
      - answered
+   * - DR43
+     - on a fresh clone, ``make all > build/lib.log 2>&1 &`` and then ``make test``, as the README lays them
+       out, both extracted a21oigr_1 in build/signoff/inlaycell.extract.a21oigr_1 at once, and make all
+       stopped after about 100 s with "another run is using" it, in its log only
+     - medium
+     - every cell is drawn and extracted by a make of its own under one lock (build/cells.lock), so the
+       second command waits on the same Make target and finds it up to date; GDS, LEF and netlists are
+       never intermediate, so make deletes none of them outside the lock
+     - .ci/run runs the README's two commands together, as the README shows them, after
+       ``pip uninstall -y inlaycell``; a run of both held to two cores ended with exit 0 from each, every
+       cell drawn and extracted once
+     - answered
+   * - DR45
+     - make lib in the background and make test both began with ``pip install -e .`` into one environment,
+       which pip does not lock (4 failures in 42 concurrent pairs of a one-module package)
+     - medium
+     - one install step, which both depend on, installs ``.[test]`` under flock on build/install.lock and
+       leaves build/install.stamp; a make that finds the stamp newer than pyproject.toml and the package
+       installed from its own tree installs nothing
+     - as DR43: in the same runs pip installed once and the second command found it done
+     - answered
 
 Runs behind the answered rows
 -----------------------------
