@@ -148,11 +148,14 @@ def test_the_r_pulse_against_the_pulse_bench(extracted, states, tmp_path, monkey
     assert found[pulse] * 1e3 == pytest.approx(bench["write_r_ps"], rel=0.1)
 
 
+# The redrawn latch releases in 760 ps with R last and 820 ps with S last at tt, so a swapped order fails.
 def test_the_release_window_against_the_skew_bench(extracted, states, tmp_path):
-    bench = spice.run(spice.bench(ROOT / "benches/skew.sp", EXTRACTED, TT, "skew", ["window_ps"]), tmp_path / "bench")
+    figures = {"R last": "window_r_last_ps", "S last": "window_s_last_ps"}
+    bench = spice.run(spice.bench(ROOT / "benches/skew.sp", EXTRACTED, TT, "skew", list(figures.values())),
+                      tmp_path / "bench")
     found, _ = latch.windows(extracted, TT, states, tmp_path / "char", workers=None)
-    for order in ("R last", "S last"):
-        assert found[order] == pytest.approx(bench["window_ps"], rel=0.05)
+    for order, figure in figures.items():
+        assert found[order] == pytest.approx(bench[figure], rel=0.05)
 
 
 def test_the_middle_state_current_against_the_static_bench(extracted, tmp_path):
