@@ -310,7 +310,9 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        extraction issue against 1659 s in the latch layout issue, and signoff's spec check 109 s and 285 s
        against 410 s and 1074 s; answered for the gates' characterisation, with .ci/run at 829 to 1038 s
        in the characterisation issue; answered for the latch's, with .ci/run at 1882 s at b51e67f, of
-       which make lib took 967 s and the two signoff runs 654 s
+       which make lib took 967 s and the two signoff runs 654 s; with .ci/run at 2598 s at e192cf3 in the
+       repairs issue, make test and make all side by side (775 s and 1763 s), the main signoff run 214 s
+       and the study's, which now judges every cell and the block, 621 s
    * - DR32
      - latch_rows at 17 sites: node columns lie at most 0.17 um apart, so wires of two nets on neighbouring
        nodes break M1.b without sharing a node, and negotiation over nodes alone sees no conflict

@@ -57,9 +57,9 @@ up to date, so no file or signoff run folder is written by both.
 `make lib` regenerates the kit's rules under build/ and compares them with the committed fixture, draws
 every cell (build/gds, build/lef), extracts each through signoff (build/extracted), characterises every
 cell at tt and ss (build/lib/CELL/CORNER.lib, one Make rule a cell and a corner, so a cut run resumes), merges
-the Liberty of each corner, writes Verilog and CDL, and writes the datasheets (build/datasheets). On a
-clean clone held to two cores it took 967 s in the CI run at b51e67f, most of it the latch's 733 runs a
-corner.
+the Liberty of each corner, writes Verilog and CDL, and writes the datasheets (build/datasheets). In the
+CI run at e192cf3, on a clean clone held to two cores with `make test` beside it, `make all` took 1763 s and
+`make test` 775 s, most of it the latch's 733 runs a corner and a21oigr_1's settled energy windows.
 `make all` runs `make lib` and then `make block`, which places and routes the block trit_reg4 with
 OpenROAD-flow-scripts ($FLOW_HOME), extracts it with Magic, writes and reads back every trit at tt and ss
 (build/block/bench.md) and reports each latch's release skew in OpenSTA (build/block/release_skew.txt);

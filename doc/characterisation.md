@@ -101,8 +101,10 @@ cores, `make lib` with the latch took 967 s, and signoff's arcs check passed all
 cells.
 
 Those runs had a 10 ns window. The settled window about doubles the time of the gates' runs, since the
-fast rows take their 1 to 2 ps steps over the whole window. On two cores, a21oigr_1 took 241 s at ss and
-240 s at tt against 134 s and 117 s, and invgr_1 took 17 s against 11 s at each corner.
+fast rows take their 1 to 2 ps steps over the whole window. Run alone on two cores, `inlaycell char` of
+a21oigr_1 took 241 s at ss and 240 s at tt against 134 s and 117 s, and of invgr_1 17 s against 11 s at
+each corner. In the CI run at e192cf3, where `make test` ran beside `make all` on the same two cores,
+a21oigr_1 took 398 s at tt and 322 s at ss, and trsd_1 408 s and 405 s.
 
 ## The latch
 
