@@ -94,16 +94,16 @@ corner. The latch's Liberty holds no internal_power yet.
 ## The latch and its study
 
 `inlaycell openloop cells/trsd_1.cir --corner tt,ss` finds the latch's cross-coupled pair in the netlist,
-breaks the loop at one side, sweeps that side's gates from 0 to vdd and reports the crossings of
-Vout - Vin, the two peaks of the loop gain T, the valley between them and the middle state's margin. The
-margin is the distance in volts from the middle crossing to the nearer of its two unstable neighbours, and
-there is none without five crossings. The noise margins are the depths of the shallower lobe of Vout - Vin
-beside the middle state and beside OP1 and OP5, the DC error in the loop that would remove a state. `--vdd 1.08,1.2,1.32` and `--temp -40,25,125` put every corner at
-each combination of supply and temperature, and `--config signoff/NAME.toml` takes the corners from a
-signoff configuration and the files it includes, with the grid given by the `at` of its openloop rows.
-Every point gets a line of the printed table and of build/openloop/trsd_1/points.csv, and each nominal
-corner gets a plot there. The command exits 0 only if every point, and any nominal corner off the grid,
-holds at scale 1.
+breaks the loop at one side, sweeps that side's gates from 0 to vdd and reports the crossings of Vout - Vin,
+the two peaks of the loop gain T, the valley between them and the middle state's margin. The margin is the
+distance in volts from the middle crossing to the nearer of its two unstable neighbours, and there is none
+without five crossings. The noise margins are the depths of the shallower lobe of Vout - Vin beside the
+middle state and beside OP1 and OP5, the DC error in the loop that would remove a state.
+`--vdd 1.08,1.2,1.32` and `--temp -40,25,125` put every corner at each combination of supply and
+temperature, and `--config signoff/NAME.toml` takes the corners from a signoff configuration and the files
+it includes, with the grid given by the `at` of its openloop rows. Every point gets a line of the printed table and of
+build/openloop/trsd_1/points.csv, and each nominal corner gets a plot there. The command exits 0 only if
+every point, and any nominal corner off the grid, holds at scale 1.
 
 It then scales the diode loads' width and reports the window over which the four conditions hold, at each
 nominal corner, at all of them together and over the whole grid. The scales are walked outwards from 1 and
