@@ -131,32 +131,22 @@ def test_a_positive_arc_rises_on_the_first_edge():
     assert point["cell_rise"] == pytest.approx(0.020) and point["cell_fall"] == pytest.approx(0.030)
 
 
-def test_energy_takes_off_the_load_where_the_supply_charged_it_and_the_leakage():
-    # 1 fF at 1.2 V stores 1.44 fJ; the supply gives 2 fC on the rise (2.4 fJ) and 0.5 fC on the fall
-    # (0.6 fJ). A low draws 10 nA and A high 30 nA. The input rises first, so A low holds over the first
-    # half of the rising ramp and A high over the rest of the fall's window, and the reverse on the rise.
-    row = row_of("negative_unate", slew=6)
+# 1 fF at 1.2 V stores 1.44 fJ; the supply gives 2 fC on the rise (2.4 fJ) and 0.5 fC on the fall (0.6 fJ).
+# A low draws 10 nA and A high 30 nA. The input rises first, so its window holds A low over the first half
+# of the rising ramp and A high over the rest, and the reverse on the input's fall, whatever the output does.
+@pytest.mark.parametrize("sense, first, second", [("negative_unate", "fall", "rise"), ("positive_unate", "rise", "fall")])
+def test_energy_takes_off_the_load_where_the_supply_charged_it_and_the_leakage_by_input(sense, first, second):
+    row = row_of(sense, slew=6)
     switching = 0.5 * 2.5074e-9 / 0.6
     window = row.half() * 1e-9
     drawn = {(("A", 0),): -10e-9, (("A", 1),): -30e-9}
-    point = point_of(measures(e1=-0.5e-15, e2=-2e-15, v1=0.0, v2=1.2), row, drawn)
-    fall_leak = 1.2 * (10e-9 * switching + 30e-9 * (window - switching))
-    rise_leak = 1.2 * (30e-9 * switching + 10e-9 * (window - switching))
-    assert point["fall_power"] == pytest.approx((0.6e-15 - fall_leak) * 1e12)
-    assert point["rise_power"] == pytest.approx((2.4e-15 - 1.44e-15 - rise_leak) * 1e12)
-
-
-def test_a_positive_arc_takes_the_leakage_by_its_input_not_its_output():
-    # the input still rises first, so the rise window holds A low then A high
-    row = row_of("positive_unate", slew=6)
-    switching = 0.5 * 2.5074e-9 / 0.6
-    window = row.half() * 1e-9
-    drawn = {(("A", 0),): -10e-9, (("A", 1),): -30e-9}
-    point = point_of(measures(e1=-2e-15, e2=-0.5e-15, v1=1.2, v2=0.0), row, drawn)
-    rise_leak = 1.2 * (10e-9 * switching + 30e-9 * (window - switching))
-    fall_leak = 1.2 * (30e-9 * switching + 10e-9 * (window - switching))
-    assert point["rise_power"] == pytest.approx((2.4e-15 - 1.44e-15 - rise_leak) * 1e12)
-    assert point["fall_power"] == pytest.approx((0.6e-15 - fall_leak) * 1e12)
+    charge = {"rise": -2e-15, "fall": -0.5e-15}
+    level = {"rise": 1.2, "fall": 0.0}
+    point = point_of(measures(e1=charge[first], e2=charge[second], v1=level[first], v2=level[second]), row, drawn)
+    leak = {first: 1.2 * (10e-9 * switching + 30e-9 * (window - switching)),
+            second: 1.2 * (30e-9 * switching + 10e-9 * (window - switching))}
+    assert point["fall_power"] == pytest.approx((0.6e-15 - leak["fall"]) * 1e12)
+    assert point["rise_power"] == pytest.approx((2.4e-15 - 1.44e-15 - leak["rise"]) * 1e12)
 
 
 def test_the_leakage_state_holds_the_side_inputs():

@@ -79,9 +79,8 @@ class Spacing:
     run: float           # ... with a parallel run longer than this needs long_space
 
     def beside(self, width, run=math.inf):
-        """The space that a least-width wire needs beside a line of this width over this parallel run."""
-        wide = max(width, self.width) > self.wide + EPS
-        return self.long_space if wide and run > self.run + EPS else self.space
+        """The space that a line of this width, the wider of two, needs over this parallel run."""
+        return self.long_space if width > self.wide + EPS and run > self.run + EPS else self.space
 
 
 def spacing(r, width_rule, space_rule, long_rule):
@@ -101,8 +100,7 @@ def parallel_run(a, b):
 
 
 def needed(rule, a, b):
-    wide = max(a.width(), b.width()) > rule.wide + EPS
-    return rule.long_space if wide and parallel_run(a, b) > rule.run + EPS else rule.space
+    return rule.beside(max(a.width(), b.width()), parallel_run(a, b))
 
 
 class Rules:
@@ -330,7 +328,7 @@ class Negotiation:
             k = METAL.index(shape.layer)
             metal = self.rules.metal[shape.layer]
             half = metal.width / 2
-            space = 0.0 if shape.net is None else metal.beside(shape.width())
+            space = 0.0 if shape.net is None else metal.beside(max(shape.width(), metal.width))
             reach = half + space
             for i in range(bisect.bisect_left(xs, shape.x0 - reach), bisect.bisect_right(xs, shape.x1 + reach)):
                 dx = max(shape.x0 - xs[i], xs[i] - shape.x1, 0.0) - half

@@ -248,7 +248,7 @@ def read_rule_deck(path, decks, table, layer_re):
         value = number(raw, f"{path}:{assigned[-1][0]}: {key} ({table_path}:{table_line})")
         head = text[:text.index("#{" + variable + "}")]
         head = re.sub(r"\s*(\bis|=|:)?\s*$", "", head)
-        found = conditions(path, lines, line, rule, variable, table)
+        found = conditions(path, lines, line, rule, table)
         printed = rule_variables(lines, line, table) | {name: c["value"] for name, c in found.items()}
         for names in loop_bindings(path, lines, line, rule):
             named = interpolate(rule, names, path, line)
@@ -266,10 +266,6 @@ def read_rule_deck(path, decks, table, layer_re):
 # The deck's message may print a condition other than the one it checks: M1.e halves M1_e_w to size the
 # layer down and up, and prints the half. Each condition is therefore taken from the computation.
 
-CONDITION_ASSIGN_RE = re.compile(
-    r"^\s*(\w+)\s*=\s*drc_rules\[(['\"])([^'\"]+)\2\]\.to_f\s*(?:([*/])\s*(\d+(?:\.\d+)?))?\s*$")
-
-
 def condition_uses(variable):
     name = re.escape(variable)
     return (
@@ -281,7 +277,7 @@ def condition_uses(variable):
     )
 
 
-def conditions(path, lines, line, rule, value_variable, table):
+def conditions(path, lines, line, rule, table):
     """Variable -> condition for each drc_rules key other than the value that the rule's block reads.
 
     The block runs from the line after the previous output up to this one. A key that the block reads in
@@ -293,30 +289,23 @@ def conditions(path, lines, line, rule, value_variable, table):
     block = "\n".join(lines[start:line - 1])
     found = {}
     for offset, text in enumerate(lines[start:line - 1]):
-        if "drc_rules[" not in text or re.search(rf"\b{re.escape(value_variable)}\s*=", text):
-            continue
-        if re.match(r"^\s*\w+_value\s*=", text):
+        if "drc_rules[" not in text or re.match(r"^\s*\w+_value\s*=", text):
             continue
         where = f"{path}:{start + offset + 1}"
-        match = CONDITION_ASSIGN_RE.match(text)
-        if not match:
+        match = RULES_ASSIGN_RE.match(text)
+        if not match or match.group(4) != ".to_f":
             raise Stop(f"{where}: {rule}: cannot read this drc_rules assignment")
         variable, key = match.group(1), match.group(3)
         if key not in table:
             raise Stop(f"{where}: drc_rules key {key!r} is in neither JSON table")
         raw, table_path, table_line = table[key]
-        amount = number(raw, f"{where}: {key} ({table_path}:{table_line})")
-        if match.group(4) == "/":
-            amount /= float(match.group(5))
-        elif match.group(4) == "*":
-            amount *= float(match.group(5))
+        amount = scaled(number(raw, f"{where}: {key} ({table_path}:{table_line})"), match)
         uses = [(name, factor) for pattern, name, factor in condition_uses(variable) if pattern.search(block)]
         if len(uses) != 1:
             raise Stop(f"{where}: {rule}: cannot read how the deck uses {key} ({variable})")
         name, factor = uses[0]
         found[variable] = {"name": name, "value": round(amount * factor, 6), "source": key}
     return found
-
 
 
 def strip_rule_prefix(text, rule):
@@ -345,12 +334,18 @@ def rule_variables(lines, line, table):
                 value = float(table[match.group(3)][0])
             except (TypeError, ValueError):
                 continue
-            if match.group(5) == "/":
-                value /= float(match.group(6))
-            elif match.group(5) == "*":
-                value *= float(match.group(6))
+            value = scaled(value, match)
             names[match.group(1)] = int(value) if match.group(4) == ".to_i" else round(value, 6)
     return names
+
+
+def scaled(value, match):
+    """value with the `/ N` or `* N` that ends a RULES_ASSIGN_RE match applied."""
+    if match.group(5) == "/":
+        return value / float(match.group(6))
+    if match.group(5) == "*":
+        return value * float(match.group(6))
+    return value
 
 
 # LOOPS THAT NAME RULES (M#{met_no}.a, Seal.b_#{seal_b_lay}, Pad.fR_#{met_abbrev})
