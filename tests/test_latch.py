@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -156,6 +157,20 @@ def test_the_release_window_against_the_skew_bench(extracted, states, tmp_path):
     found, _ = latch.windows(extracted, TT, states, tmp_path / "char", workers=None)
     for order, figure in figures.items():
         assert found[order] == pytest.approx(bench[figure], rel=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: char and the skew bench release from the driven R=S=1 state, "
+                   "so the model's window is that of a history in which no state was written before")
+def test_a_release_at_the_model_window_after_op1_keeps_the_middle_state(tmp_path):
+    window = re.search(r"parameter real WINDOW = ([\d.]+);", (ROOT / "verilog/trsd_1.v").read_text())
+    assert window, "the committed model gives no window"
+    deck = (ROOT / "tests/cases/char/trsd_1_release_after_op1.sp").read_text()
+    deck = deck.replace("LATCH", str(EXTRACTED)).replace("INVERTER", str(ROOT / "build/extracted/invgr_1.spice"))
+    deck = deck.replace("WINDOW", f"{window.group(1)}n").replace(".include", spice.header(TT) + ".include", 1)
+    found = spice.run(spice.Run("after_op1", deck.replace("\n.end\n", "\n"), measures=["q1", "q0", "g1", "g0"]),
+                      tmp_path)
+    assert min(found["q1"], found["q0"]) >= 0.9 * TT.vdd, found
+    assert abs(found["g1"] - found["g0"]) <= 0.1 * TT.vdd, found
 
 
 def test_the_middle_state_current_against_the_static_bench(extracted, tmp_path):
