@@ -453,6 +453,12 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
        installed from its own tree installs nothing
      - as DR43: in the same runs pip installed once and the second command found it done
      - answered
+   * - release history
+     - written OP1, R=S=1 for 15 ns, R last at the model's 760 ps: OP1 at tt
+     - high
+     - char releases after writing OP1, OP5 and OP3; model, SDC and datasheet take the least (680 ps)
+     - ``test_a_release_at_the_model_window_after_op1_keeps_the_middle_state``
+     - answered
 
 Runs behind the answered rows
 -----------------------------

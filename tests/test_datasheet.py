@@ -130,13 +130,14 @@ def latch_liberty(corner):
 
 
 def latch_figures(swap=False):
-    """char's figures: the tt run as written, and an ss case whose R-last window is the shorter one."""
+    """char's figures: a tt run as written, with the release windows and sweeps of a later tt run after each
+    written state, and an ss case whose least windows come after OP1 with R last and after OP5 with S last."""
     found = {"tt": json.loads((CASES / "tt.json").read_text()),
              "ss": json.loads((CASES / "ss_unequal_window.json").read_text())}
     if swap:
         for key in ("window_ps", "release_sweep"):
-            group = found["ss"][key]
-            group["R last"], group["S last"] = group["S last"], group["R last"]
+            for group in found["ss"][key].values():
+                group["R last"], group["S last"] = group["S last"], group["R last"]
     return found
 
 
@@ -177,22 +178,35 @@ def test_a_pulse_at_the_shortest_width_is_an_upper_bound():
     assert "| OP5 to OP1 | R | 1.69 | 2.41 |" in text
 
 
-@pytest.mark.parametrize("swap, row, edge", [(False, "| ss | 760 | 785 |", "| 785 | - | - | misses | lands |"),
-                                             (True, "| ss | 785 | 760 |", "| 785 | - | - | lands | misses |")])
-def test_the_window_puts_each_order_in_its_own_column(swap, row, edge):
+@pytest.mark.parametrize("swap, row, columns, edge", [
+    (False, "| ss | OP1 | 760 | 800 |", "ss, R last, after OP1 | ss, S last, after OP5 |",
+     "| 765 | - | misses | misses | lands |"),
+    (True, "| ss | OP1 | 800 | 760 |", "ss, R last, after OP5 | ss, S last, after OP1 |",
+     "| 765 | - | misses | lands | misses |"),
+])
+def test_the_window_puts_each_order_in_its_own_column(swap, row, columns, edge):
     text = latch_page(swap)
-    assert "| corner | R falls last (ps) | S falls last (ps) |" in text
-    assert "| tt | 810 | 805 |" in text
+    assert "| corner | state before R=S=1 | R falls last (ps) | S falls last (ps) |" in text
+    assert "| tt | OP1 | 680 | 855 |" in text and "| tt | OP5 | 790 | 715 |" in text
     assert row in text
-    assert "| skew (ps) | tt, R last | tt, S last | ss, R last | ss, S last |" in text
+    assert "| skew (ps) | tt, R last, after OP1 | tt, S last, after OP5 | " + columns in text
     assert edge in text
-    assert "| 810 | lands | misses | - | - |" in text
+    assert "| 685 | misses | - | - | - |" in text
+
+
+def test_the_window_names_the_states_written_before_r_s_1():
+    text = latch_page()
+    rows = re.findall(r"^\| (tt|ss) \| (OP\d) \|", text, re.M)
+    assert rows == [(corner, state) for corner in ("tt", "ss") for state in ("OP1", "OP5", "OP3")]
+    assert "R=S=1 holds for 15 ns before the release" in text
 
 
 @pytest.mark.parametrize("drop, message", [
     (("window_ps",), "no key window_ps"),
     (("pulse_ns", "RS from OP5 to OP3"), "pulse_ns has no key 'RS from OP5 to OP3'"),
     (("corner",), "no key corner"),
+    (("window_ps", "OP5", "S last"), "window_ps 'OP5' has no key 'S last'"),
+    (("release_sweep", "OP3"), "release_sweep has no key 'OP3'"),
 ])
 def test_a_json_without_a_key_stops(tmp_path, drop, message):
     found = latch_figures()["tt"]
@@ -200,6 +214,19 @@ def test_a_json_without_a_key_stops(tmp_path, drop, message):
     for key in drop[:-1]:
         group = group[key]
     del group[drop[-1]]
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(found))
+    with pytest.raises(Stop, match=re.escape(f"{path}: {message}")):
+        latch.read_figures(path, "tt")
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("window_ps", "760", "window_ps 'OP1' 'R last' is not a number"),
+    ("release_sweep", [[760.0, "lands"]], "release_sweep 'OP1' 'R last' is not a list of [skew, landed] pairs"),
+])
+def test_a_garbled_release_figure_stops(tmp_path, key, value, message):
+    found = latch_figures()["tt"]
+    found[key]["OP1"]["R last"] = value
     path = tmp_path / "tt.json"
     path.write_text(json.dumps(found))
     with pytest.raises(Stop, match=re.escape(f"{path}: {message}")):
@@ -243,7 +270,7 @@ def test_the_datasheet_writes_the_latch_page(tmp_path, monkeypatch):
         pytest.fail("PDK_ROOT is not set, so the kit's Liberty cannot be read")
     datasheet.run(latch_build(tmp_path, monkeypatch))
     text = (tmp_path / "build/datasheets/trsd_1.md").read_text()
-    assert "| ss | 760 | 785 |" in text
+    assert "| ss | OP1 | 760 | 800 |" in text
     assert "| 2 x sg13g2_dlhq_1 | 61.6896 |" in text
 
 

@@ -63,6 +63,29 @@ def test_bracket_stops_on_a_pass_that_comes_and_goes():
         latch.bracket([1, 2, 3, 4], [False, True, False, True])
 
 
+# The low inputs rise at 0.1 ns, S falls 15 ns later and R 660 ps after S, each edge 31 ps, and the read
+# comes 200 ns after R's edge ends.
+@pytest.mark.parametrize("history, sources", [
+    ("OP1", {"vr": "pwl(0n 1.2 15.76n 1.2 15.791n 0)", "vs": "pwl(0n 0 0.1n 0 0.131n 1.2 15.1n 1.2 15.131n 0)"}),
+    ("OP5", {"vr": "pwl(0n 0 0.1n 0 0.131n 1.2 15.76n 1.2 15.791n 0)", "vs": "pwl(0n 1.2 15.1n 1.2 15.131n 0)"}),
+    ("OP3", {"vr": "pwl(0n 0 0.1n 0 0.131n 1.2 15.76n 1.2 15.791n 0)",
+             "vs": "pwl(0n 0 0.1n 0 0.131n 1.2 15.1n 1.2 15.131n 0)"}),
+])
+def test_a_release_after_a_written_state_holds_r_s_1_before_it(history, sources):
+    cell = latch.read(SCHEMATIC, "trsd_1")
+    nodes = {"R": (0.1, 1.1), "S": (1.1, 0.1), "OP3": (0.55, 0.55)}
+    deck = latch.release_run(cell, latch.HISTORIES[history], "R", 660, TT, nodes).deck
+    for source, pwl in sources.items():
+        assert f"{source} {source[1]} 0 {pwl}" in deck
+    assert "find v(q1) at=215.791n" in deck
+
+
+def test_a_release_from_the_driven_middle_state_comes_at_the_start():
+    cell = latch.read(SCHEMATIC, "trsd_1")
+    deck = latch.release_run(cell, latch.BY_INPUT["RS"], "S", 660, TT, {"RS": (0.2, 0.2)}).deck
+    assert "vr r 0 pwl(0n 1.2 0.1n 1.2 0.131n 0)" in deck and "vs s 0 pwl(0n 1.2 0.76n 1.2 0.791n 0)" in deck
+
+
 # LANDING
 
 @pytest.mark.parametrize("q1, q0, state, expected", [
@@ -149,28 +172,42 @@ def test_the_r_pulse_against_the_pulse_bench(extracted, states, tmp_path, monkey
     assert found[pulse] * 1e3 == pytest.approx(bench["write_r_ps"], rel=0.1)
 
 
-# The redrawn latch releases in 760 ps with R last and 820 ps with S last at tt, so a swapped order fails.
+# The bench releases from the driven R=S=1 state, where the redrawn latch keeps 11 up to 760 ps with R last
+# and 820 ps with S last at tt, so a swapped order fails.
 def test_the_release_window_against_the_skew_bench(extracted, states, tmp_path):
     figures = {"R last": "window_r_last_ps", "S last": "window_s_last_ps"}
     bench = spice.run(spice.bench(ROOT / "benches/skew.sp", EXTRACTED, TT, "skew", list(figures.values())),
                       tmp_path / "bench")
-    found, _ = latch.windows(extracted, TT, states, tmp_path / "char", workers=None)
+    found, _ = latch.windows(extracted, TT, states, tmp_path / "char", workers=None,
+                             histories={"R=S=1": latch.BY_INPUT["RS"]})
     for order, figure in figures.items():
-        assert found[order] == pytest.approx(bench[figure], rel=0.05)
+        assert found["R=S=1"][order] == pytest.approx(bench[figure], rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: char and the skew bench release from the driven R=S=1 state, "
-                   "so the model's window is that of a history in which no state was written before")
-def test_a_release_at_the_model_window_after_op1_keeps_the_middle_state(tmp_path):
+def model_window():
     window = re.search(r"parameter real WINDOW = ([\d.]+);", (ROOT / "verilog/trsd_1.v").read_text())
     assert window, "the committed model gives no window"
+    return float(window.group(1))
+
+
+def release_after_op1(window, folder):
     deck = (ROOT / "tests/cases/char/trsd_1_release_after_op1.sp").read_text()
     deck = deck.replace("LATCH", str(EXTRACTED)).replace("INVERTER", str(ROOT / "build/extracted/invgr_1.spice"))
-    deck = deck.replace("WINDOW", f"{window.group(1)}n").replace(".include", spice.header(TT) + ".include", 1)
-    found = spice.run(spice.Run("after_op1", deck.replace("\n.end\n", "\n"), measures=["q1", "q0", "g1", "g0"]),
-                      tmp_path)
+    deck = deck.replace("WINDOW", f"{window:.4f}n").replace(".include", spice.header(TT) + ".include", 1)
+    return spice.run(spice.Run("after_op1", deck.replace("\n.end\n", "\n"), measures=["q1", "q0", "g1", "g0"]),
+                     folder)
+
+
+def test_a_release_at_the_model_window_after_op1_keeps_the_middle_state(tmp_path):
+    found = release_after_op1(model_window(), tmp_path)
     assert min(found["q1"], found["q0"]) >= 0.9 * TT.vdd, found
     assert abs(found["g1"] - found["g0"]) <= 0.1 * TT.vdd, found
+
+
+# The least window is at tt after OP1 with R last, so two skew steps past it the latch returns to OP1.
+def test_a_release_two_steps_past_the_model_window_after_op1_returns_to_op1(tmp_path):
+    found = release_after_op1(model_window() + 2 * latch.SKEW_STEP * 1e-3, tmp_path)
+    assert found["q1"] <= 0.1 * TT.vdd and found["q0"] >= 0.9 * TT.vdd, found
 
 
 def test_the_middle_state_current_against_the_static_bench(extracted, tmp_path):
@@ -230,24 +267,35 @@ def test_the_default_arc_takes_the_slower_start_at_every_point(first, second):
 # THE MODEL'S WINDOW
 
 def figures_at(tmp_path, corner, windows):
+    """char's figures at corner, with windows as {history: (R last, S last)} in ps."""
     found = json.loads((ROOT / "tests/cases/datasheet/tt.json").read_text())
-    found.update(corner=corner, window_ps=dict(zip(latch.ORDERS, windows)))
+    found.update(corner=corner, window_ps={history: dict(zip(latch.ORDERS, ps)) for history, ps in windows.items()})
     path = tmp_path / "lib/trsd_1" / f"{corner}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(found))
 
 
-@pytest.mark.parametrize("tt, ss", [((800, 805), (1265, 1255)), ((1265, 1255), (805, 800))])
-def test_the_model_takes_the_least_window_of_every_corner_and_order(tmp_path, tt, ss):
+OP1_R_LAST_800 = {"OP1": (800, 805), "OP5": (900, 910), "OP3": (950, 960)}
+OP5_S_LAST_790 = {"OP1": (1265, 1255), "OP5": (1300, 790), "OP3": (1200, 1210)}
+OP3_R_LAST_780 = {"OP1": (900, 905), "OP5": (910, 920), "OP3": (780, 990)}
+FAR = {"OP1": (1265, 1255), "OP5": (1300, 1290), "OP3": (1200, 1210)}
+
+
+@pytest.mark.parametrize("tt, ss, least", [
+    (OP1_R_LAST_800, FAR, 0.8), (FAR, OP1_R_LAST_800, 0.8),
+    (OP5_S_LAST_790, OP1_R_LAST_800, 0.79), (OP1_R_LAST_800, OP5_S_LAST_790, 0.79),
+    (OP3_R_LAST_780, FAR, 0.78), (FAR, OP3_R_LAST_780, 0.78),
+])
+def test_the_model_takes_the_least_window_of_every_corner_history_and_order(tmp_path, tt, ss, least):
     figures_at(tmp_path, "tt", tt)
     figures_at(tmp_path, "ss", ss)
     corners = [spice.Corner("tt", "tt", 1.2, 25), spice.Corner("ss", "ss", 1.08, 125)]
-    assert views.release_window(tmp_path, "trsd_1", corners) == pytest.approx(0.8)
+    assert views.release_window(tmp_path, "trsd_1", corners) == pytest.approx(least)
     assert views.release_window(tmp_path, "invgr_1", corners) is None
 
 
 def test_a_latch_without_the_figures_of_one_corner_stops(tmp_path):
-    figures_at(tmp_path, "tt", (800, 805))
+    figures_at(tmp_path, "tt", OP1_R_LAST_800)
     corners = [spice.Corner("tt", "tt", 1.2, 25), spice.Corner("ss", "ss", 1.08, 125)]
     with pytest.raises(Stop, match="ss.json: no such file"):
         views.release_window(tmp_path, "trsd_1", corners)

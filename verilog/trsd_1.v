@@ -6,7 +6,7 @@ module trsd_1 (R, S, Q1, Q0);
     input R, S;
     output Q1, Q0;
 
-    parameter real WINDOW = 0.7600;     // ns, the release skew that still keeps 11
+    parameter real WINDOW = 0.6800;     // ns, the release skew that still keeps 11
 
     wire int_fwire_R, int_fwire_S;      // R and S, with z read as x
     reg IQ1, IQ0;

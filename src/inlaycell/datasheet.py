@@ -342,26 +342,36 @@ def latch_page(name, corners, ours, kits, figures, rates, plots):
     lines += ["## Release skew window", "",
               "From R=S=1 the latch settles in OP3 only if the second input falls soon enough after the first. "
               f"The table gives the largest skew, in {latch.SKEW_STEP:g} ps steps, at which it still does, with "
-              "each input falling last.", "",
-              "| corner | R falls last (ps) | S falls last (ps) |", "|---|---|---|"]
+              "each input falling last, after a write of each state. OP1 is written by R=1 S=0 and OP5 by R=0 "
+              "S=1, each from its settled operating point, and OP3 is held settled with R=S=0. The input that is "
+              f"low then rises, and R=S=1 holds for {latch.HOLD:g} ns before the release. The window depends on "
+              "the state before R=S=1, because the node under each diode load's NMOS keeps its level from that "
+              "state while R=S=1 holds both loop nodes low. The least figure of the table is the Verilog "
+              "model's WINDOW.", "",
+              "| corner | state before R=S=1 | R falls last (ps) | S falls last (ps) |", "|---|---|---|---|"]
+    for corner in corners:
+        for history in latch.HISTORIES:
+            windows = figures[corner.name]["window_ps"][history]
+            lines.append(f"| {corner.name} | {history} | "
+                         + " | ".join(f"{windows[order]:g}" for order in latch.ORDERS) + " |")
+
+    # the sweep of the history with the least window of each corner and order
+    columns = []
     for corner in corners:
         windows = figures[corner.name]["window_ps"]
-        lines.append(f"| {corner.name} | " + " | ".join(f"{windows[order]:g}" for order in latch.ORDERS) + " |")
-    sweeps = {(c.name, order): {float(skew): landed for skew, landed in figures[c.name]["release_sweep"][order]}
-              for c in corners for order in latch.ORDERS}
+        for order in latch.ORDERS:
+            history = min(latch.HISTORIES, key=lambda name: windows[name][order])
+            runs = {float(skew): landed for skew, landed in figures[corner.name]["release_sweep"][history][order]}
+            columns.append((f"{corner.name}, {order}, after {history}", windows[history][order], runs))
     near = latch.SKEW_STEP * EDGE_STEPS
-    skews = sorted({skew for (corner, order), runs in sweeps.items() for skew in runs
-                    if abs(skew - figures[corner]["window_ps"][order]) <= near * (1 + 1e-9)})
-    lines += ["", f"The runs of char's {latch.SKEW_STEP:g} ps sweep nearest the edges follow, where lands means "
-              "that the latch settled in OP3.", "",
-              "| skew (ps) | " + " | ".join(f"{c.name}, {order}" for c in corners for order in latch.ORDERS) + " |",
-              "|---|" + "---|" * (len(corners) * len(latch.ORDERS))]
+    skews = sorted({skew for _, edge, runs in columns for skew in runs if abs(skew - edge) <= near * (1 + 1e-9)})
+    lines += ["", f"The runs of char's {latch.SKEW_STEP:g} ps sweep nearest the edges follow, for the state "
+              "that gives each corner and order its least window, where lands means that the latch settled in "
+              "OP3.", "",
+              "| skew (ps) | " + " | ".join(label for label, _, _ in columns) + " |",
+              "|---|" + "---|" * len(columns)]
     for skew in skews:
-        marks = []
-        for corner in corners:
-            for order in latch.ORDERS:
-                landed = sweeps[corner.name, order].get(skew)
-                marks.append("-" if landed is None else "lands" if landed else "misses")
+        marks = ["-" if runs.get(skew) is None else "lands" if runs[skew] else "misses" for _, _, runs in columns]
         lines.append(f"| {skew:g} | " + " | ".join(marks) + " |")
     lines += ["", made_by("inlaycell char", corners, json_file), ""]
 

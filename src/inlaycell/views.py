@@ -11,11 +11,13 @@ POINT = (decks.SLEWS[decks.MIDDLE], decks.LOADS[decks.MIDDLE])
 
 
 def release_window(out, cell, corners):
-    """A latch's least release window over corners and orders in ns, from char's figures; None for other cells."""
+    """A latch's least release window over corners, histories and orders in ns, from char's figures; None for
+    other cells."""
     paths = {corner.name: out / "lib" / cell / f"{corner.name}.json" for corner in corners}
     if not any(path.is_file() for path in paths.values()):
         return None
-    return min(min(latch.read_figures(path, name)["window_ps"].values()) for name, path in paths.items()) * 1e-3
+    return min(ps for name, path in paths.items() for orders in latch.read_figures(path, name)["window_ps"].values()
+               for ps in orders.values()) * 1e-3
 
 
 def run(args):

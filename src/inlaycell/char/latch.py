@@ -41,6 +41,7 @@ SKEW_STEP = 5.0                      # ps
 SKEW_COARSE = 20                     # steps between coarse points
 SKEW_POINTS = 40                     # coarse points, to 4 ns
 ORDERS = ("R last", "S last")        # the release windows, by the input that falls last
+HOLD = 15.0                          # ns of R=S=1 between a written state and its release
 
 
 @dataclass(frozen=True)
@@ -55,6 +56,11 @@ class Start:
 
 HELD = {name: Start(name, (0, 0), name) for name in STATES}
 BY_INPUT = {"R": Start("R", (1, 0), "OP1"), "S": Start("S", (0, 1), "OP5"), "RS": Start("RS", (1, 1), "OP3")}
+
+# The state written before R=S=1, with the start that each release runs from. While R=S=1 holds both loop
+# nodes low, the node under each diode load's NMOS has both its devices off and keeps its level from the
+# state before, so the window depends on that state.
+HISTORIES = {"OP1": BY_INPUT["R"], "OP5": BY_INPUT["S"], "OP3": HELD["OP3"]}
 
 
 @dataclass(frozen=True)
@@ -410,67 +416,94 @@ def read_figures(path, corner):
     if found["corner"] != corner:
         raise Stop(f"{path}: holds the figures of corner {found['corner']}, not {corner}")
 
-    wanted = {"static_pw": list(STATES), "pulse_ns": [pulse_name(pulse) for pulse in PULSES],
-              "window_ps": ORDERS, "release_sweep": ORDERS}
-    for key, names in wanted.items():
+    def entries(group, label, names):
+        if not isinstance(group, dict):
+            raise Stop(f"{path}: {label} is not an object")
+        for name in names:
+            if name not in group:
+                raise Stop(f"{path}: {label} has no key '{name}'")
+        return [(f"{label} '{name}'", group[name]) for name in names]
+
+    def is_sweep(value):
+        return isinstance(value, list) and all(
+            isinstance(run, list) and len(run) == 2 and spice.is_number(run[0]) and isinstance(run[1], bool)
+            for run in value)
+
+    for key in ("static_pw", "pulse_ns", "window_ps", "release_sweep"):
         if key not in found:
             raise Stop(f"{path}: no key {key}")
-        if not isinstance(found[key], dict):
-            raise Stop(f"{path}: {key} is not an object")
-        for name in names:
-            if name not in found[key]:
-                raise Stop(f"{path}: {key} has no key '{name}'")
-            value = found[key][name]
-            if key != "release_sweep" and not spice.is_number(value):
-                raise Stop(f"{path}: {key} '{name}' is not a number")
-            if key == "release_sweep" and not (isinstance(value, list) and all(
-                    isinstance(run, list) and len(run) == 2 and spice.is_number(run[0]) and isinstance(run[1], bool)
-                    for run in value)):
-                raise Stop(f"{path}: release_sweep '{name}' is not a list of [skew, landed] pairs")
+    numbers = entries(found["static_pw"], "static_pw", STATES) + \
+        entries(found["pulse_ns"], "pulse_ns", [pulse_name(pulse) for pulse in PULSES])
+    for label, orders in entries(found["window_ps"], "window_ps", HISTORIES):
+        numbers += entries(orders, label, ORDERS)
+    sweeps = []
+    for label, orders in entries(found["release_sweep"], "release_sweep", HISTORIES):
+        sweeps += entries(orders, label, ORDERS)
+    for label, value in numbers:
+        if not spice.is_number(value):
+            raise Stop(f"{path}: {label} is not a number")
+    for label, value in sweeps:
+        if not is_sweep(value):
+            raise Stop(f"{path}: {label} is not a list of [skew, landed] pairs")
     return found
 
 
-def release_run(cell, last, skew, corner, nodes):
-    """R=S=1 from the driven middle state, released with last falling skew ps after the other."""
+def release_run(cell, start, last, skew, corner, nodes):
+    """R=S=1 from start, released with last falling skew ps after the other.
+
+    From a written state the inputs that are low rise at START and R=S=1 holds for HOLD before the release.
+    From the driven middle state (inputs both high) the release comes at START.
+    """
     first = "S" if last == "R" else "R"
     fall = decks.START
-    edges = {first: [(fall, 0)], last: [(fall + skew * 1e-3, 0)]}
-    ramp = edge_ramp()
-    read_at = fall + skew * 1e-3 + ramp + READ
-    name = f"{cell.name}_release_{last}_last_{corner.name}_{skew:.0f}ps"
-    return pulse_deck(cell, name, BY_INPUT["RS"], nodes, edges, corner, read_at)
+    edges = {}
+    if start.inputs != (1, 1):
+        for pin, level in zip(("R", "S"), start.inputs):
+            if not level:
+                edges[pin] = [(fall, 1)]
+        fall += HOLD
+    edges.setdefault(first, []).append((fall, 0))
+    edges.setdefault(last, []).append((fall + skew * 1e-3, 0))
+    read_at = fall + skew * 1e-3 + edge_ramp() + READ
+    name = f"{cell.name}_release_from_{start.name}_{last}_last_{corner.name}_{skew:.0f}ps"
+    return pulse_deck(cell, name, start, nodes, edges, corner, read_at)
 
 
-def windows(cell, corner, nodes, folder, workers):
-    """The largest skew, in SKEW_STEP steps, at which a release from R=S=1 lands in OP3, with each input last.
+def windows(cell, corner, nodes, folder, workers, histories=HISTORIES):
+    """The largest skew, in SKEW_STEP steps, at which a release from R=S=1 lands in OP3, after each history
+    and with each input last. histories maps a name to the Start that the release runs from.
 
-    Returns ({R last, S last: ps}, {R last, S last: [(skew, landed)]}) with the runs of the fine round.
+    Returns ({history: {R last, S last: ps}}, {history: {R last, S last: [(skew, landed)]}}) with the runs of
+    the fine round.
     """
     vdd = corner.vdd
+    orders = [(history, last) for history in histories for last in ("R", "S")]
     coarse = [k * SKEW_COARSE * SKEW_STEP for k in range(SKEW_POINTS)]
-    jobs = [(last, skew) for last in ("R", "S") for skew in coarse]
-    results = spice.run_all([release_run(cell, last, skew, corner, nodes) for last, skew in jobs],
+    jobs = [(history, last, skew) for history, last in orders for skew in coarse]
+    results = spice.run_all([release_run(cell, histories[history], last, skew, corner, nodes)
+                             for history, last, skew in jobs],
                             folder / "coarse", f"char {cell.name} {corner.name} releases, coarse", workers=workers)
     fine = []
-    for last in ("R", "S"):
-        outcomes = [not landed(r, "OP3", vdd) for (l, _), r in zip(jobs, results) if l == last]
+    for history, last in orders:
+        outcomes = [not landed(r, "OP3", vdd) for (h, l, _), r in zip(jobs, results) if (h, l) == (history, last)]
         edge = bracket(coarse, outcomes)
+        where = f"char {cell.name} {corner.name}: a release after {history} with {last} last"
         if edge is None:
-            raise Stop(f"char {cell.name} {corner.name}: every release up to {coarse[-1]:g} ps with {last} last "
-                       "lands in the middle state")
+            raise Stop(f"{where} lands in the middle state at every skew up to {coarse[-1]:g} ps")
         if edge[0] is None:
-            raise Stop(f"char {cell.name} {corner.name}: a release at skew 0 does not land in the middle state")
-        fine += [(last, edge[0] + k * SKEW_STEP) for k in range(1, SKEW_COARSE)]
-    results = spice.run_all([release_run(cell, last, skew, corner, nodes) for last, skew in fine],
+            raise Stop(f"{where} at skew 0 does not land in the middle state")
+        fine += [(history, last, edge[0] + k * SKEW_STEP) for k in range(1, SKEW_COARSE)]
+    results = spice.run_all([release_run(cell, histories[history], last, skew, corner, nodes)
+                             for history, last, skew in fine],
                             folder / "fine", f"char {cell.name} {corner.name} releases, fine", workers=workers)
     found, sweeps = {}, {}
-    for last in ("R", "S"):
-        runs = [(skew, landed(r, "OP3", vdd)) for (l, skew), r in zip(fine, results) if l == last]
+    for history, last in orders:
+        runs = [(skew, landed(r, "OP3", vdd)) for (h, l, skew), r in zip(fine, results) if (h, l) == (history, last)]
         lower = runs[0][0] - SKEW_STEP
         skews = [lower] + [skew for skew, _ in runs] + [lower + SKEW_COARSE * SKEW_STEP]
         misses = [False] + [not ok for _, ok in runs] + [True]
-        found[f"{last} last"] = bracket(skews, misses)[0]
-        sweeps[f"{last} last"] = runs
+        found.setdefault(history, {})[f"{last} last"] = bracket(skews, misses)[0]
+        sweeps.setdefault(history, {})[f"{last} last"] = runs
     return found, sweeps
 
 
@@ -552,6 +585,7 @@ def characterise(cell, corner, area, folder, workers=None):
         "static_pw": static,
         "pulse_ns": {pulse_name(pulse): width for pulse, width in shortest.items()},
         "window_ps": skews,
-        "release_sweep": {last: [[skew, ok] for skew, ok in runs] for last, runs in sweeps.items()},
+        "release_sweep": {history: {last: [[skew, ok] for skew, ok in runs] for last, runs in orders.items()}
+                          for history, orders in sweeps.items()},
     }
     return done, figures

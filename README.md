@@ -86,10 +86,11 @@ build/verilog/NAME.v (delays from the tt Liberty at 0.3294 ns and 0.0648 pF) and
 
 char takes a cell with the ports R, S, Q1 and Q0 and one cross-coupled pair as the ternary latch. It
 settles each state from `.ic` levels, runs one deck a state change and table point, and searches the
-shortest pulse of each state change and the release window of each order. It writes the statetable, the
-arcs with their `when`, min_pulse_width on R and S, and build/lib/trsd_1/CORNER.json with the pulses,
-windows and static power, which the Verilog model and the datasheet read. At tt and ss that is 733 runs a
-corner. The latch's Liberty holds no internal_power yet.
+shortest pulse of each state change and the release window of each order after a write of OP1, OP5 and
+OP3. It writes the statetable, the arcs with their `when`, min_pulse_width on R and S, and
+build/lib/trsd_1/CORNER.json with the pulses, windows and static power, which the Verilog model and the
+datasheet read. The model's window is the least over corners, written states and orders. At tt and ss
+that is 969 runs a corner. The latch's Liberty holds no internal_power yet.
 
 ## The latch and its study
 

@@ -93,7 +93,7 @@ cells it has not done. `inlaycell views` then merges each corner into one librar
 | invgr_1 | 8 (7 rows, leakage) |
 | a21oigr_1 | 36 (5 arc states of 7 rows, leakage) |
 | tapgr, fillgr_1 | none (area only) |
-| trsd_1 | 733 (1 for the states, 392 state changes, 222 pulses, 118 releases) |
+| trsd_1 | 969 (1 for the states, 392 state changes, 222 pulses, 354 releases) |
 
 In the characterisation issue's CI run at addcdb5, held to two cores, the four gates took 261 s at tt and
 ss, and signoff's arcs check passed all 82 of their items in 100 s. In the CI run at b51e67f, also on two
@@ -162,25 +162,36 @@ widths are searched in three rounds: 19 widths from 0.04 to 17 ns, then eight po
 twice more.
 
 The release window is the largest skew at which R=S=1, released with one input later by that skew, still
-lands in OP3, for each input last. Skews go in 100 ps steps up to 3.9 ns, and then in 5 ps steps through
-the bracket of the first miss, with the read 200 ns after the second edge. Pulses and releases use the
-fastest input edge of the tables (31 ps) and a 100 ps step cap, as the skew bench does, because longer
-steps damp the latch's departure from an unstable crossing and widen the window.
+lands in OP3, for each input last. It depends on the state before R=S=1. While R=S=1 holds both loop
+nodes low, the node between each diode load's NMOS and the cross-coupled NMOS below it (n1 and n0) has
+both devices off and keeps its level from the state before. char therefore releases after a write of each
+state: OP1 and OP5 start from their operating points with R=1 S=0 and R=0 S=1, OP3 from its settled
+level with R=S=0, the low inputs rise, and R=S=1 holds for 15 ns before the release. Skews go in 100 ps
+steps up to 3.9 ns, and then in 5 ps steps through the bracket of the first miss, with the read 200 ns
+after the second edge. Pulses and releases use the fastest input edge of the tables (31 ps) and a 100 ps
+step cap, as the skew bench does, because longer steps damp the latch's departure from an unstable
+crossing and widen the window.
 
 | figure | tt | ss |
 |---|---|---|
 | min_pulse_width R, S (ps) | 1620, 1597 | 2593, 2559 |
 | R or S pulse from OP3 (ps) | 125, 127 | 203, 204 |
 | R and S together, from OP1 or OP5 (ps) | 269, 267 | 430, 426 |
-| release window, R last and S last (ps) | 800, 800 | 1265, 1255 |
+| release window after OP1, R last and S last (ps) | 680, 855 | 1075, 1320 |
+| release window after OP5, R last and S last (ps) | 790, 715 | 1235, 1115 |
+| release window after OP3, R last and S last (ps) | 780, 845 | 1225, 1310 |
 | static current in OP1 and OP5, OP3 (uA) | 0.0022, 6.31 | 0.018, 3.11 |
 
-The Verilog model keeps 11 when both inputs fall within the least window of both corners and orders
-(800 ps), and lets the input still high win otherwise (WINDOW, a parameter of each instance).
+The release windows are those of `make lib` on the tree of the release-history issue. The Verilog model
+keeps 11 when both inputs fall within the least window over both corners, the three written states and
+both orders (680 ps, at tt after OP1 with R last), and lets the input still high win otherwise (WINDOW, a
+parameter of each instance).
 
 tests/test_latch.py holds char's own searches against the project's benches on the extracted latch at tt:
-the R pulse from OP5 against benches/pulse.sp within 10 %, the window in each order against
-benches/skew.sp within 5 %, and the current of OP3 against benches/static.sp within 5 %.
+the R pulse from OP5 against benches/pulse.sp within 10 %, the window in each order from the driven R=S=1
+state, where benches/skew.sp starts, within 5 %, and the current of OP3 against benches/static.sp within
+5 %. A plain deck there writes OP1, holds R=S=1 for 15 ns and releases R last by the committed model's
+WINDOW, with invgr_1 and 1 fF on each output, and the latch must settle in 11.
 
 ## Comparison with the kit
 

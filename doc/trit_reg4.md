@@ -60,10 +60,10 @@ Results of `make block` on the tree of this issue:
 ## Release skew
 
 The block's SDC (block/trit_reg4.sdc) bounds each latch's release with two set_data_check constraints
-between the falling edges of R and S, one in each order, at 760 ps. That is the least window that char
-measured, over tt and ss and either input last, and the same value is the Verilog model's WINDOW. A
-virtual clock times the inputs so that arrivals reach R and S, and the outputs have no required time,
-because they hold a stored value.
+between the falling edges of R and S, one in each order, at 680 ps. That is the least window that char
+measured over tt and ss, the three states written before R=S=1 and either input last, at tt after OP1
+with R last, and the same value is the Verilog model's WINDOW. A virtual clock times the inputs so that
+arrivals reach R and S, and the outputs have no required time, because they hold a stored value.
 
 block/release_skew.tcl reads the routed netlist and the flow's SPEF in OpenSTA, holds t1 and t0 at 1 so
 that every path to R and S starts at we, and takes each latch's skew as the window less the worst slack of
@@ -76,10 +76,10 @@ its two data checks. That is the later input's latest fall against the other's e
 | latch_1 | 10.8 | 21.4 |
 | latch_2 | 12.9 | 24.2 |
 | latch_3 | 3.8 | 10.4 |
-| window | 760 | 760 |
+| window | 680 | 680 |
 
-The worst skew is 24 ps at ss, 3 % of the window, in `make block` on the tree of the repairs issue, whose
-redrawn latch releases in 760 ps at tt with R last and 820 ps with S last.
+The worst skew is 24 ps at ss, 4 % of the window, in `make block` on the tree of the release-history
+issue.
 
 tests/test_block.py sets OpenSTA beside ngspice at tt, on the unrouted block built from the extracted cells
 (trit 0 holding 1, we falling with a 0.3294 ns slew). From we's fall to latch_0's R and S falls, OpenSTA's

@@ -91,35 +91,41 @@ Made by make lib: inlaycell char at tt and make lib: inlaycell char at ss, read 
 
 ## Release skew window
 
-From R=S=1 the latch settles in OP3 only if the second input falls soon enough after the first. The table gives the largest skew, in 5 ps steps, at which it still does, with each input falling last.
+From R=S=1 the latch settles in OP3 only if the second input falls soon enough after the first. The table gives the largest skew, in 5 ps steps, at which it still does, with each input falling last, after a write of each state. OP1 is written by R=1 S=0 and OP5 by R=0 S=1, each from its settled operating point, and OP3 is held settled with R=S=0. The input that is low then rises, and R=S=1 holds for 15 ns before the release. The window depends on the state before R=S=1, because the node under each diode load's NMOS keeps its level from that state while R=S=1 holds both loop nodes low. The least figure of the table is the Verilog model's WINDOW.
 
-| corner | R falls last (ps) | S falls last (ps) |
-|---|---|---|
-| tt | 760 | 820 |
-| ss | 1205 | 1285 |
+| corner | state before R=S=1 | R falls last (ps) | S falls last (ps) |
+|---|---|---|---|
+| tt | OP1 | 680 | 855 |
+| tt | OP5 | 790 | 715 |
+| tt | OP3 | 780 | 845 |
+| ss | OP1 | 1075 | 1320 |
+| ss | OP5 | 1235 | 1115 |
+| ss | OP3 | 1225 | 1310 |
 
-The runs of char's 5 ps sweep nearest the edges follow, where lands means that the latch settled in OP3.
+The runs of char's 5 ps sweep nearest the edges follow, for the state that gives each corner and order its least window, where lands means that the latch settled in OP3.
 
-| skew (ps) | tt, R last | tt, S last | ss, R last | ss, S last |
+| skew (ps) | tt, R last, after OP1 | tt, S last, after OP5 | ss, R last, after OP1 | ss, S last, after OP5 |
 |---|---|---|---|---|
-| 750 | lands | - | - | - |
-| 755 | lands | - | - | - |
-| 760 | lands | - | - | - |
-| 765 | misses | - | - | - |
-| 770 | misses | - | - | - |
-| 810 | - | lands | - | - |
-| 815 | - | lands | - | - |
-| 820 | - | lands | - | - |
-| 825 | - | misses | - | - |
-| 830 | - | misses | - | - |
-| 1205 | - | - | lands | lands |
-| 1210 | - | - | misses | lands |
-| 1215 | - | - | misses | lands |
-| 1275 | - | - | misses | lands |
-| 1280 | - | - | misses | lands |
-| 1285 | - | - | misses | lands |
-| 1290 | - | - | misses | misses |
-| 1295 | - | - | misses | misses |
+| 670 | lands | - | - | - |
+| 675 | lands | - | - | - |
+| 680 | lands | - | - | - |
+| 685 | misses | - | - | - |
+| 690 | misses | - | - | - |
+| 705 | - | lands | - | - |
+| 710 | - | lands | - | - |
+| 715 | - | lands | - | - |
+| 720 | - | misses | - | - |
+| 725 | - | misses | - | - |
+| 1065 | - | - | lands | - |
+| 1070 | - | - | lands | - |
+| 1075 | - | - | lands | - |
+| 1080 | - | - | misses | - |
+| 1085 | - | - | misses | - |
+| 1105 | - | - | - | lands |
+| 1110 | - | - | - | lands |
+| 1115 | - | - | - | lands |
+| 1120 | - | - | - | misses |
+| 1125 | - | - | - | misses |
 
 Made by make lib: inlaycell char at tt and make lib: inlaycell char at ss, read from build/lib/trsd_1/tt.json and build/lib/trsd_1/ss.json.
 
