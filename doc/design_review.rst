@@ -459,6 +459,12 @@ review, which found DR17 to DR25 on netlists of the next cells and of the latch.
      - char releases after writing OP1, OP5 and OP3; model, SDC and datasheet take the least (680 ps)
      - ``test_a_release_at_the_model_window_after_op1_keeps_the_middle_state``
      - answered
+   * - write rate, hot mismatch
+     - write rate quoted unloaded; fs, 1.32 V, 125 C's 0 of 30 reads as cured
+     - low
+     - datasheet states the bench's conditions; fs's OP1 or OP5 loss documented
+     - ``test_the_latch_page_holds_every_figure_with_its_run``; 300-sample openloop_point at fs: 13 of 300
+     - open: ``brief:case:mismatch-hot-outer-state``
 
 Runs behind the answered rows
 -----------------------------

@@ -163,6 +163,7 @@ def test_the_latch_page_holds_every_figure_with_its_run():
     assert "| OP3 | 1 1 | 6.31 | 5.67 |" in text
     assert "| R | 1.80 | 1.80 |" in text
     assert "| tt | 125 |" in text and "| ss | 80 |" in text
+    assert "leaves Q1 and Q0 unloaded" in text and "with invgr_1 and 1 fF on each output, writes at these rates fail" in text
     assert "![trsd_1 open loop at ss](trsd_1-openloop-ss.png)" in text
     assert "| 2 x sg13g2_dlhq_1 | 61.6896 |" in text
     assert "156 uA" in text and "700 MHz" in text and "under 40 ps" in text

@@ -11,11 +11,11 @@ Five cells are drawn so far: `invgr_1` (an inverter sized as the kit's sg13g2_in
 (a one-site fill) and the latch `trsd_1` (47 sites, 22.56 x 5.04 um), whose sizing study is
 doc/trsd_1-sizing.md. The latch meets every [[spec]] row of both signoff configurations on its extracted
 netlist, the middle state's hold rows in 30 mismatch samples at tt too, but not every one of 300 samples at
-ss, 1.08 V, -40 C. All five cells have Liberty at tt and ss, Verilog, CDL and a datasheet each
-(doc/datasheets), and doc/characterisation.md says how their tables are made. The latch's Liberty holds a
-statetable and min_pulse_width on R and S, and its Verilog model keeps the middle state when R and S fall
-within the release window that char measures. Every other cell and figure of the library stands on
-`signoff/pending`.
+ss, 1.08 V, -40 C, and at 1.32 V and 125 C some samples lose OP1 or OP5, on ss and on fs. All five cells
+have Liberty at tt and ss, Verilog, CDL and a datasheet each (doc/datasheets), and doc/characterisation.md
+says how their tables are made. The latch's Liberty holds a statetable and min_pulse_width on R and S, and
+its Verilog model keeps the middle state when R and S fall within the release window that char measures.
+Every other cell and figure of the library stands on `signoff/pending`.
 
 A cell with devices is placed and routed. The placer splits the devices into an NMOS and a PMOS row and
 each row into diffusion-sharing chains (Euler trails of its source/drain graph). It then tries chain orders,

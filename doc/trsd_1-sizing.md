@@ -308,6 +308,9 @@ under another name, and so with other seeds.
 | sf, 1.32 V, 125 C | not run | 0 of 30 |
 | ff, 1.32 V, 125 C | 0 of 30 | 0 of 30 |
 
+A 1 us hold does not show the loss of OP1 or OP5, which still reads as held 1 us after its write. At fs,
+1.32 V, 125 C the new sizing loses OP1 or OP5 in some samples (failing).
+
 The first search's sizing lost the middle state at the cold, slow, low-supply point, and OP1 or OP5 at
 fs, 1.32 V, 125 C, where its noise margins were 12 mV and 1.1 mV. Its smallest gates, the cross-coupled
 NMOS (0.155 um2) and the PMOS loads (0.164 um2), are the ones that the new sizing puts two of in parallel,
@@ -334,12 +337,14 @@ does not cross five times. The lobes are the least over the samples that keep fi
 | fs, 1.08 V, -40 C | 0 of 300 | 17.4 mV | 8.1 mV |
 | ff, 1.08 V, -40 C | 0 of 300 | 32.2 mV | 34.0 mV |
 | ss, 1.32 V, 125 C | 4 of 300 (samples 17, 61, 75 and 86) | 68.7 mV | 1.1 mV |
+| fs, 1.32 V, 125 C | 13 of 300, failing (5 lose OP1 and 8 lose OP5) | 90.2 mV | 0.15 mV |
 
 Sample 144 at the cold point crosses at 0.12, 0.58 and 0.84 V, so it keeps OP1 and OP5 and loses the
 middle state, which is the failure that the review found on the schematic. At ss, 1.32 V and 125 C the
 four samples keep the middle state and lose an outer one instead. Samples 17 and 75 cross at 0.66, 0.93
 and 1.17 V (OP1 gone), and samples 61 and 86 at 0.06, 0.27 and 0.60 V (OP5 gone). There the outer lobe,
-not the middle one, is the thin one.
+not the middle one, is the thin one. The fs row comes from the same command on the tree of the documents
+issue. Its 13 samples lose an outer state in the same way, and the four samples of ss are among them.
 
 The cold run is the row `mismatch_cold_slow_crossings` of signoff/trsd_1-pvt.toml, which CI runs with the
 same seeds. A second run of the probe gave sample 144 again. The row fails and stands on signoff/pending

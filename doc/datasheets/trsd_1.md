@@ -131,7 +131,7 @@ Made by make lib: inlaycell char at tt and make lib: inlaycell char at ss, read 
 
 ## Write rate
 
-The bench writes R, R and S together, S, R, S, R and S together and R, one a period and each for half a period, which passes through all six state changes. It reads each state at the end of its period and the last one again 200 ns later, and gives the highest rate of its list at which every write lands.
+The bench writes R, R and S together, S, R, S, R and S together and R, one a period and each for half a period, which passes through all six state changes. It reads each state at the end of its period and the last one again 200 ns later, and gives the highest rate of its list at which every write lands. The bench drives R and S with 30 ps ramps, leaves Q1 and Q0 unloaded and reads each output against half the supply. A load on Q1 or Q0 lowers the rate, because a falling output is slow (see State changes), and with invgr_1 and 1 fF on each output, writes at these rates fail.
 
 | corner | highest write rate (MHz) |
 |---|---|
