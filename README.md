@@ -58,8 +58,8 @@ up to date, so no file or signoff run folder is written by both.
 every cell (build/gds, build/lef), extracts each through signoff (build/extracted), characterises every
 cell at tt and ss (build/lib/CELL/CORNER.lib, one Make rule a cell and a corner, so a cut run resumes), merges
 the Liberty of each corner, writes Verilog and CDL, and writes the datasheets (build/datasheets). In the
-CI run at e192cf3, on a clean clone held to two cores with `make test` beside it, `make all` took 1763 s and
-`make test` 775 s, most of it the latch's 733 runs a corner and a21oigr_1's settled energy windows.
+CI run at 9d1b2a3, on a clean clone held to two cores with `make test` beside it, `make all` took 1489 s and
+`make test` 561 s, most of it the latch's 969 runs a corner and a21oigr_1's settled energy windows.
 `make all` runs `make lib` and then `make block`, which places and routes the block trit_reg4 with
 OpenROAD-flow-scripts ($FLOW_HOME), extracts it with Magic, writes and reads back every trit at tt and ss
 (build/block/bench.md) and reports each latch's release skew in OpenSTA (build/block/release_skew.txt);

@@ -103,8 +103,9 @@ cells.
 Those runs had a 10 ns window. The settled window about doubles the time of the gates' runs, since the
 fast rows take their 1 to 2 ps steps over the whole window. Run alone on two cores, `inlaycell char` of
 a21oigr_1 took 241 s at ss and 240 s at tt against 134 s and 117 s, and of invgr_1 17 s against 11 s at
-each corner. In the CI run at e192cf3, where `make test` ran beside `make all` on the same two cores,
-a21oigr_1 took 398 s at tt and 322 s at ss, and trsd_1 408 s and 405 s.
+each corner. In the CI run at 9d1b2a3, held to two cores, a21oigr_1 took 265 s at tt and 224 s at ss
+with `make test` beside it, and trsd_1 376 s and 414 s after `make test` had ended, as the times of their
+Liberty files give them.
 
 ## The latch
 
